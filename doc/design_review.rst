@@ -1,0 +1,83 @@
+Design review findings
+======================
+
+This table follows each finding of the design review of the CUSP plan to the test or run that covers it. A finding is closed when that test exists in this repository and passes, and the last column is brought up to date as each one lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - R1
+     - The first island drew nBuLay up to 4.2 um and a band up to 4.81 um, which reaches under the PMOS of the flipped row above (its diffusion starts at 3.96 um). Magic reads that P+ as a pnpMPA, so routed LVS would fail under every ``_bb`` cell.
+     - serious
+     - All drawn nBuLay stays inside the row, from 0.82 um to the 3.78 um top edge, with isolated Activ from 2.06 to 2.54 um and the NWell hole from 1.67 to 2.93 um. The island sits mid-cell with a drawn band from 2.75 to 3.78 um joining the kit's derived nBuLay (CUSP architecture, section Body-biased variants and the isolated p-well).
+     - The island trial with flipped sg13g2_dfrbp_1, sg13g2_inv_1 and sg13g2_fill_1 above and below, through the kit's DRC and a Magic extraction. The routed block places each ``_bb`` cell and cusp_isotap_1 under two of them for ``signoff``'s ``routed`` check.
+     - not yet
+   * - R2
+     - With a 2.507 ns clock slew, CLK hardly moves during a 50 ps delay chain. A stand-in AND-type generator then gave a 13 ps runt pulse peaking at 57% of VDD at ff, so nothing was captured and the CG-PTFF window stayed shut.
+     - serious
+     - Every pulsed flip-flop buffers CLK through two inverters. The stand-in then gave a 77 ps pulse at ff that stayed within 1 ps from the fastest to the slowest slew.
+     - The pulse bench, which prints the least margin over the Liberty clock slews at every corner, and the pulse_margin rows.
+     - not yet
+   * - R3
+     - The CI budget assumed 0.1 s per transistor per 100 ns of simulation, but the measured cost is 0.3 s at a 10 ps step and 1.3 s at 2 ps. With 2 ps steps, 1,200 capture samples and full bisections, CI would take 78 to 216 minutes on 8 cores.
+     - serious
+     - Timing runs use a 5 ps step, which gives 279.9 ps on a 10-stage chain against 279.6 ps at 1 ps. Bisections start warm inside one ngspice session, the stream runs at 20 ps as a functional check, searches use two-cycle decks, and the study takes 200 samples per replica-path cell and 50 per TG cell. The budget is rebuilt from measured rates (CUSP architecture, section Sign-off and CI).
+     - Every CI run writes its stage times and ``nproc`` to ``build/ci_times.txt``, and a stage past its 8-core budget counts as a defect.
+     - in progress
+   * - R4
+     - The first keeper bench held CLK high with D equal to Q and watched K droop for 1 us. Without a keeper, K still settled only 0.4 to 1.4% below VDD at every corner, so the bench could not tell a keeper from none.
+     - serious
+     - The bench now disturbs K as real use does. CLK stays high after the window while D toggles against Q four times, and the bench records the lowest K and whether G_CLK and Q stay still. A sketch without the keeper dropped K to 0.70 V at tt.
+     - The keeper rows, which the keeper_cut_design fault must fail.
+     - not yet
+   * - R5
+     - A fault or study item that is built but still missed needs a pending row. The locked list could only shrink, and a row added ahead of time fails while nothing stands under it.
+     - serious
+     - The locked list names every row that may ever stand, including each fault as a listed miss. The project's list copies only the rows that are true now and drops each one once nothing fails under it.
+     - The lock check of ``signoff run`` on every CI run.
+     - not yet
+   * - R6
+     - The kit's ``.spiceinit`` loads its OSDI models from ``$PDK_ROOT/$PDK``, and this machine sets ``PDK=sky130A``. Every ngspice run of the project would then start without a MOS model.
+     - moderate
+     - Each ngspice run the project starts sets ``PDK=ihp-sg13g2``.
+     - A one-inverter deck run with ``PDK=sky130A`` in the environment must give the expected delay, in ``tests/test_spice.py``.
+     - in progress
+   * - R7
+     - The flow buffers input ports by default. A kit buffer would then drive the wells from port ``vbn`` and hold them at 0 V whatever the port carries, and routed LVS would still pass.
+     - moderate
+     - The block's flow configuration sets ``DONT_BUFFER_PORTS = 1`` and leaves the ``vbn`` net alone.
+     - A block test that reads ``6_final.odb`` and expects ``vbn`` to reach only the port and VBN pins.
+     - not yet
+   * - R8
+     - A 0.99 yield limit over 200 samples passes with two misses, so it cannot tell 99% from 97%. A clean 200 of 200 shows only a yield of at least 98.5% at 95% confidence, and every cell with more than about 2.6 sigma of margin reads 1.000, the unmatched specimen included.
+     - moderate
+     - The study report prints the one-sided 95% bound beside each yield together with the mean and sigma of the capture margin. Stretch rows hold the margin at the mean less three sigma.
+     - The capture_margin rows in the library and study configurations.
+     - not yet
+   * - R9
+     - One 5 nm step on a 0.48 um island device is a 1.04% change, which LVS already catches. The replica_wider fault would then show nothing that the replica deck adds.
+     - minor
+     - The fault widens a replica of at least 0.5 um in a plain cell, where LVS tolerates the step.
+     - The replica_wider fault, which must pass LVS and fail the replica deck.
+     - not yet
+   * - R10
+     - The 0.48 um limit on island device width was said to follow from the cited rules. With a band above the row it could reach 0.94 um.
+     - moderate
+     - Keeping nBuLay inside the row (R1) leaves nothing above 3.78 um. The limit then follows from nmosi.b on both sides of nBuLay from 0.82 to 3.78 um (SG13G2 Layout Rules, section 6.5).
+     - The island trial of R1.
+     - not yet
+   * - R11
+     - The study configuration was expected to fail its lock check because it had no locked limits file of its own.
+     - not a fault
+     - A run showed the lock passing, with a note that the study's limits are its own. A locked study limits file was added anyway so that the study runs at the library's corners.
+     - The lock check of ``signoff run`` on the study.
+     - not yet
+
+Two questions stayed open after the review, whether the off precharge device's leakage holds K up without a keeper and whether the CG-PTFF window survives slow clock slews. The R4 keeper bench and the R2 pulse bench answer them.
