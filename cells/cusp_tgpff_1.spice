@@ -18,8 +18,8 @@ XN4 ckd d2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 * pulse AND: nand and inverter
 XP5 pb cki VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
 XP6 pb ckd VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1
-XN5 pb cki n1 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
-XN6 n1 ckd VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+XN5 pb ckd n1 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
+XN6 n1 cki VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
 XP7 p pb VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XN7 p pb VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1
 
