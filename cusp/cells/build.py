@@ -1,0 +1,110 @@
+"""Draw cells into GDS: python3 -m cusp.cells.build [CELL ...] [--out build/gds]."""
+
+import argparse
+import importlib
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from cusp import rules as rule_table
+from cusp.layout import netlist
+from cusp.layout.route import Router
+from cusp.layout.row import SITE, LayoutError, RowCell
+from cusp.layout.stack import Stack
+
+ROOT = Path(__file__).resolve().parents[2]
+GENERATORS = {"cusp_tgpff_1": "cusp.cells.tgpff"}
+PORT_LENGTH = 1000
+
+
+def draw(name, schematic_dir=ROOT / "cells", rules=None):
+    spec = importlib.import_module(GENERATORS[name])
+    schematic = netlist.read(Path(schematic_dir) / f"{name}.spice", name)
+    rules = rules or rule_table.load()
+
+    # size the row from a trial placement
+    trial = Stack(RowCell(name, 1, rules), schematic, spec.COLUMNS)
+    margin = trial.columns[0].x
+    sites = -(-(trial.right + margin) // SITE)
+
+    cell = RowCell(name, sites, rules)
+    offset = (sites * SITE - trial.right - margin) // 2 // 5 * 5
+    stack = Stack(cell, schematic, spec.COLUMNS, left=margin + offset)
+    cell.draw_template()
+    stack.draw_devices()
+
+    router = Router(stack)
+    router.route()
+    for port in spec.PORTS:
+        _lengthen(router, port)
+    router.min_area()
+    router.draw()
+
+    for port in spec.PORTS:
+        metal = router.metal(port)
+        if not metal:
+            raise LayoutError(f"{name}: port {port} has no Metal1")
+        longest = max(metal, key=lambda b: (b[3] - b[1], -b[0]))
+        cell.pin(port, "Metal1", metal, at=longest)
+        if router.metal(port, "M2"):
+            cell.pin(port, "Metal2", router.metal(port, "M2"))
+    cell.draw_rail_pins()
+    return cell
+
+
+def _lengthen(router, net):
+    """Give a one-column port a Metal1 bar the block router can reach."""
+    from cusp.layout.route import Shape
+    g = router.geometry
+    shapes = [s for s in router.shapes.items if s.net == net and s.layer == "M1"]
+    if not shapes:
+        return
+    x = (shapes[0].x0 + shapes[0].x1) // 2
+    low = min(s.y0 for s in shapes)
+    high = max(s.y1 for s in shapes)
+    if high - low >= PORT_LENGTH:
+        return
+    for step in range(0, PORT_LENGTH, 5):
+        for down in (step, PORT_LENGTH - (high - low) - step):
+            if down < 0:
+                continue
+            up = PORT_LENGTH - (high - low) - down
+            if up < 0:
+                continue
+            shape = Shape("M1", x - g.m1_width // 2, low - down, x + g.m1_width // 2, high + up, net)
+            if not router.shapes.conflicts(shape):
+                router.shapes.add(shape)
+                return
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cusp.cells.build")
+    parser.add_argument("cells", nargs="*", default=sorted(GENERATORS))
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args(argv)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    status = 0
+    for name in args.cells:
+        if name not in GENERATORS:
+            print(f"build: error: no generator for {name}", file=sys.stderr)
+            status = 2
+            continue
+        try:
+            cell = draw(name)
+        except (LayoutError, netlist.NetlistError, rule_table.RuleError) as error:
+            print(f"build: error: {error}", file=sys.stderr)
+            status = 2
+            continue
+        handle, temporary = tempfile.mkstemp(suffix=".gds", dir=out)
+        os.close(handle)
+        cell.write(temporary)
+        os.replace(temporary, out / f"{name}.gds")
+        print(f"{name}: {cell.width / 1000:.2f} x 3.78 um")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
