@@ -1,0 +1,40 @@
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := cusp_tgpff_1
+STAGE := scripts/stage
+
+.PHONY: all check test cells lef views signoff pending clean
+
+all: cells lef signoff
+
+check: test cells lef signoff
+
+test:
+	$(STAGE) test $(PYTHON) -m pytest -q tests
+
+cells:
+	$(STAGE) cells $(PYTHON) -m cusp.cells.build $(CELLS) --out build/gds
+
+lef: cells
+	mkdir -p build/lef
+	$(STAGE) lef sh -c '$(PYTHON) -m cusp.views.lef --site build/lef/site.lef && \
+	  for cell in $(CELLS); do \
+	    $(PYTHON) -m cusp.views.lef build/gds/$$cell.gds --verilog cells/$$cell.v \
+	      -o build/lef/$$cell.lef || exit 2; done'
+
+# copy rebuilt views over the committed ones
+views: lef
+	cp build/lef/*.lef lef/
+
+signoff:
+	$(STAGE) signoff-cusp signoff run signoff/cusp.toml
+	$(STAGE) signoff-study signoff run signoff/study.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

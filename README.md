@@ -1,0 +1,46 @@
+# CUSP
+
+CUSP is a small standard-cell library of pulse-triggered flip-flops for IHP SG13G2, together with KLayout QA decks that check what the kit's DRC and LVS leave open in body-biased pulsed flip-flops. The cells are the three flip-flops of the clock-gated adaptive PTFF paper (a TG pulsed latch, a replica-path flip-flop and the clock-gated adaptive flip-flop), a body-biased variant of each whose pulse-width devices sit in an isolated p-well, an isolated-well tap, tie cells and a filler. Every cell is drawn by our own klayout.db scripts from one rule table, in 3.78 um rows that abut the kit's sg13g2_stdcell cells.
+
+The decks answer three questions the kit's checks do not ask. Does every isolated NMOS sit in a closed, tapped isolated p-well whose bias pin stays off the shared rails? Does every replica transistor match the latch transistor it copies? Is the bias net in the layout the schematic's bias port and nothing else?
+
+## Cells
+
+| cell | function | pins | state |
+|---|---|---|---|
+| cusp_tgpff_1 | TG pulsed latch, AND-type pulse generator | CLK D Q VDD VSS | drawn |
+| cusp_rppff_1 | replica-path pulse-triggered flip-flop | CLK D Q VDD VSS | not drawn |
+| cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | not drawn |
+| cusp_tgpff_bb_1, cusp_rppff_bb_1, cusp_cgpff_bb_1 | body-biased variants | + VBN | not drawn |
+| cusp_isotap_1 | isolated p-well tap | VBN VDD VSS | not drawn |
+| cusp_tiehi_1, cusp_tielo_1 | tie cells | L_HI or L_LO, VDD VSS | not drawn |
+| cusp_fill_2 | two-site filler | VDD VSS | not drawn |
+
+All flip-flops are positive-edge D flip-flops to the outside. Each one buffers CLK through two inverters before its pulse generator, so a slow clock edge still gives a full pulse.
+
+## Layout generation
+
+`rules/sg13g2.toml` holds every rule value and GDS layer the generators use, each with the kit file it comes from. The loader in `cusp/rules.py` reads the values from the kit at run time and refuses to run when the kit disagrees with the table (`python3 -m cusp.rules` prints the comparison).
+
+A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pair. The placer in `cusp/layout/stack.py` takes device sizes and nets from the hand-written schematic in `cells/`, so a column list that does not fit the schematic fails before LVS. The router in `cusp/layout/route.py` runs Metal1 along the columns and gives each multi-column net a Metal2 track, checking every shape against the spacing rules as it goes. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is listed in `signoff/pending`. |
+| KLayout (`klayout.db` in Python 3.11) | drawing cells, writing LEF, the QA decks |
+| ngspice with the kit's PSP models | design runs and characterisation, through `cusp/spice.py` |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| pytest | the project's own tests |
+
+## Running
+
+On a fresh machine with the kit under `$PDK_ROOT`:
+
+| command | what it does |
+|---|---|
+| `make` | builds every cell and its LEF into `build/` and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
+| `make check` | runs the tests, then everything `make` does; this is what `.ci/run` calls after installing pytest and the klayout module |
+
+`make views` copies rebuilt LEF files over the committed ones in `lef/`. Stage times and `nproc` are written to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.
