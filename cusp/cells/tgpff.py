@@ -10,11 +10,9 @@ COLUMNS = [
     # delay chain
     ("XP2", "XN2"), ("XP3", "XN3"), (None, None),
     ("XP4", "XN4"),
-    # pulse NAND and inverter
+    # pulse NAND, then the pulse inverter sharing its supply with the output inverter
     ("XP5", "XN6"), ("XP6", "XN5"), (None, None),
-    ("XP7", "XN7"), (None, None),
-    # data input and output inverters share the supply contact
-    ("XP8", "XN8"), ("XP13", "XN13"), (None, None),
-    # transmission gate, feedback tri-state, storage inverter
-    ("XP9", "XN9"), ("XP12", "XN12"), ("XP11", "XN11"), ("XP10", "XN10"),
+    ("XP7", "XN7"), ("XP13", "XN13"), (None, None),
+    # data input, transmission gate, feedback tri-state, storage inverter
+    ("XP8", "XN8"), ("XP9", "XN9"), ("XP12", "XN12"), ("XP11", "XN11"), ("XP10", "XN10"),
 ]
