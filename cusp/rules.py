@@ -13,8 +13,12 @@ from pathlib import Path
 
 TABLE = Path(__file__).resolve().parents[1] / "rules" / "sg13g2.toml"
 
-KIT_FIELDS = ("name", "json", "decks", "layers")
-RULE_FIELDS = {"source", "key", "deck", "deck_rule", "unit", "value"}
+KIT_FIELDS = ("name", "json", "decks", "layers", "lef")
+LEF_SITE_FIELDS = {"site", "dimension"}
+LEF_PIN_FIELDS = {"macro", "pin", "layer"}
+RULE_FIELDS = ({"source", "key", "deck", "deck_rule", "unit", "value"}
+               | LEF_SITE_FIELDS | LEF_PIN_FIELDS)
+DIMENSIONS = ("width", "height")
 LAYER_FIELDS = {"value"}
 # Area rules (unit "um2") come back from nm() in square database units.
 UNIT_SCALE = {"um": Decimal(1000), "um2": Decimal(1000000)}
@@ -22,6 +26,7 @@ UNIT_SCALE = {"um": Decimal(1000), "um2": Decimal(1000000)}
 OUTPUT_CALL = re.compile(r'\.output\(\s*"([^"]+)"\s*,\s*"([^"]*)"\s*\)')
 TRAILING_VALUE = re.compile(r"=\s*([-+]?\d+(?:\.\d+)?)\s*$")
 LAYER_SOURCE = re.compile(r"(\d+)/(\d+)")
+LEF_COMMENT = re.compile(r"#[^\n]*")
 
 
 class RuleError(Exception):
@@ -141,6 +146,67 @@ def _read_layers(path):
     return layers
 
 
+def _read_lef(path):
+    return LEF_COMMENT.sub("", _read_text(path, "kit LEF")).split()
+
+
+def _lef_block(tokens, path, keyword, name):
+    """Tokens between `keyword name` and `END name`, or None if there is no such block."""
+    start = None
+    for index in range(len(tokens) - 2):
+        # "SITE CoreSite ;" inside a macro refers to the site and opens no block
+        if tokens[index] == keyword and tokens[index + 1] == name and tokens[index + 2] != ";":
+            start = index + 2
+            break
+    if start is None:
+        return None
+    for index in range(start, len(tokens) - 1):
+        if tokens[index] == "END" and tokens[index + 1] == name:
+            return tokens[start:index]
+    raise RuleError(f"{path}: kit LEF has no END for {keyword} {name}")
+
+
+def _lef_number(token, path, what):
+    try:
+        value = Decimal(token)
+    except ArithmeticError:
+        value = None
+    if value is None or not value.is_finite():
+        raise RuleError(f"{path}: {what} has {token!r} where a number belongs")
+    return value
+
+
+def _lef_size(tokens, path, what):
+    if "SIZE" not in tokens:
+        raise RuleError(f"{path}: {what} has no SIZE")
+    index = tokens.index("SIZE")
+    words = tokens[index + 1:index + 5]
+    if len(words) != 4 or words[1] != "BY" or words[3] != ";":
+        raise RuleError(f"{path}: SIZE of {what} does not read as <width> BY <height> ;")
+    return _lef_number(words[0], path, what), _lef_number(words[2], path, what)
+
+
+def _lef_rects(tokens, path, what):
+    """Port rectangles of one pin as (layer, x0, y0, x1, y1)."""
+    rects = []
+    layer = None
+    for index, token in enumerate(tokens):
+        if token == "PORT":
+            layer = None
+        elif token == "LAYER" and index + 1 < len(tokens):
+            layer = tokens[index + 1]
+        elif token == "RECT":
+            words = tokens[index + 1:index + 8]
+            if words[:1] == ["MASK"]:
+                words = words[2:]
+            if len(words) < 5 or words[4] != ";" or layer is None:
+                raise RuleError(f"{path}: RECT of {what} does not read as "
+                                "<x0> <y0> <x1> <y1> ; under a LAYER")
+            x0, y0, x1, y1 = (_lef_number(word, path, what) for word in words[:4])
+            rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+    return rects
+
+
 # Kit lookups
 
 class Kit:
@@ -149,8 +215,10 @@ class Kit:
         self.json_path = root / fields["json"]
         self.decks = root / fields["decks"]
         self.layers_path = root / fields["layers"]
+        self.lef_path = root / fields["lef"]
         self._json = None
         self._layers = None
+        self._lef = None
         self._deck_cache = {}
 
     def json_value(self, key):
@@ -193,6 +261,44 @@ class Kit:
                             f"(asked for by {self.table})")
         return self._layers[name]
 
+    def _lef_tokens(self):
+        if self._lef is None:
+            self._lef = _read_lef(self.lef_path)
+        return self._lef
+
+    def _lef_find(self, keyword, name):
+        block = _lef_block(self._lef_tokens(), self.lef_path, keyword, name)
+        if block is None:
+            raise RuleError(f"{self.lef_path}: kit LEF has no {keyword} {name} "
+                            f"(asked for by {self.table})")
+        return block
+
+    def site_size(self, site, dimension):
+        width, height = _lef_size(self._lef_find("SITE", site), self.lef_path, f"SITE {site}")
+        return width if dimension == "width" else height
+
+    def rail_width(self, macro, pin, layer):
+        """Height of the pin's rectangle that spans the macro from edge to edge."""
+        tokens = self._lef_find("MACRO", macro)
+        width, _ = _lef_size(tokens, self.lef_path, f"MACRO {macro}")
+        block = _lef_block(tokens, self.lef_path, "PIN", pin)
+        if block is None:
+            raise RuleError(f"{self.lef_path}: MACRO {macro} has no PIN {pin} "
+                            f"(asked for by {self.table})")
+
+        heights = {y1 - y0
+                   for rect_layer, x0, y0, x1, y1 in _lef_rects(block, self.lef_path,
+                                                                f"PIN {pin} of {macro}")
+                   if rect_layer == layer and x0 == 0 and x1 == width}
+        if not heights:
+            raise RuleError(f"{self.lef_path}: PIN {pin} of {macro} has no {layer} "
+                            "rectangle across the full cell width")
+        if len(heights) > 1:
+            listed = ", ".join(_format(value) for value in sorted(heights))
+            raise RuleError(f"{self.lef_path}: PIN {pin} of {macro} has full-width {layer} "
+                            f"rectangles of different heights ({listed})")
+        return heights.pop()
+
 
 # Table entries
 
@@ -217,6 +323,15 @@ def _rule_entry(kit, table, name, fields):
         raise RuleError(f"{where} has unit {unit!r}, expected one of {sorted(UNIT_SCALE)}")
 
     source = fields.get("source")
+    committed = Decimal(fields["value"])
+    lef_fields = set(fields) & (LEF_SITE_FIELDS | LEF_PIN_FIELDS)
+    if source == "lef":
+        reading = _lef_reading(kit, where, fields, lef_fields)
+        return Entry("rule", name, unit, committed, (reading,))
+    if lef_fields:
+        raise RuleError(f"{where} names LEF fields {sorted(lef_fields)} "
+                        f"but has source {source!r}")
+
     has_deck = "deck" in fields or "deck_rule" in fields
     if has_deck and not ("deck" in fields and "deck_rule" in fields):
         raise RuleError(f"{where} needs both deck and deck_rule")
@@ -230,12 +345,30 @@ def _rule_entry(kit, table, name, fields):
         key = fields.get("key", name)
         readings.append((f"json:{key}", kit.json_value(key)))
     elif source != "deck":
-        raise RuleError(f"{where} has source {source!r}, expected \"json\" or \"deck\"")
+        raise RuleError(f"{where} has source {source!r}, "
+                        "expected \"json\", \"deck\" or \"lef\"")
     if has_deck:
         deck_rule = fields["deck_rule"]
         readings.append((f"deck:{deck_rule}", kit.deck_value(fields["deck"], deck_rule)))
 
-    return Entry("rule", name, unit, Decimal(fields["value"]), tuple(readings))
+    return Entry("rule", name, unit, committed, tuple(readings))
+
+
+def _lef_reading(kit, where, fields, lef_fields):
+    others = sorted(set(fields) & {"key", "deck", "deck_rule"})
+    if others:
+        raise RuleError(f"{where} has source \"lef\" but names {', '.join(others)}")
+    if lef_fields == LEF_SITE_FIELDS:
+        site, dimension = fields["site"], fields["dimension"]
+        if dimension not in DIMENSIONS:
+            raise RuleError(f"{where} has dimension {dimension!r}, "
+                            f"expected one of {list(DIMENSIONS)}")
+        return f"lef:{site}.{dimension}", kit.site_size(site, dimension)
+    if lef_fields == LEF_PIN_FIELDS:
+        macro, pin, layer = fields["macro"], fields["pin"], fields["layer"]
+        return f"lef:{macro}/{pin}", kit.rail_width(macro, pin, layer)
+    raise RuleError(f"{where} has source \"lef\" and needs either site and dimension, "
+                    "or macro, pin and layer")
 
 
 def _layer_entry(kit, table, name, fields):

@@ -22,7 +22,8 @@ RULES = TABLE_DATA["rule"]
 LAYERS = TABLE_DATA["layer"]
 
 REQUIRED_RULES = """
-grid NW_a NW_b NW_c NW_d NW_e NBL_a NBL_b NBL_e NBL_f Act_a Act_b Act_d
+grid site_width site_height rail_width
+NW_a NW_b NW_c NW_d NW_e NBL_a NBL_b NBL_e NBL_f Act_a Act_b Act_d
 Gat_a Gat_b Gat_c Gat_d Gat_e pSD_a pSD_b pSD_c pSD_c1 pSD_d pSD_d1 pSD_i pSD_j pSD_k
 Cnt_a Cnt_b Cnt_c Cnt_d Cnt_e Cnt_f Cnt_g1 Cnt_g2 M1_a M1_b M1_c M1_c1 M1_d M1_e
 V1_a V1_b V1_c V1_c1 M2_a M2_b M2_c M2_c1 M2_d nmosi_b nmosi_c nmosi_d
@@ -66,13 +67,49 @@ def lyp_layer(name):
     return {(int(layer), int(datatype)) for layer, datatype in found}
 
 
+def lef_text():
+    return (kit_root() / KIT_FIELDS["lef"]).read_text(encoding="utf-8")
+
+
+def lef_block(text, keyword, name):
+    name = re.escape(name)
+    found = re.search(rf"^\s*{keyword}\s+{name}\s*\n(.*?)^\s*END\s+{name}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    assert found, f"LEF has no {keyword} {name}"
+    return found[1]
+
+
+def lef_size(block):
+    found = re.findall(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block, re.MULTILINE)
+    assert len(found) == 1
+    return tuple(Decimal(number) for number in found[0])
+
+
+def lef_reading(entry):
+    text = lef_text()
+    if "site" in entry:
+        width, height = lef_size(lef_block(text, "SITE", entry["site"]))
+        return {width} if entry["dimension"] == "width" else {height}
+
+    macro = lef_block(text, "MACRO", entry["macro"])
+    width, _ = lef_size(macro)
+    pin = lef_block(macro, "PIN", entry["pin"])
+    heights = set()
+    for layer, rects in re.findall(r"LAYER\s+(\S+)\s*;\s*((?:RECT[^;]*;\s*)+)", pin):
+        for numbers in re.findall(r"RECT\s+([^;]*);", rects):
+            x0, y0, x1, y1 = (Decimal(number) for number in numbers.split())
+            if layer == entry["layer"] and (x0, x1) == (0, width):
+                heights.add(y1 - y0)
+    return heights
+
+
 def kit_copy(tmp_path):
-    """The three kit files the table reads, copied under a scratch PDK root."""
+    """The kit files the table reads, copied under a scratch PDK root."""
     pdk_root = tmp_path / "pdk"
     source = kit_root()
     target = pdk_root / KIT_FIELDS["name"]
     decks = {entry["deck"] for entry in RULES.values() if "deck" in entry}
-    relative = [KIT_FIELDS["json"], KIT_FIELDS["layers"]]
+    relative = [KIT_FIELDS["json"], KIT_FIELDS["layers"], KIT_FIELDS["lef"]]
     relative += [f"{KIT_FIELDS['decks']}/{deck}" for deck in decks]
     for path in relative:
         (target / path).parent.mkdir(parents=True, exist_ok=True)
@@ -123,6 +160,9 @@ def test_rule_matches_every_kit_source(name):
     if "deck_rule" in entry:
         assert deck_number(deck_text(entry["deck"]), entry["deck_rule"]) == {committed}
         sources += 1
+    if entry["source"] == "lef":
+        assert lef_reading(entry) == {committed}
+        sources += 1
     assert sources >= 1
 
 
@@ -151,6 +191,9 @@ def test_load_gives_kit_values():
     assert table.layer("prBoundary.boundary") == (189, 4)
     assert table.grid == 0.005
     assert table.nm("grid") == 5
+    assert table.nm("site_width") == 480
+    assert table.nm("site_height") == 3780
+    assert table.nm("rail_width") == 440
 
 
 def test_names_outside_table_fail():
@@ -211,7 +254,55 @@ def test_deck_disagreeing_with_json_fails(tmp_path):
 
 def test_kit_copy_loads(tmp_path):
     pdk_root, _ = kit_copy(tmp_path)
-    assert rules.load(pdk_root=pdk_root).nm("nmosi_b") == 1240
+    table = rules.load(pdk_root=pdk_root)
+    assert table.nm("nmosi_b") == 1240
+    assert table.nm("rail_width") == 440
+
+
+def edit_lef(kit, old, new):
+    path = kit / KIT_FIELDS["lef"]
+    text = path.read_text(encoding="utf-8")
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new), encoding="utf-8")
+
+
+def test_kit_site_update_fails(tmp_path):
+    pdk_root, kit = kit_copy(tmp_path)
+    edit_lef(kit, "SIZE        0.48 BY 3.78 ;", "SIZE        0.485 BY 3.78 ;")
+    with pytest.raises(rules.RuleError, match="rule site_width:") as raised:
+        rules.load(pdk_root=pdk_root)
+    assert "site_height" not in str(raised.value)
+
+
+def test_kit_row_height_update_fails(tmp_path):
+    pdk_root, kit = kit_copy(tmp_path)
+    edit_lef(kit, "SIZE        0.48 BY 3.78 ;", "SIZE        0.48 BY 3.785 ;")
+    with pytest.raises(rules.RuleError, match="rule site_height:"):
+        rules.load(pdk_root=pdk_root)
+
+
+def test_kit_rail_update_fails(tmp_path):
+    pdk_root, kit = kit_copy(tmp_path)
+    macro = lef_block(lef_text(), "MACRO", "sg13g2_inv_1")
+    edit_lef(kit, macro, macro.replace("RECT 0 -0.22 1.44 0.22 ;", "RECT 0 -0.225 1.44 0.22 ;"))
+    with pytest.raises(rules.RuleError, match="rule rail_width:"):
+        rules.load(pdk_root=pdk_root)
+
+
+def test_rail_other_than_full_width_is_ignored(tmp_path):
+    pdk_root, kit = kit_copy(tmp_path)
+    macro = lef_block(lef_text(), "MACRO", "sg13g2_inv_1")
+    edit_lef(kit, macro, macro.replace("RECT 0.33 -0.22 0.59 1.21 ;", "RECT 0.33 -0.5 0.59 1.21 ;"))
+    assert rules.load(pdk_root=pdk_root).nm("rail_width") == 440
+
+
+def test_rails_of_two_heights_fail(tmp_path):
+    pdk_root, kit = kit_copy(tmp_path)
+    macro = lef_block(lef_text(), "MACRO", "sg13g2_inv_1")
+    edit_lef(kit, macro, macro.replace("RECT 0 -0.22 1.44 0.22 ;",
+                                       "RECT 0 -0.22 1.44 0.22 ;\n        RECT 0 -0.3 1.44 0.3 ;"))
+    with pytest.raises(rules.RuleError, match="different heights"):
+        rules.load(pdk_root=pdk_root)
 
 
 # Unreadable input
@@ -223,6 +314,7 @@ def broken_input(case, tmp_path):
     json_path = kit / KIT_FIELDS["json"]
     layers_path = kit / KIT_FIELDS["layers"]
     deck_path = kit / KIT_FIELDS["decks"] / "sg13g2_maximal.drc"
+    lef_path = kit / KIT_FIELDS["lef"]
 
     if case == "missing json":
         json_path.unlink()
@@ -240,6 +332,47 @@ def broken_input(case, tmp_path):
         layers = layers_path.read_text(encoding="utf-8")
         layers_path.write_text(layers[: len(layers) // 2], encoding="utf-8")
         return {"pdk_root": pdk_root}, layers_path.name
+    if case == "missing lef":
+        lef_path.unlink()
+        return {"pdk_root": pdk_root}, lef_path.name
+    if case == "truncated lef":
+        lef = lef_path.read_text(encoding="utf-8")
+        lef_path.write_text(lef[: lef.index("END sg13g2_inv_1")], encoding="utf-8")
+        return {"pdk_root": pdk_root}, "no END for MACRO sg13g2_inv_1"
+    if case == "garbled lef size":
+        edit_lef(kit, "SIZE        0.48 BY 3.78 ;", "SIZE        0.48 3.78 ;")
+        return {"pdk_root": pdk_root}, "SIZE of SITE CoreSite"
+    if case == "garbled lef number":
+        edit_lef(kit, "SIZE        0.48 BY 3.78 ;", "SIZE        0,48 BY 3.78 ;")
+        return {"pdk_root": pdk_root}, "'0,48'"
+    if case == "garbled lef rect":
+        macro = lef_block(lef_path.read_text(encoding="utf-8"), "MACRO", "sg13g2_inv_1")
+        edit_lef(kit, macro, macro.replace("RECT 0 -0.22 1.44 0.22 ;", "RECT 0 -0.22 1.44 ;"))
+        return {"pdk_root": pdk_root}, "RECT of PIN VSS of sg13g2_inv_1"
+    if case == "binary lef":
+        lef_path.write_bytes(b"\xff\xfe\x00SITE")
+        return {"pdk_root": pdk_root}, lef_path.name
+    if case == "unknown site":
+        text = edit_entry(text, "[rule.site_width]", "site", '"nosite"')
+        return {"table": write_table(tmp_path, text)}, "SITE nosite"
+    if case == "unknown macro":
+        text = edit_entry(text, "[rule.rail_width]", "macro", '"nomacro"')
+        return {"table": write_table(tmp_path, text)}, "MACRO nomacro"
+    if case == "unknown pin":
+        text = edit_entry(text, "[rule.rail_width]", "pin", '"nopin"')
+        return {"table": write_table(tmp_path, text)}, "PIN nopin"
+    if case == "pin without rail":
+        text = edit_entry(text, "[rule.rail_width]", "pin", '"A"')
+        return {"table": write_table(tmp_path, text)}, "across the full cell width"
+    if case == "unknown dimension":
+        text = edit_entry(text, "[rule.site_width]", "dimension", '"depth"')
+        return {"table": write_table(tmp_path, text)}, "'depth'"
+    if case == "lef entry without site":
+        text = text.replace('site = "CoreSite"\ndimension = "width"\n', 'dimension = "width"\n')
+        return {"table": write_table(tmp_path, text)}, "needs either site and dimension"
+    if case == "lef entry with deck":
+        text = text.replace('[rule.site_height]\n', '[rule.site_height]\ndeck_rule = "NW.a"\n')
+        return {"table": write_table(tmp_path, text)}, 'source "lef" but names deck_rule'
     if case == "garbled table":
         return {"table": CASES / "garbled_table.toml"}, "garbled_table.toml"
     if case == "unknown rule":
@@ -259,7 +392,10 @@ def broken_input(case, tmp_path):
     raise AssertionError(case)
 
 
-BROKEN = ["missing json", "missing deck", "missing layers", "garbled json", "garbled layers",
+BROKEN = ["missing json", "missing deck", "missing layers", "missing lef", "garbled json",
+          "garbled layers", "truncated lef", "garbled lef size", "garbled lef number",
+          "garbled lef rect", "binary lef", "unknown site", "unknown macro", "unknown pin",
+          "pin without rail", "unknown dimension", "lef entry without site", "lef entry with deck",
           "garbled table", "unknown rule", "unknown deck rule", "unknown layer", "nokit",
           "nokit in table"]
 OPTIONS = {"table": "--table", "pdk_root": "--pdk-root", "kit": "--kit"}

@@ -10,7 +10,7 @@ from pathlib import Path
 from cusp import rules as rule_table
 from cusp.layout import netlist
 from cusp.layout.route import Router
-from cusp.layout.row import SITE, LayoutError, RowCell
+from cusp.layout.row import LayoutError, RowCell
 from cusp.layout.stack import Stack
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -26,10 +26,11 @@ def draw(name, schematic_dir=ROOT / "cells", rules=None):
     # size the row from a trial placement
     trial = Stack(RowCell(name, 1, rules), schematic, spec.COLUMNS)
     margin = trial.columns[0].x
-    sites = -(-(trial.right + margin) // SITE)
+    site = trial.cell.site
+    sites = -(-(trial.right + margin) // site)
 
     cell = RowCell(name, sites, rules)
-    offset = (sites * SITE - trial.right - margin) // 2 // 5 * 5
+    offset = (sites * site - trial.right - margin) // 2 // 5 * 5
     stack = Stack(cell, schematic, spec.COLUMNS, left=margin + offset)
     cell.draw_template()
     stack.draw_devices()
@@ -82,6 +83,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="cusp.cells.build")
     parser.add_argument("cells", nargs="*", default=sorted(GENERATORS))
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--schematics", type=Path, default=ROOT / "cells",
+                        help="directory holding CELL.spice (default: cells/)")
     args = parser.parse_args(argv)
 
     out = Path(args.out)
@@ -93,7 +96,7 @@ def main(argv=None):
             status = 2
             continue
         try:
-            cell = draw(name)
+            cell = draw(name, args.schematics)
         except (LayoutError, netlist.NetlistError, rule_table.RuleError) as error:
             print(f"build: error: {error}", file=sys.stderr)
             status = 2
@@ -102,7 +105,7 @@ def main(argv=None):
         os.close(handle)
         cell.write(temporary)
         os.replace(temporary, out / f"{name}.gds")
-        print(f"{name}: {cell.width / 1000:.2f} x 3.78 um")
+        print(f"{name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um")
     return status
 
 

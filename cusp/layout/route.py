@@ -12,7 +12,7 @@ import math
 import klayout.db as db
 from dataclasses import dataclass
 
-from cusp.layout.row import HEIGHT, RAIL, LayoutError
+from cusp.layout.row import LayoutError
 from cusp.layout.stack import SUPPLY
 
 
@@ -106,8 +106,10 @@ class Router:
         g = self.geometry
         stack = self.stack
         width = self.cell.width
-        self.shapes.add(Shape("M1", 0, -RAIL // 2, width, RAIL // 2, "VSS", True))
-        self.shapes.add(Shape("M1", 0, HEIGHT - RAIL // 2, width, HEIGHT + RAIL // 2, "VDD", True))
+        height = self.cell.height
+        half = self.cell.rail // 2
+        self.shapes.add(Shape("M1", 0, -half, width, half, "VSS", True))
+        self.shapes.add(Shape("M1", 0, height - half, width, height + half, "VDD", True))
 
         for column in stack.columns[0::2]:
             stubs = {}
@@ -118,7 +120,7 @@ class Router:
                     if row == "n":
                         low = 0
                     else:
-                        high = HEIGHT
+                        high = height
                 elif net in SUPPLY.values():
                     raise LayoutError(f"{self.cell.name}: {net} on the {row} row "
                                       f"at x={column.x}")

@@ -4,11 +4,6 @@ import klayout.db as db
 
 from cusp import rules as rule_table
 
-# CoreSite of the kit's standard-cell LEF
-SITE = 480
-HEIGHT = 3780
-RAIL = 440
-
 # NWell edge shared with the kit's cells
 NWELL_BOTTOM = 1750
 
@@ -22,8 +17,11 @@ class RowCell:
         if sites < 1:
             raise LayoutError(f"{name}: a cell needs at least one site")
         self.rules = rules or rule_table.load()
+        self.site = self.rules.nm("site_width")
+        self.height = self.rules.nm("site_height")
+        self.rail = self.rules.nm("rail_width")
         self.name = name
-        self.width = sites * SITE
+        self.width = sites * self.site
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
@@ -54,12 +52,14 @@ class RowCell:
     def draw_template(self):
         r = self.rules
         width = self.width
+        height = self.height
+        half_rail = self.rail // 2
         cont = r.nm("Cnt_a")
         half_tap = cont // 2 + r.nm("Cnt_c")
 
         # rails
-        self.box("Metal1.drawing", 0, -RAIL // 2, width, RAIL // 2)
-        self.box("Metal1.drawing", 0, HEIGHT - RAIL // 2, width, HEIGHT + RAIL // 2)
+        self.box("Metal1.drawing", 0, -half_rail, width, half_rail)
+        self.box("Metal1.drawing", 0, height - half_rail, width, height + half_rail)
 
         # substrate tap
         self.box("Activ.drawing", 0, -half_tap, width, half_tap)
@@ -67,22 +67,22 @@ class RowCell:
         self.box("pSD.drawing", -r.nm("pSD_c1"), -tap_psd, width + r.nm("pSD_c1"), tap_psd)
 
         # well tap
-        self.box("Activ.drawing", 0, HEIGHT - half_tap, width, HEIGHT + half_tap)
+        self.box("Activ.drawing", 0, height - half_tap, width, height + half_tap)
 
         # tap contacts, one a site
-        for left in range(0, width, SITE):
-            x = left + SITE // 2
-            for y in (0, HEIGHT):
+        for left in range(0, width, self.site):
+            x = left + self.site // 2
+            for y in (0, height):
                 self.box("Cont.drawing", x - cont // 2, y - cont // 2, x + cont // 2, y + cont // 2)
 
         # NWell and PMOS implant
         well_overlap = r.nm("NW_e")
         self.box("NWell.drawing", -well_overlap, NWELL_BOTTOM,
-                 width + well_overlap, HEIGHT + half_tap + well_overlap)
-        self.box("pSD.drawing", 0, NWELL_BOTTOM, width, HEIGHT - half_tap - r.nm("pSD_d1"))
+                 width + well_overlap, height + half_tap + well_overlap)
+        self.box("pSD.drawing", 0, NWELL_BOTTOM, width, height - half_tap - r.nm("pSD_d1"))
 
         # boundary
-        self.box("prBoundary.boundary", 0, 0, width, HEIGHT)
+        self.box("prBoundary.boundary", 0, 0, width, height)
 
     def pin(self, label, layer, boxes, at=None):
         """Pin shapes over the given metal boxes and the label at one of them."""
@@ -94,8 +94,9 @@ class RowCell:
         self.text(f"{layer}.text", label, (x0 + x1) // 2, (y0 + y1) // 2)
 
     def draw_rail_pins(self):
-        self.pin("VSS", "Metal1", [(0, -RAIL // 2, self.width, RAIL // 2)])
-        self.pin("VDD", "Metal1", [(0, HEIGHT - RAIL // 2, self.width, HEIGHT + RAIL // 2)])
+        half = self.rail // 2
+        self.pin("VSS", "Metal1", [(0, -half, self.width, half)])
+        self.pin("VDD", "Metal1", [(0, self.height - half, self.width, self.height + half)])
 
     def write(self, path):
         options = db.SaveLayoutOptions()

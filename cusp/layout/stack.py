@@ -8,7 +8,7 @@ not fit the schematic fails here rather than in LVS.
 
 from dataclasses import dataclass, field
 
-from cusp.layout.row import HEIGHT, NWELL_BOTTOM, RAIL, LayoutError
+from cusp.layout.row import NWELL_BOTTOM, LayoutError
 
 NMOS_TOP = 1220
 TRACK_PITCH = 420
@@ -30,6 +30,8 @@ class Geometry:
 
     def __init__(self, rules):
         r = rules
+        height = r.nm("site_height")
+        rail = r.nm("rail_width")
         self.cont = r.nm("Cnt_a")
         self.cont_space = r.nm("Cnt_b")
         self.cont_in_activ = r.nm("Cnt_c")
@@ -67,12 +69,12 @@ class Geometry:
         # narrowest NMOS bottom: tap implant plus the implant-to-gate rule
         self.nmos_lowest = self.cont // 2 + self.cont_in_activ + r.nm("pSD_c1") + r.nm("pSD_j")
         # highest PMOS top: poly end cap must clear the well tap
-        self.pmos_highest = (HEIGHT - self.cont // 2 - self.cont_in_activ
+        self.pmos_highest = (height - self.cont // 2 - self.cont_in_activ
                              - r.nm("Gat_d") - self.endcap)
 
         # M2 tracks, two of them on the poly contact rows
-        lowest = RAIL // 2 + self.m1_wide_space + self.via_pad_height // 2
-        highest = HEIGHT - RAIL // 2 - self.m1_wide_space - self.via_pad_height // 2
+        lowest = rail // 2 + self.m1_wide_space + self.via_pad_height // 2
+        highest = height - rail // 2 - self.m1_wide_space - self.via_pad_height // 2
         tracks = []
         y = self.row_a
         while y >= lowest:
