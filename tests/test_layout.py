@@ -24,9 +24,6 @@ CELL = "cusp_tgpff_1"
 PORTS = ("CLK", "D", "Q", "VDD", "VSS")
 STEP = 5
 
-LATIN1_BUG = ("netlist.read decodes the schematic as UTF-8 without catching "
-              "UnicodeDecodeError, so a Latin-1 byte escapes as a traceback")
-
 
 @pytest.fixture(scope="module")
 def table():
@@ -394,7 +391,6 @@ def test_reader_rejects_missing_file(tmp_path):
         netlist.read(tmp_path / "absent.spice", CELL)
 
 
-@pytest.mark.xfail(reason=LATIN1_BUG, strict=True)
 def test_reader_rejects_undecodable_line():
     with pytest.raises(netlist.NetlistError, match="latin1.spice"):
         netlist.read(CASES / "latin1.spice", "latin1")
@@ -476,7 +472,6 @@ def test_build_rejects_missing_schematic(tmp_path, out_dir):
     assert_untouched(out_dir)
 
 
-@pytest.mark.xfail(reason=LATIN1_BUG, strict=True)
 def test_build_rejects_undecodable_schematic(tmp_path, out_dir):
     schematics = tmp_path / "schematics"
     schematics.mkdir()

@@ -56,6 +56,8 @@ def read(path, cell):
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"{path}: cannot read the schematic ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path}: the schematic is not UTF-8 text") from None
 
     lines = []
     for raw in text.splitlines():
@@ -99,9 +101,11 @@ def read(path, cell):
                 raise NetlistError(f"{where}: no {key}")
         if params.get("ng", "1") != "1" or params.get("m", "1") != "1":
             raise NetlistError(f"{where}: the layout draws single devices only")
+        w, l = _nanometres(params["w"], where), _nanometres(params["l"], where)
+        if w <= 0 or l <= 0:
+            raise NetlistError(f"{where}: w and l must be positive")
         if words[0] in devices:
             raise NetlistError(f"{where}: device named twice")
         devices[words[0]] = Device(words[0], MODELS[model], words[1], words[2], words[3],
-                                   words[4], _nanometres(params["w"], where),
-                                   _nanometres(params["l"], where))
+                                   words[4], w, l)
     raise NetlistError(f"{path}: subcircuit {cell} has no .ends")

@@ -238,7 +238,12 @@ class Stack:
             for row in ("n", "p"):
                 if not self.needs_contact(column, row):
                     continue
-                low, high = g.activ_span(row, column.width[row])
+                # a device narrower than a contact gets a dog-bone landing
+                width = max(column.width[row], 2 * half_activ)
+                low, high = g.activ_span(row, width)
+                if width > column.width[row]:
+                    cell.box("Activ.drawing", column.x - half_activ, low,
+                             column.x + half_activ, high)
                 low += g.cont_in_activ
                 high -= g.cont_in_activ
                 count = (high - low + g.cont_space) // (g.cont + g.cont_space)
