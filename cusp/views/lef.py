@@ -11,8 +11,6 @@ import klayout.db as db
 from cusp import rules
 
 SITE = "CoreSite"
-SITE_WIDTH = 480
-ROW_HEIGHT = 3780
 
 LAYER_KEYS = {
     "Metal1": "Metal1.drawing",
@@ -44,13 +42,22 @@ def um(value):
     return f"{sign}{whole}." + f"{fraction:03d}".rstrip("0")
 
 
+def site_dimensions():
+    try:
+        table = rules.load()
+        return table.nm("site_width"), table.nm("site_height")
+    except rules.RuleError as error:
+        raise LefError(str(error)) from None
+
+
 def site_lef():
+    width, height = site_dimensions()
     return (
         HEADER
         + f"\nSITE {SITE}\n"
         + "  CLASS CORE ;\n"
         + "  SYMMETRY Y ;\n"
-        + f"  SIZE {um(SITE_WIDTH)} BY {um(ROW_HEIGHT)} ;\n"
+        + f"  SIZE {um(width)} BY {um(height)} ;\n"
         + f"END {SITE}\n"
         + "\nEND LIBRARY\n"
     )
@@ -239,10 +246,11 @@ class Geometry:
         width, height = self.nm(box.width()), self.nm(box.height())
         if (left, bottom) != (0, 0):
             raise LefError(f"prBoundary of {self.cell.name} starts at ({um(left)}, {um(bottom)}), not at the origin")
-        if width % SITE_WIDTH:
-            raise LefError(f"width {um(width)} um of {self.cell.name} is not a multiple of the {um(SITE_WIDTH)} um site")
-        if height % ROW_HEIGHT:
-            raise LefError(f"height {um(height)} um of {self.cell.name} is not a multiple of the {um(ROW_HEIGHT)} um row")
+        site_width, row_height = site_dimensions()
+        if width % site_width:
+            raise LefError(f"width {um(width)} um of {self.cell.name} is not a multiple of the {um(site_width)} um site")
+        if height % row_height:
+            raise LefError(f"height {um(height)} um of {self.cell.name} is not a multiple of the {um(row_height)} um row")
         return width, height
 
     # Shapes in LEF
