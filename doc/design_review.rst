@@ -29,8 +29,8 @@ This table follows each finding of the design review of the CUSP plan to the tes
      - The CI budget assumed 0.1 s per transistor per 100 ns of simulation, but the measured cost is 0.3 s at a 10 ps step and 1.3 s at 2 ps. With 2 ps steps, 1,200 capture samples and full bisections, CI would take 78 to 216 minutes on 8 cores.
      - serious
      - Timing runs use a 5 ps step, which gives 279.9 ps on a 10-stage chain against 279.6 ps at 1 ps. Bisections start warm inside one ngspice session, the stream runs at 20 ps as a functional check, searches use two-cycle decks, and the study takes 200 samples per replica-path cell and 50 per TG cell. The budget is rebuilt from measured rates (CUSP architecture, section Sign-off and CI).
-     - Every CI run writes its stage times and ``nproc`` to ``build/ci_times.txt``, and a stage past its 8-core budget counts as a defect.
-     - in progress
+     - Every CI run writes its stage times and ``nproc`` to ``build/ci_times.txt`` (``scripts/stage`` and ``.ci/run``), and a stage past its 8-core budget counts as a defect.
+     - yes
    * - R4
      - The first keeper bench held CLK high with D equal to Q and watched K droop for 1 us. Without a keeper, K still settled only 0.4 to 1.4% below VDD at every corner, so the bench could not tell a keeper from none.
      - serious
@@ -42,7 +42,7 @@ This table follows each finding of the design review of the CUSP plan to the tes
      - serious
      - The locked list names every row that may ever stand, including each fault as a listed miss. The project's list copies only the rows that are true now and drops each one once nothing fails under it.
      - The lock check of ``signoff run`` on every CI run.
-     - not yet
+     - yes
    * - R6
      - The kit's ``.spiceinit`` loads its OSDI models from ``$PDK_ROOT/$PDK``, and this machine sets ``PDK=sky130A``. Every ngspice run of the project would then start without a MOS model.
      - moderate
@@ -77,7 +77,42 @@ This table follows each finding of the design review of the CUSP plan to the tes
      - The study configuration was expected to fail its lock check because it had no locked limits file of its own.
      - not a fault
      - A run showed the lock passing, with a note that the study's limits are its own. A locked study limits file was added anyway so that the study runs at the library's corners.
-     - The lock check of ``signoff run`` on the study.
-     - not yet
+     - The lock check of ``signoff run`` on the study (``signoff/study.toml``).
+     - yes
 
 Two questions stayed open after the review, whether the off precharge device's leakage holds K up without a keeper and whether the CG-PTFF window survives slow clock slews. The R4 keeper bench and the R2 pulse bench answer them.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised four cases. None of the parts they concern is built yet, so each one is written below as the rule that part must follow, and the reason of its row in ``signoff/pending`` carries the same rule until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 20 8
+
+   * - No.
+     - Failing case
+     - Rule for the part
+     - Pending row
+     - State
+   * - S1
+     - A pulsed latch is transparent while the pulse is high, so D arriving late inside the pulse is still captured but Q leaves late. A setup time found by capture alone can then be negative by most of the pulse width, and static timing would launch Q earlier than the silicon does.
+     - The characteriser takes setup as the latest D arrival that is captured and keeps CLK to Q within 5% of its value with early D, for every flip-flop and corner.
+     - ``cusp:liberty:*``
+     - not built
+   * - S2
+     - The body-biased cells are trimmed over VBN from -0.3 to +0.3 V, but pulse margin and Liberty are taken at VBN = 0. At +0.3 V the replica is faster and the pulse can fall below the latch's capture width, whose devices stay on the grounded substrate. At -0.3 V the pulse closes later and the true hold time grows.
+     - The pulse bench prints the least margin over VBN of -0.3, 0 and +0.3 V at every corner, and Liberty of the ``_bb`` cells holds the worst setup and hold over that range.
+     - ``cusp:spec:pulse_margin_*bb*``
+     - not built
+   * - S3
+     - In the CG-PTFF the hold time depends on the earlier Q. With D equal to Q at the edge no pulse is due, but a late change of D inside the K window still discharges K and fires the pulse, so hold in that state can exceed the one found from the usual start.
+     - Every setup and hold search of the CG-PTFF starts from both earlier Q states, D equal to Q included, and Liberty holds the worse result.
+     - ``cusp:arcs:cusp_cgpff_1*``
+     - not built
+   * - S4
+     - The replica deck compares only the pairs that carry REPLICA texts, so a pair whose texts are missing or misspelt is skipped, and a cell with no texts at all passes.
+     - Each schematic lists its expected replica pairs by device name, and the deck fails a listed pair that is unmarked, marked once, marked twice or marked on another device.
+     - ``unbuilt:deck:replica``
+     - not built
