@@ -306,13 +306,17 @@ def _number(value):
     return not isinstance(value, bool) and isinstance(value, (int, Decimal))
 
 
-def _rule_entry(kit, table, name, fields):
-    where = f"{table}: rule.{name}"
+def _check_fields(where, fields, allowed):
     if not isinstance(fields, dict):
         raise RuleError(f"{where} is not a table")
-    unknown = set(fields) - RULE_FIELDS
+    unknown = set(fields) - allowed
     if unknown:
         raise RuleError(f"{where} has unknown fields {sorted(unknown)}")
+
+
+def _rule_entry(kit, table, name, fields):
+    where = f"{table}: rule.{name}"
+    _check_fields(where, fields, RULE_FIELDS)
     for field in RULE_FIELDS - {"value"}:
         if field in fields and not isinstance(fields[field], str):
             raise RuleError(f"{where}: {field} must be a string")
@@ -373,11 +377,7 @@ def _lef_reading(kit, where, fields, lef_fields):
 
 def _layer_entry(kit, table, name, fields):
     where = f"{table}: layer.{name}"
-    if not isinstance(fields, dict):
-        raise RuleError(f"{where} is not a table")
-    unknown = set(fields) - LAYER_FIELDS
-    if unknown:
-        raise RuleError(f"{where} has unknown fields {sorted(unknown)}")
+    _check_fields(where, fields, LAYER_FIELDS)
     value = fields.get("value")
     if not (isinstance(value, list) and len(value) == 2
             and all(isinstance(part, int) and not isinstance(part, bool) and part >= 0

@@ -48,7 +48,7 @@ This table follows each finding of the design review of the CUSP plan to the tes
      - moderate
      - Each ngspice run the project starts sets ``PDK=ihp-sg13g2``.
      - A one-inverter deck run with ``PDK=sky130A`` in the environment must give the expected delay, in ``tests/test_spice.py``.
-     - in progress
+     - yes
    * - R7
      - The flow buffers input ports by default. A kit buffer would then drive the wells from port ``vbn`` and hold them at 0 V whatever the port carries, and routed LVS would still pass.
      - moderate
