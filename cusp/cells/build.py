@@ -38,7 +38,7 @@ def draw(name, schematic_dir=ROOT / "cells", rules=None):
     router = Router(stack)
     router.route()
     for port in spec.PORTS:
-        _lengthen(router, port)
+        router.lengthen(port, PORT_LENGTH)
     router.min_area()
     router.draw()
 
@@ -52,31 +52,6 @@ def draw(name, schematic_dir=ROOT / "cells", rules=None):
             cell.pin(port, "Metal2", router.metal(port, "M2"))
     cell.draw_rail_pins()
     return cell
-
-
-def _lengthen(router, net):
-    """Give a one-column port a Metal1 bar the block router can reach."""
-    from cusp.layout.route import Shape
-    g = router.geometry
-    shapes = [s for s in router.shapes.items if s.net == net and s.layer == "M1"]
-    if not shapes:
-        return
-    x = (shapes[0].x0 + shapes[0].x1) // 2
-    low = min(s.y0 for s in shapes)
-    high = max(s.y1 for s in shapes)
-    if high - low >= PORT_LENGTH:
-        return
-    for step in range(0, PORT_LENGTH, 5):
-        for down in (step, PORT_LENGTH - (high - low) - step):
-            if down < 0:
-                continue
-            up = PORT_LENGTH - (high - low) - down
-            if up < 0:
-                continue
-            shape = Shape("M1", x - g.m1_width // 2, low - down, x + g.m1_width // 2, high + up, net)
-            if not router.shapes.conflicts(shape):
-                router.shapes.add(shape)
-                return
 
 
 def main(argv=None):

@@ -54,7 +54,7 @@ class Shapes:
             if other.layer != shape.layer or other is shape:
                 continue
             if shape.layer == "V1":
-                if shape.distance(other) < self.space(shape, other) and other != shape:
+                if shape.distance(other) < self.space(shape, other):
                     return other
                 continue
             # shapes of one net are joined by its own wires, so only other nets count
@@ -83,10 +83,6 @@ def _merged_area(shapes):
     for s in shapes:
         region.insert(db.Box(s.x0, s.y0, s.x1, s.y1))
     return region.merged().area()
-
-
-def b_minus_a(pair):
-    return pair[1] - pair[0]
 
 
 class Router:
@@ -155,9 +151,8 @@ class Router:
             if net in SUPPLY.values():
                 raise LayoutError(f"{self.cell.name}: a gate is tied to {net}")
 
-    def _wire(self, x, low, high, net, fixed=False, width=None):
-        g = self.geometry
-        half = (width or g.m1_width) // 2
+    def _wire(self, x, low, high, net, fixed=False):
+        half = self.geometry.m1_width // 2
         shape = Shape("M1", x - half, low, x + half, high, net)
         if fixed:
             clash = self.shapes.conflicts(shape)
@@ -244,7 +239,7 @@ class Router:
 
         # two tracks joined at one column
         pairs = [(a, b) for a in tracks for b in tracks if a < b]
-        pairs.sort(key=lambda pair: (b_minus_a(pair), tracks.index(pair[0]) + tracks.index(pair[1])))
+        pairs.sort(key=lambda pair: (pair[1] - pair[0], tracks.index(pair[0]) + tracks.index(pair[1])))
         for first, second in pairs:
             both = [pin for pin in pins if {first, second} <= reach[id(pin)]]
             if any(not ({first, second} & reach[id(pin)]) for pin in pins):
@@ -286,7 +281,8 @@ class Router:
     def route(self):
         nets = sorted(self.pins, key=lambda n: -self._span(n))
         if not self._search(nets, 0):
-            raise LayoutError(f"{self.cell.name}: no track assignment found")
+            raise LayoutError(f"{self.cell.name}: no track assignment found "
+                              f"(last net tried: {self.failed})")
         return self.routes
 
     def _span(self, net):
@@ -324,35 +320,47 @@ class Router:
 
     # finishing
 
+    def _column(self, net, x):
+        return [s for s in self.shapes.items
+                if s.layer == "M1" and s.net == net and not s.wide and (s.x0 + s.x1) // 2 == x]
+
+    def _grow(self, net, x, extra, why):
+        """Lengthen the Metal1 of a net at column x by extra, split between up and down."""
+        g = self.geometry
+        shapes = self._column(net, x)
+        low = min(s.y0 for s in shapes)
+        high = max(s.y1 for s in shapes)
+        extra = -(-extra // 5) * 5
+        for step in range(0, extra // 2 + 5, 5):
+            for down in (step, extra - step):
+                shape = Shape("M1", x - g.m1_width // 2, low - down, x + g.m1_width // 2,
+                              high + extra - down, net)
+                if not self.shapes.conflicts(shape):
+                    self.shapes.add(shape)
+                    return
+        raise LayoutError(f"{self.cell.name}: Metal1 of {net} at x={x} {why} and cannot grow")
+
     def min_area(self):
         """Grow short Metal1 columns up or down until they meet M1.d."""
         g = self.geometry
-        by_net_column = {}
-        for shape in self.shapes.items:
-            if shape.layer != "M1" or shape.wide:
-                continue
-            x = (shape.x0 + shape.x1) // 2
-            by_net_column.setdefault((shape.net, x), []).append(shape)
-        for (net, x), shapes in by_net_column.items():
-            if net in SUPPLY.values():
-                continue
-            low = min(s.y0 for s in shapes)
-            high = max(s.y1 for s in shapes)
-            area = _merged_area(shapes)
-            if area >= g.m1_area:
-                continue
-            need = -(-(g.m1_area - area) // g.m1_width)
-            need = -(-need // 5) * 5 + 5
-            for low_new, high_new in ((low, high + need), (low - need, high),
-                                      (low - need // 2 - 5, high + need // 2 + 5)):
-                shape = Shape("M1", x - g.m1_width // 2, low_new, x + g.m1_width // 2,
-                              high_new, net)
-                if not self.shapes.conflicts(shape):
-                    self.shapes.add(shape)
-                    break
-            else:
-                raise LayoutError(f"{self.cell.name}: Metal1 of {net} at x={x} is below "
-                                  "the minimum area and cannot grow")
+        columns = {(s.net, (s.x0 + s.x1) // 2) for s in self.shapes.items
+                   if s.layer == "M1" and not s.wide and s.net not in SUPPLY.values()}
+        for net, x in sorted(columns):
+            area = _merged_area(self._column(net, x))
+            if area < g.m1_area:
+                self._grow(net, x, -(-(g.m1_area - area) // g.m1_width) + 5,
+                           "is below the minimum area")
+
+    def lengthen(self, net, length):
+        """Give a one-column net a Metal1 bar of at least the given length."""
+        xs = {(s.x0 + s.x1) // 2 for s in self.shapes.items if s.net == net and s.layer == "M1"}
+        if len(xs) != 1:
+            return
+        x = xs.pop()
+        shapes = self._column(net, x)
+        span = max(s.y1 for s in shapes) - min(s.y0 for s in shapes)
+        if span < length:
+            self._grow(net, x, length - span, f"is shorter than {length} nm")
 
     def draw(self):
         layers = {"M1": "Metal1.drawing", "M2": "Metal2.drawing", "V1": "Via1.drawing"}
