@@ -6,11 +6,14 @@ export FLOW_HOME ?= /opt/orfs/flow
 CELLS := cusp_tgpff_1 cusp_rppff_1
 STAGE := scripts/stage
 
-.PHONY: all check test cells lef trial views signoff pending clean
+CORNERS := tt ss ff
+JOBS ?= $(shell nproc)
 
-all: cells lef trial signoff
+.PHONY: all check test cells lef trial lib views signoff pending clean
 
-check: test cells lef trial signoff
+all: cells lef trial lib signoff
+
+check: test cells lef trial lib signoff
 
 test:
 	$(STAGE) test $(PYTHON) -m pytest -q tests
@@ -32,9 +35,24 @@ trial: lef
 	  openroad -exit -no_init block/trial.tcl > build/trial/openroad.log 2>&1; status=$$?; \
 	  cat build/trial/report.txt || tail -20 build/trial/openroad.log; exit $$status'
 
+# Liberty of every corner from the extracted netlists, and the Verilog models from tt
+lib: cells lef
+	mkdir -p build/lib build/verilog
+	$(STAGE) lib sh -c 'signoff extract signoff/cusp.toml $(CELLS) > build/lib/extract.log && \
+	  $(PYTHON) -m cusp.characterise.flop $(CELLS) --corner $(CORNERS) --jobs $(JOBS) --out build/char && \
+	  for corner in $(CORNERS); do \
+	    $(PYTHON) -m cusp.characterise.liberty build/char/*/$$corner.json --corner $$corner \
+	      --lef build/lef -o build/lib/cusp_$$corner.lib || exit 2; done && \
+	  for cell in $(CELLS); do \
+	    $(PYTHON) -m cusp.views.verilog build/lib/cusp_tt.lib $$cell \
+	      --describe "$$(sed -n "s|^// $$cell: ||p" cells/$$cell.v | head -1)" \
+	      -o build/verilog/$$cell.v || exit 2; done'
+
 # copy rebuilt views over the committed ones
 views: lef
 	cp build/lef/*.lef lef/
+	if [ -d build/lib ]; then mkdir -p lib && cp build/lib/*.lib lib/; fi
+	if [ -d build/verilog ]; then cp build/verilog/*.v cells/; fi
 
 signoff:
 	$(STAGE) signoff-cusp signoff run signoff/cusp.toml

@@ -151,10 +151,12 @@ def run(
     seed: int = SEED,
     max_steps: int = MAX_STEPS,
     expect: tuple[str, ...] = (),
+    may_fail: tuple[str, ...] = (),
 ) -> dict[str, float]:
     """Run a deck body in batch mode and return its measures and printed scalars.
 
     Names come back lower case. `corner=None` adds no model or supply lines.
+    Measures named in `may_fail` may fail, as they do inside a search.
     """
     if folder is None:
         RUN_ROOT.mkdir(parents=True, exist_ok=True)
@@ -193,6 +195,7 @@ def run(
         raise SpiceError(f"ngspice reported: {errors[0]}", folder, log)
     if done.returncode != 0:
         raise SpiceError(f"ngspice exited with status {done.returncode}", folder, log)
+    failed = [name for name in failed if name.lower() not in {n.lower() for n in may_fail}]
     if failed:
         raise MeasureError(sorted(set(failed)), values, folder, log)
     missing = [name for name in expect if name.lower() not in values]

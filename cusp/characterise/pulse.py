@@ -96,7 +96,7 @@ class Cell:
         return found
 
 
-def read_cell(path: str | Path, name: str | None = None) -> Cell:
+def read_cell(path: str | Path, name: str | None = None, inner: tuple[str, ...] = INNER_NETS) -> Cell:
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist {path} not found")
@@ -129,7 +129,7 @@ def read_cell(path: str | Path, name: str | None = None) -> Cell:
     unknown = [port for port in ports if port.upper() not in {*PORTS, "VBN"}]
     if missing or unknown:
         raise NetlistError(f"{path}: {cell_name} ports {' '.join(ports)}; missing {missing}, unknown {unknown}")
-    absent = [net for net in INNER_NETS if net not in cell.nets()]
+    absent = [net for net in inner if net not in cell.nets()]
     if absent:
         raise NetlistError(f"{path}: {cell_name} has no net {', '.join(absent)}")
     return cell

@@ -1,0 +1,208 @@
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cusp.characterise import flop, liberty
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+IDEAL = CASES / "ideal_pff.spice"
+
+# the ideal latch: Q follows D with this time constant while the window is open
+TAU = (0.749e-12 + flop.CONSTRAINT_LOAD * 1e-12) / 2.5e-3
+WINDOW = 1e-9
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@pytest.fixture
+def ideal(monkeypatch, tmp_path):
+    # two slews, and a 1 ps step, which the ideal latch's hard window needs
+    monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186, 0.1))
+    monkeypatch.setattr(flop, "SEARCH_STEP", 1e-12)
+    monkeypatch.setattr(flop, "ROOT", tmp_path)
+    return flop.Flop("ideal_pff", IDEAL)
+
+
+def _hold_moving():
+    # Q falls from 1 as exp(-t/tau), then D rises at x and Q heads back up until the window shuts
+    low, high = TAU * math.log(10), WINDOW
+    for _ in range(60):
+        x = (low + high) / 2
+        at_close = 1 - (1 - math.exp(-x / TAU)) * math.exp(-(WINDOW - x) / TAU)
+        low, high = (low, x) if at_close <= flop.RAIL_BAND else (x, high)
+    return high
+
+
+@needs_ngspice
+def test_setup_is_the_five_percent_push_out(ideal):
+    table = flop.run_search(ideal, "tt", flop.Search("setup", "rise", 0))["table"]
+    expected = -flop.PUSH_OUT * TAU * math.log(2)
+    assert table[0][0] * 1e-9 == pytest.approx(expected, abs=2e-12)
+
+
+@needs_ngspice
+def test_setup_moves_with_the_push_out_limit(ideal, monkeypatch):
+    tight = flop.run_search(ideal, "tt", flop.Search("setup", "rise", 0))["table"][0][0]
+    monkeypatch.setattr(flop, "PUSH_OUT", 2 * flop.PUSH_OUT)
+    loose = flop.run_search(ideal, "tt", flop.Search("setup", "rise", 0))["table"][0][0]
+    # twice the limit lets D come later by another 5% of the delay
+    assert (tight - loose) * 1e-9 == pytest.approx(0.05 * TAU * math.log(2), abs=2e-12)
+
+
+@needs_ngspice
+def test_hold_with_q_held(ideal):
+    table = flop.run_search(ideal, "tt", flop.Search("hold", "rise", 0))["table"]
+    expected = WINDOW - TAU * math.log(1 / (1 - flop.RAIL_BAND))
+    assert table[0][0] * 1e-9 == pytest.approx(expected, abs=2e-12)
+
+
+@needs_ngspice
+def test_hold_with_q_moving(ideal):
+    table = flop.run_search(ideal, "tt", flop.Search("hold", "rise", 1))["table"]
+    assert table[0][0] * 1e-9 == pytest.approx(_hold_moving(), abs=2e-12)
+
+
+@needs_ngspice
+def test_search_out_of_range_fails(ideal, monkeypatch):
+    # a hold near 1 ns cannot be found below 0.5 ns
+    monkeypatch.setitem(flop.SEARCH_RANGE, "hold", (-0.2e-9, 0.5e-9))
+    with pytest.raises(flop.CharacteriseError, match="did not close"):
+        flop.run_search(ideal, "tt", flop.Search("hold", "rise", 0))
+
+
+def test_both_states_only_where_asked():
+    plain = flop.searches(flop.Flop("a", IDEAL))
+    gated = flop.searches(flop.Flop("a", IDEAL, both_states=True))
+    assert {(s.kind, s.edge) for s in plain} == {(k, e) for k in ("setup", "hold") for e in ("rise", "fall")}
+    assert all(s.start != s.captured for s in plain)
+    assert len(gated) == 2 * len(plain)
+    assert {s.start for s in gated if (s.kind, s.edge) == ("setup", "rise")} == {0, 1}
+
+
+def _results(cell, tables):
+    """Results as characterise() collects them, with the given constraint tables by search."""
+    size = len(flop.CONSTRAINT_SLEWS)
+    row = {"cell_rise": [0.2] * 7, "cell_fall": [0.2] * 7, "rise_transition": [0.1] * 7,
+           "fall_transition": [0.1] * 7, "rise_power": [0.03] * 7, "fall_power": [0.03] * 7,
+           "clock_rise_power": 0.02, "clock_fall_power": 0.01, "data_rise_power": 0.001,
+           "data_fall_power": 0.005, "data_rise_capacitance": 0.003, "data_fall_capacitance": 0.003,
+           "clock_rise_capacitance": 0.002, "clock_fall_capacitance": 0.002}
+    results = {("delay", slew): row for slew in flop.SLEWS}
+    for search in flop.searches(cell):
+        results[("search", search)] = {"table": tables.get(search, [[0.1] * size for _ in range(size)])}
+    for captured in (0, 1):
+        results[("mpw", (True, captured))] = {"table": [0.2] * size}
+        results[("mpw", (False, captured))] = {"table": [0.3] * size}
+    results[("leakage", None)] = {"states": [{"when": (0, 0, 0), "power": 300.0}]}
+    return results
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_constraint_takes_the_worse_state(worse):
+    cell = flop.Flop("cusp_cgpff_1", IDEAL, both_states=True)
+    size = len(flop.CONSTRAINT_SLEWS)
+    low = [[0.1] * size for _ in range(size)]
+    high = [[0.1] * size for _ in range(size)]
+    high[1][2] = 0.25
+    tables = {flop.Search("setup", "rise", worse): high, flop.Search("setup", "rise", 1 - worse): low}
+    figure = flop.assemble(cell, "tt", _results(cell, tables))
+    assert figure["setup_rise"][1][2] == 0.25
+    assert figure["setup_rise"][0][0] == 0.1
+
+
+def test_step_grows_only_past_the_smallest_load():
+    assert flop.step_for(flop.LOADS[0]) == flop.STEP
+    assert flop.step_for(flop.LOADS[1]) == flop.STEP_LARGE
+
+
+def test_delay_figures_refuse_a_missing_measure():
+    with pytest.raises(flop.CharacteriseError, match="no value"):
+        flop.read_delays({}, 1.2, 0.0186, (0.001,))
+
+
+def test_delay_figures_refuse_q_that_did_not_settle():
+    values = {"qa_0": 1.0, "qb_0": 0.0}
+    with pytest.raises(flop.CharacteriseError, match="did not settle"):
+        flop.read_delays(values, 1.2, 0.0186, (0.001,))
+
+
+def test_characterise_refuses_a_missing_netlist(tmp_path, capsys):
+    assert flop.main(["cusp_tgpff_1", "--extracted", str(tmp_path), "--corner", "tt"]) == 2
+    assert "not found" in capsys.readouterr().err
+
+
+def test_characterise_refuses_an_unknown_corner(tmp_path, capsys):
+    shutil.copy(IDEAL, tmp_path / "ideal_pff.spice")
+    assert flop.main(["ideal_pff", "--extracted", str(tmp_path), "--corner", "nokit"]) == 2
+    assert "unknown corner" in capsys.readouterr().err
+
+
+# Liberty
+
+def _figure(tmp_path, cell="cusp_tgpff_1", corner="tt"):
+    figure = flop.assemble(flop.Flop(cell, IDEAL), corner, _results(flop.Flop(cell, IDEAL), {}))
+    path = tmp_path / f"{cell}.{corner}.json"
+    path.write_text(json.dumps(figure))
+    return path
+
+
+def _lef(tmp_path, cell="cusp_tgpff_1"):
+    (tmp_path / f"{cell}.lef").write_text(
+        f"MACRO {cell}\n  CLASS CORE ;\n  SIZE 12.96 BY 3.78 ;\nEND {cell}\n")
+    return tmp_path
+
+
+def test_liberty_reads_back(tmp_path):
+    text = liberty.build("tt", [_figure(tmp_path)], _lef(tmp_path))
+    parsed = liberty.parse_liberty(text)
+    cell = parsed.get_group("cell", "cusp_tgpff_1")
+    assert cell["area"] == pytest.approx(12.96 * 3.78)
+    q = cell.get_group("pin", "Q")
+    assert q["max_capacitance"] == max(flop.LOADS)
+    assert parsed["time_unit"] == "1ns"
+
+
+def test_liberty_refuses_another_corner(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="not ss"):
+        liberty.build("ss", [_figure(tmp_path)], _lef(tmp_path))
+
+
+def test_liberty_refuses_a_missing_size(tmp_path):
+    (tmp_path / "cusp_tgpff_1.lef").write_text("MACRO cusp_tgpff_1\nEND cusp_tgpff_1\n")
+    with pytest.raises(liberty.LibertyError, match="no SIZE"):
+        liberty.build("tt", [_figure(tmp_path)], tmp_path)
+
+
+def test_liberty_keeps_the_old_file_on_garbled_figures(tmp_path, capsys):
+    out = tmp_path / "cusp_tt.lib"
+    out.write_text("old\n")
+    bad = tmp_path / "bad.json"
+    bad.write_text("{ not json")
+    assert liberty.main([str(bad), "--corner", "tt", "--lef", str(_lef(tmp_path)), "-o", str(out)]) == 2
+    assert out.read_text() == "old\n"
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_liberty_refuses_figures_without_a_table(tmp_path):
+    path = _figure(tmp_path)
+    figure = json.loads(path.read_text())
+    del figure["hold_fall"]
+    path.write_text(json.dumps(figure))
+    with pytest.raises(liberty.LibertyError, match="no hold_fall"):
+        liberty.build("tt", [path], _lef(tmp_path))
+
+
+def test_characterise_refuses_ports_out_of_order(tmp_path, capsys):
+    text = IDEAL.read_text().replace(".subckt ideal_pff CLK D Q VDD VSS", ".subckt ideal_pff D CLK Q VDD VSS")
+    (tmp_path / "ideal_pff.spice").write_text(text)
+    assert flop.main(["ideal_pff", "--extracted", str(tmp_path), "--corner", "tt"]) == 2
+    assert "expected CLK D Q VDD VSS" in capsys.readouterr().err
+
+
+def test_characterise_refuses_a_netlist_that_is_not_text(tmp_path, capsys):
+    (tmp_path / "ideal_pff.spice").write_bytes(b"\xff\xfe\x00garbled")
+    assert flop.main(["ideal_pff", "--extracted", str(tmp_path), "--corner", "tt"]) == 2
+    assert "not text" in capsys.readouterr().err

@@ -8,8 +8,8 @@ The decks answer three questions the kit's checks do not ask. Does every isolate
 
 | cell | function | pins | state |
 |---|---|---|---|
-| cusp_tgpff_1 | TG pulsed latch, AND-type pulse generator | CLK D Q VDD VSS | drawn |
-| cusp_rppff_1 | replica-path pulse-triggered flip-flop | CLK D Q VDD VSS | drawn |
+| cusp_tgpff_1 | TG pulsed latch, AND-type pulse generator | CLK D Q VDD VSS | drawn, characterised |
+| cusp_rppff_1 | replica-path pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
 | cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | schematic only |
 | cusp_tgpff_bb_1, cusp_rppff_bb_1, cusp_cgpff_bb_1 | body-biased variants | + VBN | not drawn |
 | cusp_isotap_1 | isolated p-well tap | VBN VDD VSS | not drawn |
@@ -26,6 +26,14 @@ A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pa
 
 A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.replica`, one line of pair name, latch device and replica device each). The generator puts `REPLICA:<pair>:ref` on the latch device's gate and `REPLICA:<pair>:copy` on the replica's gate, as text on the kit's TEXT layer (63/0), and stops when a listed device is missing. Magic's SG13G2 tech reads that layer as comments, so the markers change neither extraction nor LVS.
 
+## Characterisation
+
+`make lib` extracts each drawn flip-flop with `signoff extract` and characterises that netlist with our own ngspice runs (`cusp/characterise/flop.py`), at tt, ss and ff, on the kit's grids: CLK slew 0.0186 to 2.507 ns by Q load 0.001 to 0.3 pF for CLK to Q delay, Q slew and internal energy, and D slew by CLK slew (0.0186 to 2.507 ns, 4 by 4) for setup and hold. `cusp/characterise/liberty.py` writes one library for each corner (`lib/cusp_tt.lib`, `lib/cusp_ss.lib`, `lib/cusp_ff.lib`) and `cusp/views/verilog.py` writes each cell's Verilog model with a `specify` block from the tt library. Both are generated and committed, and `signoff` checks that a rebuild gives the same files.
+
+A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for an early D. Hold is the earliest D edge after the clock edge that leaves the captured value in place: once Q has come within 10% of its rail, it stays there. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail.
+
+Each constraint table is searched in one ngspice session. The first point is bisected over its whole range, and every later one starts from a window round a prediction from the points already found, then bisects to 1 ps. Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Searches take 15 ps, which moved the hold table of cusp_tgpff_1 at tt by up to 4 ps against 5 ps. Leakage is the supply current of each of the eight CLK, D and Q states after 2 us, because the floating nodes of the stacks settle for hundreds of ns. The characteriser's own definitions are tested on an ideal pulsed latch whose setup and hold follow from its time constant (`tests/test_characterise.py`).
+
 The routing trial in `block/` checks that a block router really reaches the pins. It places chains of each drawn flip-flop with kit buffers and inverters at all seven offsets of the cell against the Metal2 tracks, in both row orientations, and routes them with OpenROAD on the ihp-sg13g2 platform (`block/README.md`).
 
 ## Tools
@@ -35,6 +43,9 @@ The routing trial in `block/` checks that a block router really reaches the pins
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and benches. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is listed in `signoff/pending`. |
 | KLayout (`klayout.db` in Python 3.11) | drawing cells, writing LEF, the QA decks |
 | ngspice with the kit's PSP models | design runs and characterisation, through `cusp/spice.py` |
+| liberty-parser 0.0.29 (PyPI) | writing the Liberty files and reading them back |
+| lctime (PyPI) | not used: the package index refused to serve it here (HTTP 403), so it could not be tried on a pulsed flip-flop, and the library is characterised by our own ngspice runs |
+| Yosys | reading the Verilog models in the tests |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`) | the routing trial |
 | pytest | the project's own tests |
@@ -45,7 +56,7 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell and its LEF into `build/`, runs the routing trial and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
+| `make` | builds every cell and its LEF into `build/`, runs the routing trial, characterises the drawn flip-flops and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
 | `make check` | runs the tests, then everything `make` does; this is what `.ci/run` calls after installing pytest and the klayout module |
 
-`make views` copies rebuilt LEF files over the committed ones in `lef/`. Each stage writes its wall time, its CPU seconds (user and system time of every process it ran), its exit status and `nproc` to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.
+`make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `cells/`. Each stage writes its wall time, its CPU seconds (user and system time of every process it ran), its exit status and `nproc` to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.
