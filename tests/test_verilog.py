@@ -12,7 +12,7 @@ from cusp.views import verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "tests" / "cases" / "verilog" / "verilog_case.lib"
-HAND_MODEL = ROOT / "cells" / "cusp_tgpff_1.v"
+HAND_MODEL = ROOT / "tests" / "cases" / "verilog" / "hand_model.v"
 CELL = "cusp_tgpff_1"
 
 
