@@ -17,7 +17,7 @@ module cusp_tgpff_1 (CLK, D, Q);
 	specify
 		// delays at 0.0966 ns CLK slew, 0.0234 pF Q load
 		(posedge CLK => (Q +: D)) = (0.327, 0.307);
-		$setup(D, posedge CLK, 1.109);
+		$setup(D, posedge CLK, 1.108);
 		$hold(posedge CLK, D, 1.197);
 		// Yosys read_verilog -specify refuses $width, so it does not see these
 `ifndef YOSYS

@@ -41,6 +41,8 @@ LOW_TIME = 1.5e-9
 # D moves this long before the clock ramp, once the clock's fall has died down
 DATA_LEAD = 0.35e-9
 LOAD_TIME = 20e-9
+# the high phase at each corner, as a share of the slow corner's
+PACE = {"tt": 0.65, "ss": 1.0, "ff": 0.5}
 
 # constraint searches
 CONSTRAINT_LOAD = 0.001
@@ -119,6 +121,7 @@ class EdgePlan:
 
     slew: float
     load: float
+    pace: float = 1.0
 
     @property
     def ramp(self) -> float:
@@ -126,7 +129,7 @@ class EdgePlan:
 
     @property
     def high(self) -> float:
-        return self.ramp + HIGH_TIME + LOAD_TIME * self.load
+        return self.ramp + self.pace * (HIGH_TIME + LOAD_TIME * self.load)
 
     @property
     def low(self) -> float:
@@ -165,7 +168,7 @@ def _data(plan: EdgePlan, vdd: float) -> str:
                  (plan.data(2) - half, vdd), (plan.data(2) + half, 0.0)])
 
 
-def delay_deck(flop: Flop, vdd: float, slew: float, loads: tuple[float, ...]) -> str:
+def delay_deck(flop: Flop, vdd: float, slew: float, loads: tuple[float, ...], pace: float = 1.0) -> str:
     """One session for one input slew: a transient for each load.
 
     The first run also clocks once with Q held, for the clock's own energy, and
@@ -173,7 +176,7 @@ def delay_deck(flop: Flop, vdd: float, slew: float, loads: tuple[float, ...]) ->
     """
     mid, low, high = vdd / 2, vdd * LOW, vdd * HIGH
     lines = [f"* {flop.name} delay, slew {slew} ns", flop.include(), *supplies(vdd)]
-    plan = EdgePlan(slew, max(loads))
+    plan = EdgePlan(slew, max(loads), pace)
     lines += [f"VCLK CLK 0 {_clock(plan, vdd)}", f"VD D 0 {_data(plan, vdd)}",
               flop.instance(), f"CL Q 0 {loads[0]}p", ".control"]
     half = plan.ramp / 2
@@ -277,8 +280,19 @@ def _grid_order() -> list[tuple[int, int]]:
 
 
 def _prediction(i: int, j: int, done: set) -> str | None:
+    """A ngspice expression for point (i, j) from the points already found.
+
+    Inside the grid the plane through three neighbours; along an edge a straight
+    line through the two points before, over the ramp time; next to the first
+    point a copy of it.
+    """
     if {(i - 1, j), (i, j - 1), (i - 1, j - 1)} <= done:
         return f"r_{i - 1}_{j} + r_{i}_{j - 1} - r_{i - 1}_{j - 1}"
+    for (a, b), (c, d), slews, k in (((i - 1, j), (i - 2, j), CONSTRAINT_SLEWS, i),
+                                     ((i, j - 1), (i, j - 2), CONSTRAINT_SLEWS, j)):
+        if {(a, b), (c, d)} <= done:
+            scale = (slews[k] - slews[k - 1]) / (slews[k - 1] - slews[k - 2])
+            return f"r_{a}_{b} + (r_{a}_{b} - r_{c}_{d}) * {scale:.6g}"
     if (i - 1, j) in done:
         return f"r_{i - 1}_{j}"
     if (i, j - 1) in done:
@@ -286,29 +300,40 @@ def _prediction(i: int, j: int, done: set) -> str | None:
     return None
 
 
-def search_sources(search: Search, vdd: float) -> list[str]:
-    """CLK and D with the measured edge at te, its ramp rc, and the D edge tx before (setup) or after (hold) it."""
-    start = search.start * vdd
+def _levels(search: Search, vdd: float) -> tuple[float, float, float]:
+    """D before the init edge, before the measured D edge, and after it."""
     if search.kind == "setup":
-        before, after = (1 - search.captured) * vdd, search.captured * vdd
-        centre = "te-tx"
-    else:
-        before, after = search.captured * vdd, (1 - search.captured) * vdd
-        centre = "te+tx"
+        return search.start * vdd, (1 - search.captured) * vdd, search.captured * vdd
+    return search.start * vdd, search.captured * vdd, (1 - search.captured) * vdd
+
+
+def _clock_head(vdd: float) -> str:
+    """The init pulse that sets Q, as PWL points."""
+    return (f"0 0 {_number(INIT_RISE)} 0 {_number(INIT_RISE + INIT_EDGE)} {vdd:g} "
+            f"{_number(INIT_RISE + INIT_WIDTH)} {vdd:g} {_number(INIT_RISE + INIT_WIDTH + INIT_EDGE)} 0")
+
+
+def search_sources(search: Search, vdd: float) -> list[str]:
+    """CLK and D as first drawn; each run moves their measured edges with alter."""
+    start, before, after = _levels(search, vdd)
     settle = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
-    clock = (f"PWL(0 0 {_number(INIT_RISE)} 0 {_number(INIT_RISE + INIT_EDGE)} {vdd:g} "
-             f"{_number(INIT_RISE + INIT_WIDTH)} {vdd:g} "
-             f"{_number(INIT_RISE + INIT_WIDTH + INIT_EDGE)} 0 {{te-rc/2}} 0 {{te+rc/2}} {vdd:g})")
-    data = (f"PWL(0 {_number(start)} {_number(settle)} {_number(start)} "
-            f"{_number(settle + INIT_EDGE)} {_number(before)} "
-            f"{{{centre}-rd/2}} {_number(before)} {{{centre}+rd/2}} {_number(after)})")
-    return [".param tx=0 te=5n rc=30p rd=30p", f"VCLK CLK 0 {clock}", f"VD D 0 {data}"]
+    clock = f"PWL({_clock_head(vdd)} 5n 0 5.1n {vdd:g})"
+    data = (f"PWL(0 {start:g} {_number(settle)} {start:g} {_number(settle + INIT_EDGE)} {before:g} "
+            f"4n {before:g} 4.1n {after:g})")
+    return [f"VCLK CLK 0 {clock}", f"VD D 0 {data}"]
+
+
+def _data_head(search: Search, vdd: float) -> str:
+    start, before, _ = _levels(search, vdd)
+    settle = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
+    return f"0 {start:g} {_number(settle)} {start:g} {_number(settle + INIT_EDGE)} {before:g}"
 
 
 def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
     """Run the cell with the D edge at x, and set ok to 1 where Q ends as it must.
 
-    The clock edge moves with x, so each run is only as long as its own D edge needs.
+    The clock edge moves with x, so each run is only as long as its own D edge
+    needs. The sources are changed with alter, which needs no reset.
     """
     band = RAIL_BAND * vdd
     sign = "-" if search.kind == "setup" else "+"
@@ -321,7 +346,11 @@ def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
              f"let tstop = te_v + rc_v / 2 + {_number(SETTLE)}",
              f"if dc + rd_v / 2 + {_number(SETTLE)} gt tstop",
              f"let tstop = dc + rd_v / 2 + {_number(SETTLE)}", "end",
-             "alterparam tx = $&x", "alterparam te = $&te_v", "reset",
+             "let c1 = te_v - rc_v / 2", "let c2 = te_v + rc_v / 2",
+             "let d1 = dc - rd_v / 2", "let d2 = dc + rd_v / 2",
+             f"alter @vclk[pwl] = [ {_clock_head(vdd)} $&c1 0 $&c2 {vdd:g} ]",
+             f"alter @vd[pwl] = [ {_data_head(search, vdd)} $&d1 {_levels(search, vdd)[1]:g} "
+             f"$&d2 {_levels(search, vdd)[2]:g} ]",
              f"tran {_number(SEARCH_STEP)} $&tstop 0 {_number(SEARCH_STEP)}",
              # the init edge must have left Q at its earlier state
              "meas tran qs find v(q) at=$&begin",
@@ -362,15 +391,13 @@ def search_deck(flop: Flop, search: Search, vdd: float) -> str:
     lines += [f"let r_{i}_{j} = 0" for i, j in points]
     lines += [f"let {name} = 0" for name in
               ("lo", "hi", "x", "n", "go", "ok", "ref", "lim", "bad", "guess", "shift",
-               "te_v", "rc_v", "rd_v", "dc", "begin", "tstop")]
+               "te_v", "rc_v", "rd_v", "dc", "begin", "tstop", "c1", "c2", "d1", "d2")]
 
     done = set()
     for i, j in points:
         clock_slew, data_slew = CONSTRAINT_SLEWS[j], CONSTRAINT_SLEWS[i]
         tag = f"r_{i}_{j}"
         lines += [f"* point {i} {j}",
-                  f"alterparam rc = {_number(ramp(clock_slew))}",
-                  f"alterparam rd = {_number(ramp(data_slew))}",
                   f"let rc_v = {_number(ramp(clock_slew))}",
                   f"let rd_v = {_number(ramp(data_slew))}"]
 
@@ -436,7 +463,7 @@ def run_search(flop: Flop, corner: str, search: Search) -> dict:
 
 def run_delay(flop: Flop, corner: str, slew: float) -> dict:
     vdd = spice.corner(corner).vdd
-    deck = delay_deck(flop, vdd, slew, LOADS)
+    deck = delay_deck(flop, vdd, slew, LOADS, PACE[corner])
     values = spice.run(deck, folder=_folder(flop, corner, f"delay_{slew}"), corner=corner)
     return read_delays(values, vdd, slew, LOADS)
 
@@ -457,38 +484,39 @@ def mpw_deck(flop: Flop, vdd: float, high: bool, captured: int) -> str:
     band = RAIL_BAND * vdd
     settle = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
     if high:
-        # init edge sets Q = 0, then the measured pulse from te to te + w
-        clock = (f"PWL(0 0 {_number(INIT_RISE)} 0 {_number(INIT_RISE + INIT_EDGE)} {vdd:g} "
-                 f"{_number(INIT_RISE + INIT_WIDTH)} {vdd:g} "
-                 f"{_number(INIT_RISE + INIT_WIDTH + INIT_EDGE)} 0 "
-                 f"{{te-rc/2}} 0 {{te+rc/2}} {vdd:g} {{te+w-rc/2}} {vdd:g} {{te+w+rc/2}} 0)")
+        # init edge sets Q, then the measured pulse from te to te + w
+        head = _clock_head(vdd)
+        levels = (0, vdd, vdd, 0)
     else:
         # high from the init edge to te, low for w, then the capturing edge
-        clock = (f"PWL(0 0 {_number(INIT_RISE)} 0 {_number(INIT_RISE + INIT_EDGE)} {vdd:g} "
-                 f"{{te-rc/2}} {vdd:g} {{te+rc/2}} 0 {{te+w-rc/2}} 0 {{te+w+rc/2}} {vdd:g})")
+        head = f"0 0 {_number(INIT_RISE)} 0 {_number(INIT_RISE + INIT_EDGE)} {vdd:g}"
+        levels = (vdd, 0, 0, vdd)
+    clock = f"PWL({head} 5n {levels[0]:g} 5.1n {levels[1]:g} 6n {levels[2]:g} 6.1n {levels[3]:g})"
     start, end = (1 - captured) * vdd, captured * vdd
     data = f"PWL(0 {start:g} {_number(settle)} {start:g} {_number(settle + INIT_EDGE)} {end:g})"
     sense, extreme = ("rise", "min") if captured else ("fall", "max")
     settled = vdd - band if captured else band
     held = f"qx ge {vdd - band:g}" if captured else f"qx le {band:g}"
     lines = [f"* {flop.name} minimum pulse width, {'high' if high else 'low'}, D = {captured}", flop.include(),
-             *supplies(vdd), ".param w=1n te=5n rc=30p", f"VCLK CLK 0 {clock}", f"VD D 0 {data}",
+             *supplies(vdd), f"VCLK CLK 0 {clock}", f"VD D 0 {data}",
              flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", ".control"]
     lines += [f"let r_{j} = 0" for j in range(len(CONSTRAINT_SLEWS))]
-    lines += [f"let {name} = 0" for name in ("lo", "hi", "x", "n", "ok", "bad", "floor", "tstop", "begin")]
+    lines += [f"let {name} = 0" for name in ("lo", "hi", "x", "n", "ok", "bad", "floor", "tstop",
+                                             "c1", "c2", "c3", "c4")]
     for j, slew in enumerate(CONSTRAINT_SLEWS):
         rc = ramp(slew)
         edge = settle + 0.5e-9 + rc
-        lines += [f"* slew {slew}", f"alterparam te = {_number(edge)}", f"alterparam rc = {_number(rc)}",
-                  f"let floor = {_number(rc + RESOLUTION)}",
+        lines += [f"* slew {slew}", f"let floor = {_number(rc + RESOLUTION)}",
                   f"let lo = {_number(rc + RESOLUTION)}", f"let hi = {_number(MPW_RANGE)}"]
         if j:
             lines += [f"if r_{j - 1} gt lo", f"let lo = r_{j - 1} - {_number(4 * WINDOW)}", "end",
                       "if lo lt floor", "let lo = floor", "end"]
         # the floor is a pulse of bare ramps; a pass there is the answer
-        trial = ["alterparam w = $&x", "reset",
+        trial = [f"let c1 = {_number(edge - rc / 2)}", f"let c2 = {_number(edge + rc / 2)}",
+                 f"let c3 = {_number(edge - rc / 2)} + x", f"let c4 = {_number(edge + rc / 2)} + x",
+                 f"alter @vclk[pwl] = [ {head} $&c1 {levels[0]:g} $&c2 {levels[1]:g} "
+                 f"$&c3 {levels[2]:g} $&c4 {levels[3]:g} ]",
                  f"let tstop = {_number(edge)} + x + {_number(rc + SETTLE)}",
-                 f"let begin = {_number(edge + (0 if high else 0))} + x",
                  f"tran {_number(STEP)} $&tstop 0 {_number(STEP)}",
                  "let tb = 1", f"let qx = {vdd - end:g}",
                  f"meas tran tb when v(q)={settled:g} {sense}=1 from={_number(edge - rc / 2)}",

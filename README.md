@@ -32,7 +32,7 @@ A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.re
 
 A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for an early D. Hold is the earliest D edge after the clock edge that leaves the captured value in place: once Q has come within 10% of its rail, it stays there. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail.
 
-Each constraint table is searched in one ngspice session. The first point is bisected over its whole range, and every later one starts from a window round a prediction from the points already found, then bisects to 1 ps. Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Searches take 15 ps, which moved the hold table of cusp_tgpff_1 at tt by up to 4 ps against 5 ps. Leakage is the supply current of each of the eight CLK, D and Q states after 2 us, because the floating nodes of the stacks settle for hundreds of ns. The characteriser's own definitions are tested on an ideal pulsed latch whose setup and hold follow from its time constant (`tests/test_characterise.py`).
+Each constraint table is searched in one ngspice session. The first point is bisected over its whole range, and every later one starts from a window round a prediction from the points already found, then bisects to 1 ps. Inside the grid the prediction is the plane through three found neighbours, and along an edge it is the line through the two points before. Each run moves the clock and data edges with `alter`, which needs no `reset` of the circuit. Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Searches take 15 ps, which moved the hold table of cusp_tgpff_1 at tt by up to 4 ps against 5 ps. Leakage is the supply current of each of the eight CLK, D and Q states after 2 us, because the floating nodes of the stacks settle for hundreds of ns. The characteriser's own definitions are tested on an ideal pulsed latch whose setup and hold follow from its time constant (`tests/test_characterise.py`).
 
 The routing trial in `block/` checks that a block router really reaches the pins. It places chains of each drawn flip-flop with kit buffers and inverters at all seven offsets of the cell against the Metal2 tracks, in both row orientations, and routes them with OpenROAD on the ihp-sg13g2 platform (`block/README.md`).
 
