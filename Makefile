@@ -9,11 +9,11 @@ STAGE := scripts/stage
 CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test cells lef trial lib views signoff pending clean
+.PHONY: all check test cells lef trial lib block views signoff pending clean
 
-all: cells lef trial lib signoff
+all: cells lef trial lib block signoff
 
-check: test cells lef trial lib signoff
+check: test cells lef trial lib block signoff
 
 test:
 	$(STAGE) test $(PYTHON) -m pytest -q tests
@@ -47,6 +47,13 @@ lib: cells lef
 	    $(PYTHON) -m cusp.views.verilog build/lib/cusp_tt.lib $$cell \
 	      --describe "$$(sed -n "s|^// $$cell: ||p" cells/$$cell.v | head -1)" \
 	      -o build/verilog/$$cell.v || exit 2; done'
+
+# routed block of the pulsed flip-flops, and the same RTL on kit flip-flops (block/config.mk, block/config_ref.mk)
+block: cells
+	mkdir -p build/block build/block_ref
+	$(STAGE) block sh -c 'block/run.sh block/config.mk build/block > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 2; }'
+	$(STAGE) block-ref sh -c 'block/run.sh block/config_ref.mk build/block_ref > build/block_ref/flow.log 2>&1 || { tail -40 build/block_ref/flow.log; exit 2; }'
+	$(PYTHON) block/report.py build/block build/block_ref
 
 # copy rebuilt views over the committed ones
 views: lef

@@ -18,6 +18,9 @@ XP23 VDD r VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XN23 VSS r VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XN22 r ckb VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 
+* keeper: holds r high while CLK stays high after the pulse, where nothing else drives it
+XP24 r rb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+
 * pulse AND: nand of the clock and the inverted replica, then an inverter
 XP5 pb cki VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XP6 pb rb VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1

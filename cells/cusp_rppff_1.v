@@ -16,9 +16,9 @@ module cusp_rppff_1 (CLK, D, Q);
 
 	specify
 		// delays at 0.0966 ns CLK slew, 0.0234 pF Q load
-		(posedge CLK => (Q +: D)) = (0.372, 0.386);
-		$setup(D, posedge CLK, 0.755);
-		$hold(posedge CLK, D, 0.917);
+		(posedge CLK => (Q +: D)) = (0.361, 0.361);
+		$setup(D, posedge CLK, 0.736);
+		$hold(posedge CLK, D, 0.837);
 		// Yosys read_verilog -specify refuses $width, so it does not see these
 `ifndef YOSYS
 		$width(posedge CLK, 4.180);

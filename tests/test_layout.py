@@ -457,16 +457,37 @@ def test_poly_strap_limit_over_the_pmos_row(table):
     assert "p" not in strap_rows(strap_case(table, widest + STEP, 300))
 
 
+def pad_case(table, width):
+    """Router for an NMOS on gate G between two signal contacts, after an inverter."""
+    devices = [inverter("XP1", "p", "A", "Y1", 420), inverter("XN1", "n", "A", "Y1", 300),
+               Device("XN2", "n", "Y2", "G", "Y1", "VSS", width, 130)]
+    cell = RowCell("case", 8, table)
+    stack = Stack(cell, schematic_of(*devices, ports=("A", "G", "Y2", "VDD", "VSS")),
+                  [("XP1", "XN1"), (None, "XN2")])
+    return Router(stack)
+
+
 def test_outer_gate_pad_limit(table):
     geometry = Geometry(table)
     lowest = geometry.levels[0]
     clear = max(geometry.cont // 2 + geometry.poly_cont_to_activ,
                 geometry.pad // 2 + geometry.poly_to_activ)
     widest = NMOS_TOP - (lowest + clear)
-    router = strap_case(table, 420, widest)
-    assert (3, 0) in router.pads[(POLY, 3, "Y1")]
-    router = strap_case(table, 420, widest + STEP)
+    assert (3, 0) in pad_case(table, widest).pads[(POLY, 3, "G")]
+    assert (3, 0) not in pad_case(table, widest + STEP).pads[(POLY, 3, "G")]
+
+
+def test_outer_gate_pad_stays_clear_of_a_supply_strip(table):
+    # a supply contact takes the outermost level, so its diffusion reaches down beside the gate
+    router = strap_case(table, 420, 300)
     assert (3, 0) not in router.pads[(POLY, 3, "Y1")]
+
+
+def test_supply_contact_takes_the_outermost_level(table):
+    router = strap_case(table, 420, 300)
+    levels = {(row, level) for _, row, level in router.stubs}
+    band_n, band_p = router.geometry.band("n"), router.geometry.band("p")
+    assert levels == {("n", min(band_n)), ("p", max(band_p))}
 
 
 def test_router_rejects_gate_on_supply(table):

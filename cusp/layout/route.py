@@ -110,8 +110,13 @@ class Router:
                 raise LayoutError(f"{self.cell.name}: port {port} meets no device")
 
     def _supply(self, index, column, row, levels):
-        """A supply contact on the outermost level it fits, strapped to the rail."""
-        level = min(levels) if row == "n" else max(levels)
+        """A supply contact on the outermost level of its band, strapped to the rail.
+
+        A diffusion too narrow to reach that level grows out to it, so the stub
+        leaves the rest of the band free for wires.
+        """
+        band = self.geometry.band(row)
+        level = min(band) if row == "n" else max(band)
         self.stubs.append((column, row, level))
         self.stub_contacts[(index, level)] = SUPPLY[row]
         band = range(0, level + 1) if row == "n" else range(level, len(self.levels))
@@ -128,6 +133,9 @@ class Router:
             if row in other.nets:
                 low, high = g.activ_span(row, other.width[row])
                 inner = g.contact_levels(row, other.width[row])[0]
+                if other.nets[row] == SUPPLY[row]:
+                    band = g.band(row)
+                    inner = min(band) if row == "n" else max(band)
                 y = self.levels[inner]
                 neighbours.append((other.x - g.half_activ, min(low, y - g.half_activ),
                                    other.x + g.half_activ, max(high, y + g.half_activ)))

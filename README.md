@@ -22,7 +22,7 @@ All flip-flops are positive-edge D flip-flops to the outside. Each one buffers C
 
 `rules/sg13g2.toml` holds every rule value and GDS layer the generators use, each with the kit file it comes from. The loader in `cusp/rules.py` reads the values from the kit at run time and refuses to run when the kit disagrees with the table (`python3 -m cusp.rules` prints the comparison).
 
-A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pair. The placer in `cusp/layout/stack.py` takes device sizes and nets from the hand-written schematic in `cells/`, so a column list that does not fit the schematic fails before LVS. The router in `cusp/layout/route.py` keeps every net inside the cell on Metal1, as the kit's cells do, so a block router can cross the cell on vertical Metal2 and drop a via onto any pin. It works on a grid with one wire position per contact and gate column and seven horizontal levels between the rails, whose pitches come from the rule table, so wires of different nets are clean by construction. A gate can also take its contact beyond a narrow device, and two gates of one net can be joined by a poly strap under the NMOS row or over the PMOS row. A net that cannot close on this grid stops the generator with its name before anything is written. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
+A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pair. The placer in `cusp/layout/stack.py` takes device sizes and nets from the hand-written schematic in `cells/`, so a column list that does not fit the schematic fails before LVS. The router in `cusp/layout/route.py` keeps every net inside the cell on Metal1, as the kit's cells do, so a block router can cross the cell on vertical Metal2 and drop a via onto any pin. It works on a grid with one wire position per contact and gate column and seven horizontal levels between the rails, whose pitches come from the rule table, so wires of different nets are clean by construction. A supply contact sits on the outermost level of its row, and the diffusion of a narrow device grows out to it, so the other levels stay free for wires. A gate can also take its contact beyond a narrow device, and two gates of one net can be joined by a poly strap under the NMOS row or over the PMOS row. A net that cannot close on this grid stops the generator with its name before anything is written. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
 
 A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.replica`, one line of pair name, latch device and replica device each). The generator puts `REPLICA:<pair>:ref` on the latch device's gate and `REPLICA:<pair>:copy` on the replica's gate, as text on the kit's TEXT layer (63/0), and stops when a listed device is missing. Magic's SG13G2 tech reads that layer as comments, so the markers change neither extraction nor LVS.
 
@@ -33,6 +33,8 @@ A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.re
 A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for an early D. Hold is the earliest D edge after the clock edge that leaves the captured value in place: once Q has come within 10% of its rail, it stays there. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail.
 
 Each constraint table is searched in one ngspice session. The first point is bisected over its whole range, and every later one starts from a window round a prediction from the points already found, then bisects to 1 ps. Inside the grid the prediction is the plane through three found neighbours, and along an edge it is the line through the two points before. Each run moves the clock and data edges with `alter`, which needs no `reset` of the circuit. Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Searches take 15 ps, which moved the hold table of cusp_tgpff_1 at tt by up to 4 ps against 5 ps. Leakage is the supply current of each of the eight CLK, D and Q states after 2 us, because the floating nodes of the stacks settle for hundreds of ns. The characteriser's own definitions are tested on an ideal pulsed latch whose setup and hold follow from its time constant (`tests/test_characterise.py`).
+
+`make block` places and routes a small pipeline of our flip-flops and the kit's through OpenROAD-flow-scripts, with a reference copy on the kit's flip-flop alone (`block/README.md`). signoff's `routed` check judges its DRC and LVS.
 
 The routing trial in `block/` checks that a block router really reaches the pins. It places chains of each drawn flip-flop with kit buffers and inverters at all seven offsets of the cell against the Metal2 tracks, in both row orientations, and routes them with OpenROAD on the ihp-sg13g2 platform (`block/README.md`).
 
@@ -47,7 +49,7 @@ The routing trial in `block/` checks that a block router really reaches the pins
 | lctime (PyPI) | not used: the package index refused to serve it here (HTTP 403), so it could not be tried on a pulsed flip-flop, and the library is characterised by our own ngspice runs |
 | Yosys | reading the Verilog models in the tests |
 | Magic and Netgen | extraction and LVS inside `signoff` |
-| OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`) | the routing trial |
+| OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`) | the routing trial and the routed block |
 | pytest | the project's own tests |
 
 ## Running
@@ -56,7 +58,7 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell and its LEF into `build/`, runs the routing trial, characterises the drawn flip-flops and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
+| `make` | builds every cell and its LEF into `build/`, runs the routing trial, characterises the drawn flip-flops, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
 | `make check` | runs the tests, then everything `make` does; this is what `.ci/run` calls after installing pytest and the klayout module |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `cells/`. Each stage writes its wall time, its CPU seconds (user and system time of every process it ran), its exit status and `nproc` to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.

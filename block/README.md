@@ -1,4 +1,17 @@
-# Routing trial
+# Routed block
+
+`pipeline.v` holds a shift-and-count pipeline that puts our flip-flops beside the kit's. An 8-bit counter in `sg13g2_dfrbp_1` is delayed one stage in `cusp_tgpff_1`, XORed with an 8-bit shift chain of `cusp_rppff_1` fed from `serial_in`, registered again in `sg13g2_dfrbp_1` and held in `sg13g2_dlhq_1` latches that are open while `clk` is low. Synthesis will not infer a pulsed flip-flop, so every register is instantiated by name. The pulsed cells have no reset, so their stages clear through the D logic. `cusp_block_ref` is the same RTL with `sg13g2_dfrbp_1` in place of every pulsed flip-flop.
+
+`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform for both designs (`config.mk`, `config_ref.mk`, a 2 ns clock in `constraint.sdc`) into `build/block` and `build/block_ref`, on two threads, and `report.py` prints the figures below from the flow's own reports. The flow reads our LEF and GDS, and our tt Liberty as both `ADDITIONAL_LIBS` (for synthesis) and `ADDITIONAL_TYP_LIBS` (for timing). `DONT_BUFFER_PORTS = 1` keeps every port unbuffered, which the `vbn` port of the later `_bb` cells needs. Our cells are `DONT_USE`, so the resizer can't swap one for the other through their shared footprint. `signoff` checks DRC and LVS of `cusp_block` in its `routed` check.
+
+| design | hold buffers | setup WS (ns) | hold WS (ns) | core area (um²) | utilisation |
+|---|---|---|---|---|---|
+| cusp_block | 3 | 0.226 | 0.050 | 7264.9 | 35.8% |
+| cusp_block_ref | 0 | 0.227 | 0.191 | 7678.5 | 34.7% |
+
+These figures come from one `make block` run on this machine. The three hold buffers sit on input-port paths (`serial_in`, `rst_n` and the first bit of the chain). Register to register, the pulsed flip-flops meet hold without buffers. In both designs, setup is limited by the output latches to `mix`.
+
+## Routing trial
 
 The trial checks that a block router can reach the pins of our cells. `chain.py` writes a shift chain for each flip-flop cell, with `sg13g2_buf_1` and `sg13g2_inv_1` alternating between the stages. The net `clk` drives every CLK pin, and any other signal input of a flip-flop (RESET_B on the kit's `sg13g2_dfrbpq_1`) gets a top-level port of its own. `trial.tcl` then places the chains on the IHP SG13G2 platform of OpenROAD, lays Metal1 followpin rails and runs global and detailed routing on one thread.
 
