@@ -165,7 +165,7 @@ Once R12 and R13 were written into the plan, the changed parts were worked throu
      - serious
      - The CG-PTFF runs its hold searches from both earlier Q states. The ``_bb`` cells are searched at VBN of -0.3 and +0.3 V at one grid point and derated, not over the full grid. The stage budgets were recounted to 9,000 CPU-s in all (CUSP architecture, section Sign-off and CI).
      - The CPU-seconds of the characterisation stages in ``build/ci_times.txt``, and a derating test that compares the derated result at a second grid point.
-     - not met: the ``lib`` stage of ``build/ci_times.txt`` gives the CPU-seconds of two flip-flops at three corners, which is already past the share of the budget they were given
+     - not met: the ``lib`` stage took 1,514 CPU-s for two flip-flops at three corners in the CI run at dc08bbf, so the clock-gated cell, searched from both states, would take the three past 2,000
    * - R15
      - 900 capture samples at about 7 CPU-s each take 6,300 CPU-s, more than the 6,000 given to the whole ``signoff run``. All of CI came to about 17,000 CPU-s, which is about 143 minutes on 2 cores and past CI's cap.
      - serious
