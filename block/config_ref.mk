@@ -1,17 +1,4 @@
-export DESIGN_NAME = cusp_block_ref
-export PLATFORM    = ihp-sg13g2
-
 # Same RTL and floorplan settings as config.mk, with kit flip-flops only.
-export CUSP_ROOT ?= $(abspath $(dir $(DESIGN_CONFIG))..)
+export DESIGN_NAME = cusp_block_ref
 
-export VERILOG_FILES = $(CUSP_ROOT)/block/pipeline.v
-export SDC_FILE      = $(CUSP_ROOT)/block/constraint.sdc
-
-export DONT_BUFFER_PORTS = 1
-export USE_FILL          = 1
-
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.60
-export TNS_END_PERCENT  = 100
-
-export OR_SEED = 1
+include $(dir $(DESIGN_CONFIG))common.mk

@@ -32,8 +32,8 @@ module shift_count #(
   // shift chain and delay stage
   generate
     if (PULSED) begin : pulsed
-      rppff_reg #(.WIDTH(8)) shifter (.clk(clk), .d(chain_next), .q(chain));
-      tgpff_reg #(.WIDTH(8)) delay (.clk(clk), .d(delayed_next), .q(delayed));
+      pulsed_reg #(.WIDTH(8), .REPLICA(1)) shifter (.clk(clk), .d(chain_next), .q(chain));
+      pulsed_reg #(.WIDTH(8), .REPLICA(0)) delay (.clk(clk), .d(delayed_next), .q(delayed));
     end else begin : reference
       dfrbp_reg #(.WIDTH(8)) shifter (.clk(clk), .rst_n(1'b1), .d(chain_next), .q(chain));
       dfrbp_reg #(.WIDTH(8)) delay (.clk(clk), .rst_n(1'b1), .d(delayed_next), .q(delayed));
@@ -77,8 +77,9 @@ endmodule
 
 // register wrappers
 
-module tgpff_reg #(
-  parameter WIDTH = 8
+module pulsed_reg #(
+  parameter WIDTH = 8,
+  parameter REPLICA = 0
 ) (
   input  wire             clk,
   input  wire [WIDTH-1:0] d,
@@ -87,22 +88,11 @@ module tgpff_reg #(
   genvar i;
   generate
     for (i = 0; i < WIDTH; i = i + 1) begin : slice
-      cusp_tgpff_1 flop (.CLK(clk), .D(d[i]), .Q(q[i]));
-    end
-  endgenerate
-endmodule
-
-module rppff_reg #(
-  parameter WIDTH = 8
-) (
-  input  wire             clk,
-  input  wire [WIDTH-1:0] d,
-  output wire [WIDTH-1:0] q
-);
-  genvar i;
-  generate
-    for (i = 0; i < WIDTH; i = i + 1) begin : slice
-      cusp_rppff_1 flop (.CLK(clk), .D(d[i]), .Q(q[i]));
+      if (REPLICA) begin : cell
+        cusp_rppff_1 flop (.CLK(clk), .D(d[i]), .Q(q[i]));
+      end else begin : cell
+        cusp_tgpff_1 flop (.CLK(clk), .D(d[i]), .Q(q[i]));
+      end
     end
   endgenerate
 endmodule

@@ -4,16 +4,15 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import os
 import sys
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from cusp import spice
-from cusp.characterise.pulse import NetlistError, read_cell
+from cusp.characterise.pulse import NetlistError, pwl, read_cell
+from cusp.files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -55,7 +54,6 @@ EDGE_WINDOW = 40e-12
 BRACKET_TRIES = 8
 BISECT_TRIES = 14
 SEARCH_RANGE = {"setup": (-1.0e-9, 3.0e-9), "hold": (-1.0e-9, 3.0e-9)}
-FIRST_GUESS = {"setup": 0.0, "hold": 0.3e-9}
 
 # an edge that sets the flip-flop's state before the measured one
 INIT_RISE = 0.1e-9
@@ -149,22 +147,18 @@ class EdgePlan:
         return self.fall(edges - 1) + self.low / 2
 
 
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return "PWL(" + " ".join(f"{_number(t)} {_number(v)}" for t, v in points) + ")"
-
-
 def _clock(plan: EdgePlan, vdd: float) -> str:
     half = plan.ramp / 2
     points = [(0.0, 0.0)]
     for index in range(4):
         points += [(plan.rise(index) - half, 0.0), (plan.rise(index) + half, vdd),
                    (plan.fall(index) - half, vdd), (plan.fall(index) + half, 0.0)]
-    return _pwl(points)
+    return pwl(points)
 
 
 def _data(plan: EdgePlan, vdd: float) -> str:
     half = ramp(DATA_SLEW) / 2
-    return _pwl([(0.0, 0.0), (plan.data(1) - half, 0.0), (plan.data(1) + half, vdd),
+    return pwl([(0.0, 0.0), (plan.data(1) - half, 0.0), (plan.data(1) + half, vdd),
                  (plan.data(2) - half, vdd), (plan.data(2) + half, 0.0)])
 
 
@@ -449,8 +443,8 @@ def run_search(flop: Flop, corner: str, search: Search) -> dict:
                        corner=corner, may_fail=("tq", "tb", "qx"))
     if "bad" not in values:
         raise CharacteriseError(f"{flop.name} {corner} {name}: the session did not finish")
-    if values.get("bad", 1) != 0:
-        raise CharacteriseError(f"{flop.name} {corner} {name}: {values.get('bad', 'no')} "
+    if values["bad"] != 0:
+        raise CharacteriseError(f"{flop.name} {corner} {name}: {values['bad']:g} "
                                 "searches did not close inside their range or tries")
     table = [[0.0] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
     for i, j in _grid_order():
@@ -533,7 +527,7 @@ def mpw_deck(flop: Flop, vdd: float, high: bool, captured: int) -> str:
                   "let n = n + 1", "end",
                   f"if hi - lo gt {_number(RESOLUTION)}", "let bad = bad + 1", "end",
                   "end",
-                  f"let r_{j} = hi", f"echo \"w_{j} = $&hi\"", f"echo \"floor_{j} = $&floor\""]
+                  f"let r_{j} = hi", f"echo \"w_{j} = $&hi\""]
     lines += ["echo \"bad = $&bad\"", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -545,13 +539,12 @@ def run_mpw(flop: Flop, corner: str, high: bool, captured: int) -> dict:
                        corner=corner, may_fail=("tb", "qx"))
     if values.get("bad", 1) != 0:
         raise CharacteriseError(f"{flop.name} {corner} {name}: the search did not close")
-    widths, floors = [], []
+    widths = []
     for j in range(len(CONSTRAINT_SLEWS)):
         if f"w_{j}" not in values:
             raise CharacteriseError(f"{flop.name} {corner} {name}: no width for slew {j}")
         widths.append(values[f"w_{j}"] * 1e9)
-        floors.append(values[f"floor_{j}"] * 1e9)
-    return {"table": widths, "floor": floors}
+    return {"table": widths}
 
 
 # leakage
@@ -579,7 +572,7 @@ def leakage_deck(flop: Flop, vdd: float) -> str:
             waves[pin] += [(at, (1 - level) * vdd), (at + INIT_EDGE, level * vdd)]
         ends.append(start + LEAK_PHASE)
     lines = [f"* {flop.name} leakage", flop.include(), *supplies(vdd),
-             f"VCLK CLK 0 {_pwl(waves['c'])}", f"VD D 0 {_pwl(waves['d'])}", flop.instance(),
+             f"VCLK CLK 0 {pwl(waves['c'])}", f"VD D 0 {pwl(waves['d'])}", flop.instance(),
              "CL Q 0 1f", ".control",
              f"tran {_number(LEAK_STEP)} {_number(ends[-1])} 0 {_number(LEAK_STEP)}"]
     for index, end in enumerate(ends):
@@ -706,12 +699,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
 
     for (name, corner), figure in figures.items():
-        folder = args.out / name
-        folder.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(suffix=".json", dir=folder)
-        with os.fdopen(handle, "w") as stream:
-            json.dump(figure, stream, indent=1)
-        os.replace(temporary, folder / f"{corner}.json")
+        write_atomic(args.out / name / f"{corner}.json", json.dumps(figure, indent=1))
         print(f"{name} {corner}: written")
     return 0
 

@@ -4,16 +4,15 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
+from cusp.files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = "cusp_{corner}"
@@ -243,11 +242,7 @@ def main(argv: list[str] | None = None) -> int:
     except LibertyError as error:
         print(f"liberty: error: {error}", file=sys.stderr)
         return 2
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".lib", dir=args.out.parent)
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, args.out)
+    write_atomic(args.out, text)
     print(f"{args.out}: {len(args.figures)} cells")
     return 0
 

@@ -198,7 +198,8 @@ class Stream:
 
 
 def pwl(points: list[tuple[float, float]]) -> str:
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    # ten digits keep a 20 ps edge apart from its start at milliseconds
+    return "PWL(" + " ".join(f"{t:.10g} {v:.10g}" for t, v in points) + ")"
 
 
 def instance(cell: Cell, name: str, extra: tuple[str, ...] = ()) -> str:

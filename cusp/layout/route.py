@@ -64,13 +64,13 @@ class Router:
                     if not stack.needs_contact(column, row):
                         continue
                     net = column.nets[row]
-                    levels = g.contact_levels(row, column.width[row])
                     if net in SUPPLY.values():
                         if net != SUPPLY[row]:
                             raise LayoutError(f"{self.cell.name}: {net} on the {row} row "
                                               f"at x={column.x}")
-                        self._supply(index, column, row, levels)
+                        self._supply(index, column, row)
                         continue
+                    levels = g.contact_levels(row, column.width[row])
                     nodes = {(index, level) for level in levels}
                     for node in nodes:
                         self.contact_nodes[node] = (column, row)
@@ -109,14 +109,13 @@ class Router:
             if port not in self.groups:
                 raise LayoutError(f"{self.cell.name}: port {port} meets no device")
 
-    def _supply(self, index, column, row, levels):
+    def _supply(self, index, column, row):
         """A supply contact on the outermost level of its band, strapped to the rail.
 
         A diffusion too narrow to reach that level grows out to it, so the stub
         leaves the rest of the band free for wires.
         """
-        band = self.geometry.band(row)
-        level = min(band) if row == "n" else max(band)
+        level = self.geometry.outer(row)
         self.stubs.append((column, row, level))
         self.stub_contacts[(index, level)] = SUPPLY[row]
         band = range(0, level + 1) if row == "n" else range(level, len(self.levels))
@@ -132,11 +131,11 @@ class Router:
             other = self.stack.columns[side]
             if row in other.nets:
                 low, high = g.activ_span(row, other.width[row])
-                inner = g.contact_levels(row, other.width[row])[0]
                 if other.nets[row] == SUPPLY[row]:
-                    band = g.band(row)
-                    inner = min(band) if row == "n" else max(band)
-                y = self.levels[inner]
+                    level = g.outer(row)
+                else:
+                    level = g.contact_levels(row, other.width[row])[0]
+                y = self.levels[level]
                 neighbours.append((other.x - g.half_activ, min(low, y - g.half_activ),
                                    other.x + g.half_activ, max(high, y + g.half_activ)))
         low, high = g.activ_span(row, device.w)

@@ -114,6 +114,11 @@ class Geometry:
         gate_a, gate_b = self.gate_levels
         return range(0, gate_a) if row == "n" else range(gate_b + 1, len(self.levels))
 
+    def outer(self, row):
+        """The level of a row nearest its rail, where supply contacts sit."""
+        band = self.band(row)
+        return min(band) if row == "n" else max(band)
+
 
 def _grid(value, step=5):
     return -(-value // step) * step

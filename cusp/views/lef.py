@@ -1,7 +1,6 @@
 """LEF abstracts of standard cells, read from their finished GDS."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from cusp import rules
+from cusp.files import write_atomic
 
 SITE = "CoreSite"
 
@@ -361,20 +361,6 @@ def cell_lef(gds_path, verilog_path, cell_name=None):
 
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        descriptor = os.open(temporary, os.O_WRONLY | os.O_CREAT | os.O_TRUNC, 0o666)
-        with os.fdopen(descriptor, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
 
 
 def main(argv=None):

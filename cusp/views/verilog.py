@@ -1,12 +1,13 @@
 """Verilog model of a pulsed flip-flop cell, with a specify block timed from its Liberty."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import LibertyParserError, parse_liberty
+
+from cusp.files import write_atomic
 
 COMMAND = "python3 -m cusp.views.verilog"
 DESCRIPTION = "positive-edge D flip-flop"
@@ -199,19 +200,6 @@ def model(path, cell_name, description=DESCRIPTION):
 
 
 # Output
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        with open(temporary, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
