@@ -295,6 +295,28 @@ def test_gate_one_step_short_fails(table):
         place(table, pair(length=table.nm("Gat_a") - STEP), [("XP", "XN")])
 
 
+def field_poly_near_diffusion(cell, table):
+    poly = cell.region("GatPoly.drawing").merged()
+    diffusion = cell.region("Activ.drawing").merged()
+    near = (poly - diffusion).separation_check(diffusion, table.nm("Gat_d"))
+    return [pair for pair in near.each() if pair.distance() > 0]
+
+
+@pytest.mark.parametrize("length", [130, 260, 300, 500])
+def test_gate_end_cap_clears_grown_supply_diffusion(table, length):
+    # narrow devices, so both supply contacts grow out to the outermost level
+    cell = draw_all(table, pair(n_width=150, p_width=150, length=length), [("XP", "XN")])
+    assert not field_poly_near_diffusion(cell, table)
+
+
+def test_gate_one_step_nearer_grown_diffusion_fails_gat_d(table, monkeypatch):
+    rule = Geometry.contact_to_gate
+    monkeypatch.setattr(Geometry, "contact_to_gate",
+                        lambda self, length: rule(self, length) - STEP)
+    cell = draw_all(table, pair(n_width=150, p_width=150, length=300), [("XP", "XN")])
+    assert field_poly_near_diffusion(cell, table)
+
+
 # Router
 
 def net_regions(cell, router):

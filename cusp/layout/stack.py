@@ -89,7 +89,10 @@ class Geometry:
         self.edge = _grid(self.half_activ + (self.activ_space + 1) // 2)
 
     def contact_to_gate(self, length):
-        return max(_grid(self.cont // 2 + self.cont_to_gate + (length + 1) // 2), self.m1_pitch)
+        # a supply diffusion grown out to its contact runs beside the gate's end cap
+        return max(_grid(self.cont // 2 + self.cont_to_gate + (length + 1) // 2),
+                   _grid(self.half_activ + self.poly_to_activ + (length + 1) // 2),
+                   self.m1_pitch)
 
     def activ_span(self, row, width):
         if row == "n":
