@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from cusp import spice
 from cusp.characterise import flop, liberty
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -66,6 +67,44 @@ def test_hold_with_q_moving(ideal):
 
 
 @needs_ngspice
+def test_setup_with_q_held(ideal):
+    # the init pulse leaves Q short of its rail; D rises after the window opens
+    # and Q sags towards 0 until it does
+    table = flop.run_search(ideal, "tt", flop.Search("setup", "rise", 1))["table"]
+    start = 1 - math.exp(-flop.INIT_WIDTH / TAU)
+    expected = -TAU * math.log(start / (1 - flop.RAIL_BAND))
+    assert table[0][0] * 1e-9 == pytest.approx(expected, abs=2e-12)
+
+
+@needs_ngspice
+def test_search_recovers_from_a_poor_prediction(ideal, monkeypatch):
+    good = flop.run_search(ideal, "tt", flop.Search("hold", "rise", 0))["table"]
+    monkeypatch.setattr(flop, "_prediction", lambda i, j, done: "1.5e-9" if done else None)
+    poor = flop.run_search(ideal, "tt", flop.Search("hold", "rise", 0))["table"]
+    for row, other in zip(good, poor):
+        assert other == pytest.approx(row, abs=1e-3)
+
+
+@needs_ngspice
+def test_min_pulse_width_is_the_window_that_reaches_the_band(ideal, monkeypatch):
+    # the window is open for exactly the pulse, so Q must get within the band in it
+    monkeypatch.setattr(flop, "STEP", 1e-12)
+    widths = flop.run_mpw(ideal, "tt", True, 1)["table"]
+    expected = TAU * math.log(1 / flop.RAIL_BAND)
+    assert [width * 1e-9 for width in widths] == pytest.approx([expected] * 2, abs=2e-12)
+
+
+@needs_ngspice
+def test_start_holds_q_where_the_init_pulse_left_it(ideal):
+    assert ideal.nodes() == ["q", "x1.ckd"]
+    vdd = spice.corner("tt").vdd
+    starts = {q: flop.search_start(flop.Search("hold", "fall", q), vdd) for q in (0, 1)}
+    for q, line in flop.run_starts(ideal, "tt", starts).items():
+        voltages = dict(item.split("=") for item in line.split()[1:])
+        assert float(voltages["v(q)"]) == pytest.approx(q * vdd, abs=flop.RAIL_BAND * vdd)
+
+
+@needs_ngspice
 def test_search_out_of_range_fails(ideal, monkeypatch):
     # a hold near 1 ns cannot be found below 0.5 ns
     monkeypatch.setitem(flop.SEARCH_RANGE, "hold", (-0.2e-9, 0.5e-9))
@@ -113,9 +152,31 @@ def test_constraint_takes_the_worse_state(worse):
     assert figure["setup_rise"][0][0] == 0.1
 
 
+def test_delay_phases_follow_the_load():
+    loads = (0.001, 0.108, flop.LOADS[-1])
+    small, middle, largest = (flop.EdgePlan(1.263, load, 0.65) for load in loads)
+    assert small.high < middle.high < largest.high == pytest.approx(0.65 * flop.HIGH_LIMIT)
+    for plan in (small, largest):
+        assert plan.data(0) == pytest.approx(flop.LEAD)
+        sharp = flop.ramp(flop.DATA_SLEW)
+        assert plan.start(0) - plan.data(0) == pytest.approx(flop.DATA_LEAD + sharp / 2)
+        # the clock stays low for LOW_TIME after each sharp fall
+        assert plan.start(1) - plan.fall(0) == pytest.approx(sharp + flop.LOW_TIME)
+
+
 def test_step_grows_only_past_the_smallest_load():
     assert flop.step_for(flop.LOADS[0]) == flop.STEP
     assert flop.step_for(flop.LOADS[1]) == flop.STEP_LARGE
+
+
+@needs_ngspice
+def test_charge_is_read_off_an_integrator(tmp_path):
+    # 10 fF behind 1 kOhm, charged to 1.2 V by a 31 ps ramp and settled well before 250 ps
+    deck = ["VCLK CLK 0 PWL(0 0 100p 0 131p 1.2)", "R1 CLK n 1k", "C1 n 0 10f",
+            *flop._integrators({"VCLK": "qclk"}), ".control", "tran 5p 300p 0 5p",
+            *flop._charge("charge", "qclk", 50e-12, 250e-12), ".endc"]
+    values = spice.run("\n".join(deck) + "\n", folder=tmp_path / "run", corner=None)
+    assert values["charge"] == pytest.approx(-10e-15 * 1.2, rel=1e-3)
 
 
 def test_delay_figures_refuse_a_missing_measure():

@@ -6,7 +6,7 @@ import argparse
 import json
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -35,11 +35,15 @@ SEARCH_STEP = STEP_LARGE
 
 # delay runs: D slew in ns, phase lengths in s and s per pF of load
 DATA_SLEW = 0.0186
+# The high phase grows with the load, at most to 7 ns. Q at 0.3 pF has not
+# quite settled by then, so the rise energy at that load reads several percent
+# low; below it the energies came within 1% of those with a 7 ns phase.
 HIGH_TIME = 1.0e-9
+LOAD_TIME = 35e-9
+HIGH_LIMIT = 7.0e-9
 LOW_TIME = 1.5e-9
 # D moves this long before the clock ramp, once the clock's fall has died down
 DATA_LEAD = 0.35e-9
-LOAD_TIME = 20e-9
 # the high phase at each corner, as a share of the slow corner's
 PACE = {"tt": 0.65, "ss": 1.0, "ff": 0.5}
 
@@ -49,18 +53,25 @@ PUSH_OUT = 0.05
 RAIL_BAND = 0.10
 SETTLED = 0.02
 RESOLUTION = 1e-12
-WINDOW = 3e-12
+# a trial this far inside a bracket closes it when it lands on the far side
+CLOSE = 0.95e-12
+# first outward step from a prediction
+WINDOW = 1e-12
 EDGE_WINDOW = 40e-12
-BRACKET_TRIES = 8
-BISECT_TRIES = 14
+SEARCH_TRIES = 30
 SEARCH_RANGE = {"setup": (-1.0e-9, 3.0e-9), "hold": (-1.0e-9, 3.0e-9)}
+# a margin is the log of a limit over a deviation, floored at this share of the limit
+METRIC_FLOOR = 1e-3
 
 # an edge that sets the flip-flop's state before the measured one
 INIT_RISE = 0.1e-9
 INIT_WIDTH = 0.8e-9
 INIT_EDGE = 20e-12
+INIT_END = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
 QUIET = 0.2e-9
 SETTLE = 1.0e-9
+# runs that start from a stored state begin this long before their first edge
+LEAD = 20e-12
 
 
 class CharacteriseError(RuntimeError):
@@ -81,6 +92,12 @@ class Flop:
 
     def include(self) -> str:
         return f".include {self.netlist.resolve()}"
+
+    def nodes(self) -> list[str]:
+        """Q and the cell's inner nodes, as ngspice names them."""
+        cell = read_cell(self.netlist, self.name, inner=())
+        ports = {port.lower() for port in cell.ports}
+        return ["q"] + [f"x1.{net}" for net in sorted(cell.nets() - ports)]
 
 
 def check_netlist(path: Path, name: str) -> None:
@@ -107,14 +124,87 @@ def _number(value: float) -> str:
     return f"{value:.10g}"
 
 
+def _points(points) -> str:
+    return " ".join(f"{_number(t)} {v:.10g}" for t, v in points)
+
+
+# starting states
+
+@dataclass(frozen=True)
+class Start:
+    """CLK and D as PWL points up to `at`, where a later run takes over the node voltages.
+
+    The later run begins at t = 0 in that state, through `.ic`, so it does not
+    simulate again the edges that set it. The kit's PSP models keep no state
+    but node voltages, and a search trial started this way gave the same CLK to
+    Q as one that ran the edges, within 0.01 ps.
+    """
+
+    clock: tuple
+    data: tuple
+    at: float
+    step: float
+
+
+def _init_pulse(vdd: float) -> tuple:
+    """The init pulse that sets Q, as PWL points."""
+    return ((0.0, 0.0), (INIT_RISE, 0.0), (INIT_RISE + INIT_EDGE, vdd),
+            (INIT_RISE + INIT_WIDTH, vdd), (INIT_RISE + INIT_WIDTH + INIT_EDGE, 0.0))
+
+
+def starts_deck(flop: Flop, vdd: float, starts: list[Start]) -> str:
+    lines = [f"* {flop.name} starting states", flop.include(), *supplies(vdd),
+             "VCLK CLK 0 PWL(0 0 1 0)", "VD D 0 PWL(0 0 1 0)",
+             flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", ".control"]
+    for index, start in enumerate(starts):
+        # find needs a point past `at`
+        lines += [f"alter @vclk[pwl] = [ {_points(start.clock)} ]",
+                  f"alter @vd[pwl] = [ {_points(start.data)} ]",
+                  f"tran {_number(start.step)} {_number(start.at + 2 * start.step)} 0 {_number(start.step)}"]
+        lines += [f"meas tran n{index}_{number} find v({node}) at={_number(start.at)}"
+                  for number, node in enumerate(flop.nodes())]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def run_starts(flop: Flop, corner: str, starts: dict) -> dict:
+    """An `.ic` line for each start, from one session."""
+    vdd = spice.corner(corner).vdd
+    keys = list(starts)
+    values = spice.run(starts_deck(flop, vdd, [starts[key] for key in keys]),
+                       folder=_folder(flop, corner, "starts"), corner=corner)
+    found = {}
+    for index, key in enumerate(keys):
+        voltages = []
+        for number, node in enumerate(flop.nodes()):
+            name = f"n{index}_{number}"
+            if name not in values:
+                raise CharacteriseError(f"{flop.name} {corner}: no starting voltage for {node}")
+            voltages.append(f"v({node})={values[name]:.7g}")
+        found[key] = ".ic " + " ".join(voltages)
+    return found
+
+
 # delay, slew, energy and capacitance
+
+def delay_start(vdd: float) -> Start:
+    """CLK, D and Q at 0, the init pulse's fall LOW_TIME before the first measured ramp.
+
+    Q sits at 0, so the load of the starting run does not matter.
+    """
+    at = INIT_END - INIT_EDGE + LOW_TIME - DATA_LEAD - ramp(DATA_SLEW) / 2 - LEAD
+    return Start(_init_pulse(vdd), ((0.0, 0.0),), at, STEP)
+
 
 @dataclass
 class EdgePlan:
-    """Four rising edges: D is 0, 1, 0, 0 at them, so Q rises at the second and falls at the third.
+    """Three rising edges from the state CLK = D = Q = 0.
 
-    The high phase leaves Q time to settle on the largest load of the session, and
-    D changes with a sharp edge late in the low phase, clear of both clock ramps.
+    D rises before edge 0 and falls before edge 1, so Q rises at edge 0 and
+    falls at edge 1; edge 2, with D at 0, gives the clock's own energy. The high
+    phase leaves Q time to settle on this load. The clock falls sharply except
+    at edge 2, whose fall energy is measured, and D changes with a sharp edge
+    late in the low phase.
     """
 
     slew: float
@@ -127,90 +217,118 @@ class EdgePlan:
 
     @property
     def high(self) -> float:
-        return self.ramp + self.pace * (HIGH_TIME + LOAD_TIME * self.load)
+        """From the end of a rising ramp to the start of the fall."""
+        return self.pace * min(HIGH_TIME + LOAD_TIME * self.load, HIGH_LIMIT)
 
-    @property
-    def low(self) -> float:
-        return self.ramp + LOW_TIME
-
-    def rise(self, index: int) -> float:
-        return self.low + index * (self.low + self.high)
+    def start(self, index: int) -> float:
+        """Start of rising ramp `index`."""
+        first = LEAD + ramp(DATA_SLEW) / 2 + DATA_LEAD
+        return first + index * (self.ramp + self.high + ramp(DATA_SLEW) + LOW_TIME)
 
     def fall(self, index: int) -> float:
-        return self.rise(index) + self.high
+        """Start of falling ramp `index`."""
+        return self.start(index) + self.ramp + self.high
 
     def data(self, index: int) -> float:
-        return self.rise(index) - self.ramp / 2 - DATA_LEAD
+        """Start of the D edge before rising ramp `index`."""
+        return self.start(index) - DATA_LEAD - ramp(DATA_SLEW) / 2
+
+    def tail(self) -> float:
+        """End of the window of the clock's fall energy."""
+        return self.fall(2) + self.ramp + LOW_TIME / 2
 
     def stop(self, edges: int) -> float:
-        """End of the run that measures the first `edges` rising edges."""
-        return self.fall(edges - 1) + self.low / 2
+        """End of a run of `edges` edges, a step past its last measure."""
+        return (self.tail() if edges == 3 else self.fall(edges - 1)) + STEP_LARGE
 
 
-def _clock(plan: EdgePlan, vdd: float) -> str:
-    half = plan.ramp / 2
+def _clock(plan: EdgePlan, vdd: float, edges: int) -> tuple:
+    sharp = ramp(DATA_SLEW)
     points = [(0.0, 0.0)]
-    for index in range(4):
-        points += [(plan.rise(index) - half, 0.0), (plan.rise(index) + half, vdd),
-                   (plan.fall(index) - half, vdd), (plan.fall(index) + half, 0.0)]
-    return pwl(points)
+    for index in range(edges):
+        fall = plan.ramp if index == 2 else sharp
+        points += [(plan.start(index), 0.0), (plan.start(index) + plan.ramp, vdd),
+                   (plan.fall(index), vdd), (plan.fall(index) + fall, 0.0)]
+    return tuple(points)
 
 
-def _data(plan: EdgePlan, vdd: float) -> str:
-    half = ramp(DATA_SLEW) / 2
-    return pwl([(0.0, 0.0), (plan.data(1) - half, 0.0), (plan.data(1) + half, vdd),
-                 (plan.data(2) - half, vdd), (plan.data(2) + half, 0.0)])
+def _data(plan: EdgePlan, vdd: float) -> tuple:
+    sharp = ramp(DATA_SLEW)
+    return ((0.0, 0.0), (plan.data(0), 0.0), (plan.data(0) + sharp, vdd),
+            (plan.data(1), vdd), (plan.data(1) + sharp, 0.0))
 
 
-def delay_deck(flop: Flop, vdd: float, slew: float, loads: tuple[float, ...], pace: float = 1.0) -> str:
-    """One session for one input slew: a transient for each load.
+def delay_deck(flop: Flop, vdd: float, slew: float, loads: tuple[float, ...], start: str,
+               pace: float = 1.0) -> str:
+    """One session for one input slew: a transient for each load, each from the state `start`.
 
     The first run also clocks once with Q held, for the clock's own energy, and
     gives the input charge and energy of D.
     """
     mid, low, high = vdd / 2, vdd * LOW, vdd * HIGH
     lines = [f"* {flop.name} delay, slew {slew} ns", flop.include(), *supplies(vdd)]
-    plan = EdgePlan(slew, max(loads), pace)
-    lines += [f"VCLK CLK 0 {_clock(plan, vdd)}", f"VD D 0 {_data(plan, vdd)}",
-              flop.instance(), f"CL Q 0 {loads[0]}p", ".control"]
-    half = plan.ramp / 2
-    t1, t2, t3 = plan.rise(1), plan.rise(2), plan.rise(3)
+    first = EdgePlan(slew, loads[0], pace)
+    lines += [f"VCLK CLK 0 {pwl(_clock(first, vdd, 3))}", f"VD D 0 {pwl(_data(first, vdd))}",
+              flop.instance(), f"CL Q 0 {loads[0]}p", start,
+              *_integrators({"VDD": "qdd", "VD": "qd", "VCLK": "qclk"}), ".control"]
     for index, load in enumerate(loads):
         tag = f"_{index}"
+        plan = EdgePlan(slew, load, pace)
+        edges = 3 if index == 0 else 2
         step = step_for(load)
-        stop = plan.stop(4 if index == 0 else 3)
-        lines += [f"alter CL = {load}p", f"tran {_number(step)} {_number(stop)} 0 {_number(step)}"]
+        stop = plan.stop(edges)
+        s0, s1, f0, f1 = plan.start(0), plan.start(1), plan.fall(0), plan.fall(1)
+        lines += [f"alter CL = {load}p",
+                  f"alter @vclk[pwl] = [ {_points(_clock(plan, vdd, edges))} ]",
+                  f"alter @vd[pwl] = [ {_points(_data(plan, vdd))} ]",
+                  f"tran {_number(step)} {_number(stop)} 0 {_number(step)}"]
         lines += [
-            f"meas tran dr{tag} trig v(clk) val={mid:g} rise=1 td={_number(t1 - half)} "
-            f"targ v(q) val={mid:g} rise=1 td={_number(t1 - half)}",
-            f"meas tran df{tag} trig v(clk) val={mid:g} rise=1 td={_number(t2 - half)} "
-            f"targ v(q) val={mid:g} fall=1 td={_number(t2 - half)}",
-            f"meas tran sr{tag} trig v(q) val={low:g} rise=1 td={_number(t1 - half)} "
-            f"targ v(q) val={high:g} rise=1 td={_number(t1 - half)}",
-            f"meas tran sf{tag} trig v(q) val={high:g} fall=1 td={_number(t2 - half)} "
-            f"targ v(q) val={low:g} fall=1 td={_number(t2 - half)}",
-            # Q settled before each next edge
-            f"meas tran qa{tag} find v(q) at={_number(t2 - half)}",
-            f"meas tran qb{tag} find v(q) at={_number(plan.fall(2) + plan.low / 2 - half)}",
+            f"meas tran dr{tag} trig v(clk) val={mid:g} rise=1 td={_number(s0)} "
+            f"targ v(q) val={mid:g} rise=1 td={_number(s0)}",
+            f"meas tran df{tag} trig v(clk) val={mid:g} rise=1 td={_number(s1)} "
+            f"targ v(q) val={mid:g} fall=1 td={_number(s1)}",
+            f"meas tran sr{tag} trig v(q) val={low:g} rise=1 td={_number(s0)} "
+            f"targ v(q) val={high:g} rise=1 td={_number(s0)}",
+            f"meas tran sf{tag} trig v(q) val={high:g} fall=1 td={_number(s1)} "
+            f"targ v(q) val={low:g} fall=1 td={_number(s1)}",
+            # Q settled when each energy window closes
+            f"meas tran qa{tag} find v(q) at={_number(f0)}",
+            f"meas tran qb{tag} find v(q) at={_number(f1)}",
             # supply charge of the Q rise and the Q fall
-            f"meas tran er{tag} integ i(VDD) from={_number(t1 - half)} to={_number(plan.fall(1) - half)}",
-            f"meas tran ef{tag} integ i(VDD) from={_number(t2 - half)} to={_number(plan.fall(2) - half)}",
+            *_charge("er" + tag, "qdd", s0, f0),
+            *_charge("ef" + tag, "qdd", s1, f1),
         ]
         if index == 0:
-            d1, d2 = plan.data(1) - ramp(DATA_SLEW) / 2, plan.data(2) - ramp(DATA_SLEW) / 2
+            s2, f2, d0, d1 = plan.start(2), plan.fall(2), plan.data(0), plan.data(1)
             lines += [
-                f"meas tran qh max v(q) from={_number(t3 - half)} to={_number(stop)}",
-                f"meas tran ec integ i(VDD) from={_number(t3 - half)} to={_number(plan.fall(3) - half)}",
-                f"meas tran en integ i(VDD) from={_number(plan.fall(3) - half)} to={_number(stop)}",
-                f"meas tran cdr integ i(VD) from={_number(d1)} to={_number(t1 - half)}",
-                f"meas tran cdf integ i(VD) from={_number(d2)} to={_number(t2 - half)}",
-                f"meas tran edr integ i(VDD) from={_number(d1)} to={_number(t1 - half)}",
-                f"meas tran edf integ i(VDD) from={_number(d2)} to={_number(t2 - half)}",
-                f"meas tran ccr integ i(VCLK) from={_number(t3 - half)} to={_number(plan.fall(3) - half)}",
-                f"meas tran ccf integ i(VCLK) from={_number(plan.fall(3) - half)} to={_number(stop)}",
+                f"meas tran qh max v(q) from={_number(s2)} to={_number(plan.tail())}",
+                *_charge("ec", "qdd", s2, f2), *_charge("en", "qdd", f2, plan.tail()),
+                *_charge("cdr", "qd", d0, s0), *_charge("cdf", "qd", d1, s1),
+                *_charge("edr", "qdd", d0, s0), *_charge("edf", "qdd", d1, s1),
+                *_charge("ccr", "qclk", s2, f2), *_charge("ccf", "qclk", f2, plan.tail()),
             ]
     lines += [".endc"]
     return "\n".join(lines) + "\n"
+
+
+def _integrators(sources: dict[str, str]) -> list[str]:
+    """A copy of each source's current into 1 pF at its node, so v(node) is its charge in pC.
+
+    Charges are read off these rather than with the integ measure, which put the
+    first step after each breakpoint in error and moved the pin charges by up
+    to 7% with the step size.
+    """
+    lines = []
+    for source, node in sources.items():
+        lines += [f"B{node} 0 {node} I = i({source})", f"C{node} {node} 0 1p"]
+    return lines + [".ic " + " ".join(f"v({node})=0" for node in sources.values())]
+
+
+def _charge(name: str, node: str, start: float, end: float) -> list[str]:
+    """Charge into a source from `start` to `end`, in C, as `name`."""
+    return [f"meas tran {name}_a find v({node}) at={_number(start)}",
+            f"meas tran {name}_b find v({node}) at={_number(end)}",
+            f"let {name} = ({name}_b - {name}_a) * 1p", f"echo \"{name} = $&{name}\""]
 
 
 def read_delays(values: dict[str, float], vdd: float, slew: float, loads: tuple[float, ...]) -> dict:
@@ -225,7 +343,7 @@ def read_delays(values: dict[str, float], vdd: float, slew: float, loads: tuple[
     for index, load in enumerate(loads):
         tag = f"_{index}"
         if take(f"qa{tag}") < (1 - SETTLED) * vdd or take(f"qb{tag}") > SETTLED * vdd:
-            raise CharacteriseError(f"Q did not settle before the next edge at slew {slew} ns, "
+            raise CharacteriseError(f"Q did not settle within its high phase at slew {slew} ns, "
                                     f"load {load} pF")
         out["cell_rise"].append(take(f"dr{tag}") * 1e9)
         out["cell_fall"].append(take(f"df{tag}") * 1e9)
@@ -301,26 +419,21 @@ def _levels(search: Search, vdd: float) -> tuple[float, float, float]:
     return search.start * vdd, search.captured * vdd, (1 - search.captured) * vdd
 
 
-def _clock_head(vdd: float) -> str:
-    """The init pulse that sets Q, as PWL points."""
-    return (f"0 0 {_number(INIT_RISE)} 0 {_number(INIT_RISE + INIT_EDGE)} {vdd:g} "
-            f"{_number(INIT_RISE + INIT_WIDTH)} {vdd:g} {_number(INIT_RISE + INIT_WIDTH + INIT_EDGE)} 0")
-
-
-def search_sources(search: Search, vdd: float) -> list[str]:
-    """CLK and D as first drawn; each run moves their measured edges with alter."""
-    start, before, after = _levels(search, vdd)
-    settle = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
-    clock = f"PWL({_clock_head(vdd)} 5n 0 5.1n {vdd:g})"
-    data = (f"PWL(0 {start:g} {_number(settle)} {start:g} {_number(settle + INIT_EDGE)} {before:g} "
-            f"4n {before:g} 4.1n {after:g})")
-    return [f"VCLK CLK 0 {clock}", f"VD D 0 {data}"]
-
-
-def _data_head(search: Search, vdd: float) -> str:
+def search_start(search: Search, vdd: float) -> Start:
+    """Q set to its earlier state, D at its level before the measured edge."""
     start, before, _ = _levels(search, vdd)
-    settle = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
-    return f"0 {start:g} {_number(settle)} {start:g} {_number(settle + INIT_EDGE)} {before:g}"
+    data = ((0.0, start), (INIT_END, start), (INIT_END + INIT_EDGE, before))
+    return Start(_init_pulse(vdd), data, INIT_END + QUIET - LEAD, SEARCH_STEP)
+
+
+def _metric(deviation: str, limit: str, valid: str) -> list[str]:
+    """The margin m, ln(limit / deviation), positive where the deviation is within its limit.
+
+    It only places the next trial; pass and fail come from ok alone.
+    """
+    return [f"let dev = {deviation}", f"let span = {limit}",
+            f"if dev lt span * {METRIC_FLOOR:g}", f"let dev = span * {METRIC_FLOOR:g}", "end",
+            "let m = ln(span / dev)", f"let mv = ({valid}) and (ok eq (m ge 0))"]
 
 
 def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
@@ -330,10 +443,10 @@ def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
     needs. The sources are changed with alter, which needs no reset.
     """
     band = RAIL_BAND * vdd
+    _, before, after = _levels(search, vdd)
     sign = "-" if search.kind == "setup" else "+"
-    ready = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE + QUIET
-    lines = [f"let te_v = {_number(ready)} + rc_v / 2",
-             f"let shift = {_number(ready)} + rd_v / 2 {'+' if sign == '-' else '-'} x - te_v",
+    lines = [f"let te_v = {_number(LEAD)} + rc_v / 2",
+             f"let shift = {_number(LEAD)} + rd_v / 2 {'+' if sign == '-' else '-'} x - te_v",
              "if shift gt 0", "let te_v = te_v + shift", "end",
              f"let dc = te_v {sign} x",
              "let begin = te_v - rc_v / 2",
@@ -342,11 +455,10 @@ def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
              f"let tstop = dc + rd_v / 2 + {_number(SETTLE)}", "end",
              "let c1 = te_v - rc_v / 2", "let c2 = te_v + rc_v / 2",
              "let d1 = dc - rd_v / 2", "let d2 = dc + rd_v / 2",
-             f"alter @vclk[pwl] = [ {_clock_head(vdd)} $&c1 0 $&c2 {vdd:g} ]",
-             f"alter @vd[pwl] = [ {_data_head(search, vdd)} $&d1 {_levels(search, vdd)[1]:g} "
-             f"$&d2 {_levels(search, vdd)[2]:g} ]",
+             f"alter @vclk[pwl] = [ 0 0 $&c1 0 $&c2 {vdd:g} ]",
+             f"alter @vd[pwl] = [ 0 {before:g} $&d1 {before:g} $&d2 {after:g} ]",
              f"tran {_number(SEARCH_STEP)} $&tstop 0 {_number(SEARCH_STEP)}",
-             # the init edge must have left Q at its earlier state
+             # the starting state must have Q at its earlier value
              "meas tran qs find v(q) at=$&begin",
              f"if abs(qs - {search.start * vdd:g}) gt {band:g}", "let bad = bad + 1", "end"]
     if search.start == search.captured:
@@ -354,7 +466,8 @@ def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
         lines += ["meas tran qmax max v(q) from=$&begin to=$&tstop",
                   "meas tran qmin min v(q) from=$&begin to=$&tstop"]
         held = f"qmin ge {vdd - band:g}" if search.captured else f"qmax le {band:g}"
-        return lines + [f"let ok = {held}"]
+        deviation = f"{vdd:g} - qmin" if search.captured else "qmax"
+        return lines + [f"let ok = {held}", *_metric(deviation, f"{band:g}", "1")]
 
     # Q moves once, to the captured value, and stays there
     sense = "rise" if search.captured else "fall"
@@ -368,24 +481,85 @@ def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
               "end"]
     held = f"qx ge {vdd - band:g}" if search.captured else f"qx le {band:g}"
     if limit:
-        return lines + [f"let ok = ({held}) and (tq - te_v le lim)"]
-    return lines + [f"let ok = {held}"]
+        return lines + [f"let ok = ({held}) and (tq - te_v le lim)",
+                        *_metric("tq - te_v - ref", "lim - ref", "tq lt tstop")]
+    deviation = f"{vdd:g} - qx" if search.captured else "qx"
+    return lines + [f"let ok = {held}", *_metric(deviation, f"{band:g}", "tb lt tstop")]
 
 
-def search_deck(flop: Flop, search: Search, vdd: float) -> str:
-    """One session that bisects every grid point of one constraint, each warm-started from its neighbours."""
+def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -> list[str]:
+    """Close a pass/fail bracket round one grid point to RESOLUTION.
+
+    hi passes and lo fails. Until both are known the search steps out from the
+    guess, by the margin over its slope at the bracket before or by doubling
+    steps. Then each trial goes where the margin, drawn as a line between lo and
+    hi, crosses zero (regula falsi, with the Illinois halving), or to the middle
+    where that has not halved the bracket over two trials or an end has no
+    margin. A crossing within CLOSE of an end moves the trial CLOSE inside it,
+    so that one trial can close the bracket.
+    """
     low, high = SEARCH_RANGE[search.kind]
+    lines = ["let n = 0", "let go = 1", "let side = -1", "let step = 0", "let fresh = 1",
+             "let w1 = 1", "let w2 = 1", "let hl = 0", "let hh = 0", "let vl = 0", "let vh = 0",
+             f"let x = {guess}",
+             f"if x gt {_number(high)}", f"let x = {_number(high)}", "end",
+             f"if x lt {_number(low)}", f"let x = {_number(low)}", "end"]
+    bracket = [f"if hi - lo le {_number(RESOLUTION)}", "let go = 0", "else",
+               "if vl and vh and fresh",
+               "let slope = (mh - ml) / (hi - lo)", "let sv = 1", "let fresh = 0", "end",
+               "let r = (lo + hi) / 2",
+               "if vl and vh and (hi - lo le w2 / 2)", "let r = lo + (hi - lo) * ml / (ml - mh)", "end",
+               "let w2 = w1", "let w1 = hi - lo",
+               "let x = r",
+               f"if hi - r lt {_number(CLOSE)}", f"let x = hi - {_number(CLOSE)}", "end",
+               f"if r - lo lt {_number(CLOSE)}", f"let x = lo + {_number(CLOSE)}", "end",
+               "end"]
+    outward = ["let reach = 0",
+               "if mv and sv", "let reach = abs(m) / slope * 1.2 + 0.5p", "end",
+               "if step eq 0", f"let step = {_number(window)}", "else", "let step = 2 * step", "end",
+               # a flat margin gives a long reach, so it is held to four steps
+               "if reach gt 4 * step", "let reach = 4 * step", "end",
+               "if reach gt step", "let step = reach", "end",
+               "let xo = x",
+               "if hl", "let x = x + step", "else", "let x = x - step", "end",
+               f"if x gt {_number(high)}", f"let x = {_number(high)}", "end",
+               f"if x lt {_number(low)}", f"let x = {_number(low)}", "end",
+               # a range end that was tried already
+               "if x eq xo", "let go = 0", "let bad = bad + 1", "end"]
+    lines += ["while go", *_trial(search, vdd, timed),
+              "if ok",
+              "if (side eq 1) and vl", "let ml = ml / 2", "end",
+              "let hi = x", "let mh = m", "let vh = mv", "let hh = 1", "let side = 1",
+              "else",
+              "if (side eq 0) and vh", "let mh = mh / 2", "end",
+              "let lo = x", "let ml = m", "let vl = mv", "let hl = 1", "let side = 0",
+              "end",
+              "let n = n + 1",
+              "if hl and hh", *bracket, "else", *outward, "end",
+              f"if go and (n ge {SEARCH_TRIES})", "let go = 0", "let bad = bad + 1", "end",
+              "end",
+              f"if (hi ge {_number(high)}) or (hi le {_number(low)})", "let bad = bad + 1", "end"]
+    return lines
+
+
+def search_deck(flop: Flop, search: Search, vdd: float, start: str) -> str:
+    """One session that searches every grid point of one constraint, each warm-started from its neighbours."""
+    _, before, _ = _levels(search, vdd)
+    high = SEARCH_RANGE[search.kind][1]
     timed = search.kind == "setup" and search.start != search.captured
     lines = [f"* {flop.name} {search.kind} {search.edge}, Q from {search.start}",
-             flop.include(), *supplies(vdd), *search_sources(search, vdd),
-             flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", ".control"]
+             flop.include(), *supplies(vdd),
+             "VCLK CLK 0 PWL(0 0 1 0)", f"VD D 0 PWL(0 {before:g} 1 {before:g})",
+             flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", start, ".control"]
 
     # vectors made before the first run belong to the constant plot and outlast every run
     points = _grid_order()
     lines += [f"let r_{i}_{j} = 0" for i, j in points]
     lines += [f"let {name} = 0" for name in
-              ("lo", "hi", "x", "n", "go", "ok", "ref", "lim", "bad", "guess", "shift",
-               "te_v", "rc_v", "rd_v", "dc", "begin", "tstop", "c1", "c2", "d1", "d2")]
+              ("lo", "hi", "x", "xo", "n", "go", "ok", "ref", "lim", "bad", "shift",
+               "te_v", "rc_v", "rd_v", "dc", "begin", "tstop", "c1", "c2", "d1", "d2",
+               "m", "mv", "ml", "mh", "vl", "vh", "hl", "hh", "dev", "span", "side", "step",
+               "reach", "slope", "sv", "fresh", "r", "w1", "w2")]
 
     done = set()
     for i, j in points:
@@ -401,45 +575,22 @@ def search_deck(flop: Flop, search: Search, vdd: float) -> str:
                       "let ref = tq - te_v", "if ok eq 0", "let bad = bad + 1", "end",
                       f"let lim = ref * {1 + PUSH_OUT:g}", f"echo \"ref_{j} = $&ref\""]
 
-        guess = _prediction(i, j, done)
-        if guess is None:
-            lines += [f"let lo = {_number(low)}", f"let hi = {_number(high)}"]
-        else:
-            # widen the window round the prediction until hi passes and lo fails
-            window = WINDOW if (i and j) else EDGE_WINDOW
-            lines += [f"let guess = {guess}", f"let lo = guess - {_number(window)}",
-                      f"let hi = guess + {_number(window)}",
-                      "let n = 0", "let go = 1", "while go",
-                      "let x = hi", *_trial(search, vdd, timed),
-                      "if ok", "let go = 0", "else",
-                      "let lo = hi", f"let hi = hi + {_number(4 * window)} * 2^n", "end",
-                      "let n = n + 1",
-                      f"if n ge {BRACKET_TRIES}", "let go = 0", "let bad = bad + 1", "end",
-                      "end",
-                      "let n = 0", "let go = 1", "while go",
-                      "let x = lo", *_trial(search, vdd, timed),
-                      "if ok", "let hi = lo", f"let lo = lo - {_number(4 * window)} * 2^n",
-                      "else", "let go = 0", "end",
-                      "let n = n + 1",
-                      f"if n ge {BRACKET_TRIES}", "let go = 0", "let bad = bad + 1", "end",
-                      "end"]
-        lines += ["let n = 0",
-                  f"while (hi - lo gt {_number(RESOLUTION)}) and (n lt {BISECT_TRIES})",
-                  "let x = (lo + hi) / 2", *_trial(search, vdd, timed),
-                  "if ok", "let hi = x", "else", "let lo = x", "end",
-                  "let n = n + 1", "end",
-                  f"if hi - lo gt {_number(RESOLUTION)}", "let bad = bad + 1", "end",
-                  f"if (hi ge {_number(high)}) or (hi le {_number(low)})", "let bad = bad + 1", "end",
-                  f"let {tag} = hi", f"echo \"{tag} = $&{tag}\""]
+        # the first point starts with D at the clock edge; predictions along an
+        # edge of the grid are coarse, so their first step is wider
+        guess = _prediction(i, j, done) or "0"
+        lines += _point(search, vdd, timed, guess, WINDOW if i and j else EDGE_WINDOW)
+        lines += [f"let {tag} = hi", f"echo \"{tag} = $&{tag}\"", f"echo \"n_{i}_{j} = $&n\""]
         done.add((i, j))
     lines += ["echo \"bad = $&bad\"", ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def run_search(flop: Flop, corner: str, search: Search) -> dict:
+def run_search(flop: Flop, corner: str, search: Search, start: str | None = None) -> dict:
     vdd = spice.corner(corner).vdd
     name = f"{search.kind}_{search.edge}_q{search.start}"
-    values = spice.run(search_deck(flop, search, vdd), folder=_folder(flop, corner, name),
+    if start is None:
+        start = run_starts(flop, corner, {"search": search_start(search, vdd)})["search"]
+    values = spice.run(search_deck(flop, search, vdd, start), folder=_folder(flop, corner, name),
                        corner=corner, may_fail=("tq", "tb", "qx"))
     if "bad" not in values:
         raise CharacteriseError(f"{flop.name} {corner} {name}: the session did not finish")
@@ -455,9 +606,11 @@ def run_search(flop: Flop, corner: str, search: Search) -> dict:
     return {"table": table}
 
 
-def run_delay(flop: Flop, corner: str, slew: float) -> dict:
+def run_delay(flop: Flop, corner: str, slew: float, start: str | None = None) -> dict:
     vdd = spice.corner(corner).vdd
-    deck = delay_deck(flop, vdd, slew, LOADS, PACE[corner])
+    if start is None:
+        start = run_starts(flop, corner, {"delay": delay_start(vdd)})["delay"]
+    deck = delay_deck(flop, vdd, slew, LOADS, start, PACE[corner])
     values = spice.run(deck, folder=_folder(flop, corner, f"delay_{slew}"), corner=corner)
     return read_delays(values, vdd, slew, LOADS)
 
@@ -471,71 +624,85 @@ def _folder(flop: Flop, corner: str, name: str) -> Path:
 # minimum pulse width
 
 MPW_RANGE = 3.0e-9
+# first upper end tried above the floor, doubled until it passes
+MPW_START = 0.3e-9
+# quiet time between the D change and the measured pulse
+MPW_QUIET = 0.5e-9
+# Pulses at this clock slew and above take the large step: their floor of bare
+# ramps is several times the narrowest pulse, so the step cannot turn a pass.
+MPW_SLOW = 0.5
 
 
-def mpw_deck(flop: Flop, vdd: float, high: bool, captured: int) -> str:
+def mpw_start(vdd: float, high: bool, captured: int) -> Start:
+    """Q at the other value, D at `captured`, CLK low before a high pulse or high before a low one."""
+    if high:
+        clock = _init_pulse(vdd)
+    else:
+        clock = ((0.0, 0.0), (INIT_RISE, 0.0), (INIT_RISE + INIT_EDGE, vdd))
+    start, end = (1 - captured) * vdd, captured * vdd
+    data = ((0.0, start), (INIT_END, start), (INIT_END + INIT_EDGE, end))
+    return Start(clock, data, INIT_END + MPW_QUIET - LEAD, STEP)
+
+
+def mpw_deck(flop: Flop, vdd: float, high: bool, captured: int, start: str) -> str:
     """Narrowest CLK pulse, high or low, after which a rising edge still captures D over the other Q."""
     band = RAIL_BAND * vdd
-    settle = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
-    if high:
-        # init edge sets Q, then the measured pulse from te to te + w
-        head = _clock_head(vdd)
-        levels = (0, vdd, vdd, 0)
-    else:
-        # high from the init edge to te, low for w, then the capturing edge
-        head = f"0 0 {_number(INIT_RISE)} 0 {_number(INIT_RISE + INIT_EDGE)} {vdd:g}"
-        levels = (vdd, 0, 0, vdd)
-    clock = f"PWL({head} 5n {levels[0]:g} 5.1n {levels[1]:g} 6n {levels[2]:g} 6.1n {levels[3]:g})"
-    start, end = (1 - captured) * vdd, captured * vdd
-    data = f"PWL(0 {start:g} {_number(settle)} {start:g} {_number(settle + INIT_EDGE)} {end:g})"
+    levels = (0, vdd, vdd, 0) if high else (vdd, 0, 0, vdd)
+    end = captured * vdd
     sense, extreme = ("rise", "min") if captured else ("fall", "max")
     settled = vdd - band if captured else band
     held = f"qx ge {vdd - band:g}" if captured else f"qx le {band:g}"
     lines = [f"* {flop.name} minimum pulse width, {'high' if high else 'low'}, D = {captured}", flop.include(),
-             *supplies(vdd), f"VCLK CLK 0 {clock}", f"VD D 0 {data}",
-             flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", ".control"]
-    lines += [f"let r_{j} = 0" for j in range(len(CONSTRAINT_SLEWS))]
+             *supplies(vdd), f"VCLK CLK 0 PWL(0 {levels[0]:g} 1 {levels[0]:g})", f"VD D 0 {end:g}",
+             flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", start, ".control"]
     lines += [f"let {name} = 0" for name in ("lo", "hi", "x", "n", "ok", "bad", "floor", "tstop",
-                                             "c1", "c2", "c3", "c4")]
+                                             "c1", "c2", "c3", "c4", "step")]
     for j, slew in enumerate(CONSTRAINT_SLEWS):
         rc = ramp(slew)
-        edge = settle + 0.5e-9 + rc
-        lines += [f"* slew {slew}", f"let floor = {_number(rc + RESOLUTION)}",
-                  f"let lo = {_number(rc + RESOLUTION)}", f"let hi = {_number(MPW_RANGE)}"]
-        if j:
-            lines += [f"if r_{j - 1} gt lo", f"let lo = r_{j - 1} - {_number(4 * WINDOW)}", "end",
-                      "if lo lt floor", "let lo = floor", "end"]
-        # the floor is a pulse of bare ramps; a pass there is the answer
+        edge = LEAD + rc
+        step = STEP_LARGE if slew >= MPW_SLOW else STEP
         trial = [f"let c1 = {_number(edge - rc / 2)}", f"let c2 = {_number(edge + rc / 2)}",
                  f"let c3 = {_number(edge - rc / 2)} + x", f"let c4 = {_number(edge + rc / 2)} + x",
-                 f"alter @vclk[pwl] = [ {head} $&c1 {levels[0]:g} $&c2 {levels[1]:g} "
+                 f"alter @vclk[pwl] = [ 0 {levels[0]:g} $&c1 {levels[0]:g} $&c2 {levels[1]:g} "
                  f"$&c3 {levels[2]:g} $&c4 {levels[3]:g} ]",
                  f"let tstop = {_number(edge)} + x + {_number(rc + SETTLE)}",
-                 f"tran {_number(STEP)} $&tstop 0 {_number(STEP)}",
+                 f"tran {_number(step)} $&tstop 0 {_number(step)}",
                  "let tb = 1", f"let qx = {vdd - end:g}",
                  f"meas tran tb when v(q)={settled:g} {sense}=1 from={_number(edge - rc / 2)}",
                  "let tb = tb + 1p", "if tb lt tstop",
                  f"meas tran qx {extreme} v(q) from=$&tb to=$&tstop", "end",
                  f"let ok = {held}"]
-        lines += ["let x = lo", *trial,
+        # the floor is a pulse of bare ramps; a pass there is the answer
+        lines += [f"* slew {slew}", f"let floor = {_number(rc + RESOLUTION)}",
+                  "let lo = floor", "let x = lo", *trial,
                   "if ok", "let hi = lo", "else",
-                  "let x = hi", *trial, "if ok eq 0", "let bad = bad + 1", "end",
+                  f"let step = {_number(MPW_START)}",
+                  "while ok eq 0",
+                  "let hi = lo + step",
+                  f"if hi gt {_number(MPW_RANGE)}", f"let hi = {_number(MPW_RANGE)}", "end",
+                  "let x = hi", *trial,
+                  "if ok eq 0",
+                  f"if hi ge {_number(MPW_RANGE)}", "let bad = bad + 1", "let ok = 1", "end",
+                  "let lo = hi", "let step = 2 * step", "end",
+                  "end",
                   "let n = 0",
-                  f"while (hi - lo gt {_number(RESOLUTION)}) and (n lt {BISECT_TRIES + 4})",
+                  f"while (hi - lo gt {_number(RESOLUTION)}) and (n lt {SEARCH_TRIES})",
                   "let x = (lo + hi) / 2", *trial,
                   "if ok", "let hi = x", "else", "let lo = x", "end",
                   "let n = n + 1", "end",
                   f"if hi - lo gt {_number(RESOLUTION)}", "let bad = bad + 1", "end",
                   "end",
-                  f"let r_{j} = hi", f"echo \"w_{j} = $&hi\""]
+                  f"echo \"w_{j} = $&hi\""]
     lines += ["echo \"bad = $&bad\"", ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def run_mpw(flop: Flop, corner: str, high: bool, captured: int) -> dict:
+def run_mpw(flop: Flop, corner: str, high: bool, captured: int, start: str | None = None) -> dict:
     vdd = spice.corner(corner).vdd
     name = f"mpw_{'high' if high else 'low'}_d{captured}"
-    values = spice.run(mpw_deck(flop, vdd, high, captured), folder=_folder(flop, corner, name),
+    if start is None:
+        start = run_starts(flop, corner, {"mpw": mpw_start(vdd, high, captured)})["mpw"]
+    values = spice.run(mpw_deck(flop, vdd, high, captured, start), folder=_folder(flop, corner, name),
                        corner=corner, may_fail=("tb", "qx"))
     if values.get("bad", 1) != 0:
         raise CharacteriseError(f"{flop.name} {corner} {name}: the search did not close")
@@ -549,11 +716,12 @@ def run_mpw(flop: Flop, corner: str, high: bool, captured: int) -> dict:
 
 # leakage
 
-# Floating stack and replica nodes drift from their last edge for up to
-# milliseconds, so each state is held for 5 ms and its supply current averaged
-# over the last millisecond.
-LEAK_PHASE = 5e-3
-LEAK_AVERAGE = 1e-3
+# Floating stack and replica nodes drift for tens of microseconds after an edge
+# (states held for 10 us were up to 10% off), so each state is held for 1 ms and
+# its supply current averaged over the last 0.2 ms; that agreed with 5 ms holds
+# within 0.1% on both drawn cells.
+LEAK_PHASE = 1e-3
+LEAK_AVERAGE = 0.2e-3
 LEAK_STEP = 20e-6
 # CLK, D and Q in each phase, and the changes that open it (pin, level, delay);
 # D moves only long after a clock edge, or just before the one that sets Q
@@ -608,14 +776,28 @@ def searches(flop: Flop) -> list[Search]:
     return found
 
 
-def _task(task):
+def starts_for(flop: Flop, corner: str) -> dict:
+    """Every starting state the runs of one cell and corner need, by task kind and argument."""
+    vdd = spice.corner(corner).vdd
+    found = {("delay", None): delay_start(vdd)}
+    found.update({("search", search): search_start(search, vdd) for search in searches(flop)})
+    found.update({("mpw", (high, captured)): mpw_start(vdd, high, captured)
+                  for high in (True, False) for captured in (0, 1)})
+    return found
+
+
+def _starts(flop: Flop, corner: str) -> dict:
+    return run_starts(flop, corner, starts_for(flop, corner))
+
+
+def _task(task, states):
     kind, flop, corner, arg = task
     if kind == "delay":
-        return task, run_delay(flop, corner, arg)
+        return task, run_delay(flop, corner, arg, states[("delay", None)])
     if kind == "search":
-        return task, run_search(flop, corner, arg)
+        return task, run_search(flop, corner, arg, states[("search", arg)])
     if kind == "mpw":
-        return task, run_mpw(flop, corner, *arg)
+        return task, run_mpw(flop, corner, *arg, states[("mpw", arg)])
     return task, run_leakage(flop, corner)
 
 
@@ -664,11 +846,17 @@ def assemble(flop: Flop, corner: str, results: dict) -> dict:
 
 
 def characterise(flops: list[Flop], corners: list[str], jobs: int) -> dict:
-    work = [task for flop in flops for corner in corners for task in tasks(flop, corner)]
     done = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for task, result in pool.map(_task, work):
-            kind, flop, corner, arg = task
+        # the starting states of a cell and corner come first, then its runs
+        starting = {pool.submit(_starts, flop, corner): (flop, corner) for flop in flops for corner in corners}
+        running = []
+        for future in as_completed(starting):
+            flop, corner = starting[future]
+            states = future.result()
+            running += [pool.submit(_task, task, states) for task in tasks(flop, corner)]
+        for future in running:
+            (kind, flop, corner, arg), result = future.result()
             done.setdefault((flop.name, corner), {})[(kind, arg)] = result
     return {(flop.name, corner): assemble(flop, corner, done[(flop.name, corner)])
             for flop in flops for corner in corners}
