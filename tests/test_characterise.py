@@ -155,7 +155,10 @@ def test_constraint_takes_the_worse_state(worse):
 def test_delay_phases_follow_the_load():
     loads = (0.001, 0.108, flop.LOADS[-1])
     small, middle, largest = (flop.EdgePlan(1.263, load, 0.65) for load in loads)
-    assert small.high < middle.high < largest.high == pytest.approx(0.65 * flop.HIGH_LIMIT)
+    assert small.high < middle.high < largest.high
+    assert largest.high == pytest.approx(0.65 * (flop.HIGH_TIME + flop.LOAD_TIME * loads[-1]))
+    assert largest.high <= 0.65 * flop.HIGH_LIMIT
+    assert flop.EdgePlan(1.263, 1.0, 0.65).high == pytest.approx(0.65 * flop.HIGH_LIMIT)
     for plan in (small, largest):
         assert plan.data(0) == pytest.approx(flop.LEAD)
         sharp = flop.ramp(flop.DATA_SLEW)

@@ -35,13 +35,11 @@ SEARCH_STEP = STEP_LARGE
 
 # delay runs: D slew in ns, phase lengths in s and s per pF of load
 DATA_SLEW = 0.0186
-# The high phase grows with the load, at most to 7 ns. Q at 0.3 pF has not
-# quite settled by then, so the rise energy at that load reads low (by 9% for
-# cusp_rppff_1 at tt against a 12 ns phase); below it the energies came within
-# 1% of those with a 7 ns phase.
+# The high phase grows with the load. A 7 ns cap left Q at 0.3 pF short of its
+# rail, and the rise energy there read up to 9% low against a 12 ns phase.
 HIGH_TIME = 1.0e-9
 LOAD_TIME = 35e-9
-HIGH_LIMIT = 7.0e-9
+HIGH_LIMIT = 12.0e-9
 LOW_TIME = 1.5e-9
 # D moves this long before the clock ramp, once the clock's fall has died down
 DATA_LEAD = 0.35e-9
