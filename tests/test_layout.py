@@ -41,8 +41,8 @@ def drawn():
     routers = []
 
     class RecordingRouter(Router):
-        def __init__(self, stack, ports=()):
-            super().__init__(stack, ports)
+        def __init__(self, stack, ports=(), **options):
+            super().__init__(stack, ports, **options)
             routers.append(self)
 
     with pytest.MonkeyPatch.context() as patch:

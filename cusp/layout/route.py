@@ -9,6 +9,11 @@ pad beyond a narrow device, and two gates of one net can be joined by a poly
 strap under the devices or over them, as the kit's cells do. Nets are routed
 by negotiated congestion: each pass routes every net as a Steiner tree, shared
 nodes grow dearer, and the passes stop when nothing is shared.
+
+A cell that cannot close on Metal1 alone may allow a few vertical Metal2
+jumpers. A jumper joins two levels of one column over the wires between, with
+a via1 pad at each end, and keeps two columns clear of every pin bar so the
+block router still reaches the pins from its Metal2 tracks.
 """
 
 import heapq
@@ -26,11 +31,17 @@ GROWTH = 1.3
 HISTORY = 1.0
 PORT_NODES = 3
 POLY = "poly"
+JUMP = "metal2"
+# a jumper costs as much as this many grid steps, so Metal1 is taken where it closes
+JUMP_COST = 12.0
+# columns kept free of jumpers at each cell edge
+JUMP_EDGE = 2
 
 
 class Router:
-    def __init__(self, stack, ports=()):
+    def __init__(self, stack, ports=(), jumpers=0):
         self.stack = stack
+        self.jumpers = jumpers
         self.cell = stack.cell
         self.geometry = stack.geometry
         self.levels = self.geometry.levels
@@ -197,6 +208,46 @@ class Router:
         poly = (POLY, index, net)
         if node in self.pads.get(poly, ()):
             yield poly, None
+        if self.jumpers and self._jump_end(node, net):
+            for other_level in range(len(self.levels)):
+                other = (index, other_level)
+                if abs(other_level - level) >= 2 and self._jump_end(other, net):
+                    yield other, JUMP
+
+    def _jump_end(self, node, net):
+        """A jumper can land here: away from the cell edges, with no supply metal beside it.
+
+        A contact of its own net beside the pad would leave a notch under the Metal1
+        space, so that place is refused too.
+        """
+        index, level = node
+        if not JUMP_EDGE <= index < len(self.xs) - JUMP_EDGE:
+            return False
+        for other in ((index - 1, level), node, (index + 1, level)):
+            if other in self.fixed:
+                return False
+            if other == node:
+                continue
+            column = self.contact_nodes.get(other)
+            if column and column[0].nets[column[1]] == net:
+                return False
+            if other in self.pads.get((POLY, other[0], net), ()):
+                return False
+        return True
+
+    @staticmethod
+    def _jump_keys(a, b):
+        """What a jumper takes from other nets: its Metal2 track and the room round its pads.
+
+        A via1 pad is wider than a wire, so it blocks the nodes beside it on its level
+        and any contact of another net on the levels above and below.
+        """
+        index = a[0]
+        keys = [("m2", index), ("m2 space", index), ("m2 space", index + 1)]
+        for _, level in (a, b):
+            keys += [(index - 1, level), (index + 1, level),
+                     ("cap", (index, level - 1)), ("cap", (index, level + 1))]
+        return keys
 
     def _band(self, node, other):
         """The poly band a gate contact between these nodes takes, if it lies beyond a device."""
@@ -217,12 +268,15 @@ class Router:
         if bar:
             run, side = bar
             used.update(("cap", (index, level + side)) for index, level in run)
+            used.update(("m2", index) for index in range(run[0][0] - 1, run[-1][0] + 2))
         for edge in edges:
             a, b = tuple(edge)
             if POLY in (a[0], b[0]) and a[0] != b[0]:
                 band = self._band(a, b)
                 if band:
                     used.add(band)
+            elif _jump(edge):
+                used.update(self._jump_keys(a, b))
         for row, first, last in straps:
             used.update(("band", row, index) for index in range(first, last + 1))
         return used
@@ -245,7 +299,9 @@ class Router:
                 if POLY in (node[0], other[0]):
                     band = self._band(node, other) if not strap else None
                     step += 0.5 + (cost(band) - 1.0 if band else 0.0)
-                if strap:
+                if strap == JUMP:
+                    step += JUMP_COST + sum(cost(key) - 1.0 for key in self._jump_keys(node, other))
+                elif strap:
                     row, first, last = strap
                     step += 1.0 + sum(cost(("band", row, index)) - 1.0
                                       for index in range(first, last + 1))
@@ -263,11 +319,13 @@ class Router:
                 break
             previous, strap = before[node]
             edges.add(frozenset((node, previous)))
-            if strap:
+            if strap and strap != JUMP:
                 straps.add(strap)
             node = previous
 
     def _route_net(self, net, cost):
+        # costs stay fixed while one net is routed
+        cost = _memo(cost)
         groups = self.groups[net]
         first = min(groups[0], key=lambda node: 0.0 if node[0] == POLY else cost(node))
         tree, edges, straps = {first}, set(), set()
@@ -321,6 +379,9 @@ class Router:
                 entry = min(run, key=lambda node: distance[node])
                 total = distance[entry] + sum(cost(node) for node in run
                                               if node != entry and node not in tree)
+                if self.jumpers:
+                    total += sum(cost(("m2", column)) - 1.0
+                                 for column in range(index - 1, index + PORT_NODES + 1))
                 if best is None or total < best[0]:
                     best = (total, entry, run)
         if best is None:
@@ -335,17 +396,60 @@ class Router:
     def route(self, passes=PASSES, seeds=SEEDS):
         """Route every net, trying each seed's order of nets in turn."""
         best = None
+        many = None
+        refused = 0
         for seed in seeds:
             shared = self._negotiate(passes, seed)
             if not shared:
-                self.seed = seed
-                self._fill_area()
-                return self.routes
+                count = len(self.jumps())
+                if count <= self.jumpers:
+                    self._fill_area()
+                    if self._jumps_legal():
+                        self.seed = seed
+                        return self.routes
+                    refused += 1
+                    continue
+                many = count if many is None else min(many, count)
+                continue
             names = sorted({net for owners in shared.values() for net in owners})
             if best is None or len(names) < len(best):
                 best = names
-        raise LayoutError(f"{self.cell.name}: nets {', '.join(best)} cannot close on Metal1 "
+        if best is None and many is None:
+            raise LayoutError(f"{self.cell.name}: every route that closed put its Metal2 jumpers "
+                              f"where they break a rule ({refused} of them)")
+        if best is None:
+            raise LayoutError(f"{self.cell.name}: every route needs {many} Metal2 jumpers, "
+                              f"more than the {self.jumpers} allowed")
+        metal = "Metal1" if not self.jumpers else f"Metal1 and {self.jumpers} Metal2 jumpers"
+        raise LayoutError(f"{self.cell.name}: nets {', '.join(best)} cannot close on {metal} "
                           f"without sharing a wire")
+
+    def _jumps_legal(self):
+        """What the shared keys cannot see, because a net never conflicts with itself.
+
+        Jumpers of one net must still skip a column and keep off that net's own pin
+        bar, and a via pad must leave no notch in the Metal1 of its own net.
+        """
+        columns = sorted(index for _, index, _, _ in self.jumps())
+        if not columns:
+            return True
+        if any(later - earlier < 2 for earlier, later in zip(columns, columns[1:])):
+            return False
+        for _, _, _, bar in self.routes.values():
+            if bar and any(bar[0][0][0] - 1 <= index <= bar[0][-1][0] + 1 for index in columns):
+                return False
+        boxes = [box for net in self.routes for box in self._boxes(net)]
+        return _region(boxes).space_check(self.geometry.m1_space).is_empty()
+
+    def jumps(self):
+        """Metal2 jumpers of the routed nets, as (net, column, low level, high level)."""
+        found = []
+        for net, (_, edges, _, _) in sorted(self.routes.items()):
+            for edge in edges:
+                if _jump(edge):
+                    a, b = sorted(edge)
+                    found.append((net, a[0], a[1], b[1]))
+        return sorted(found)
 
     def _negotiate(self, passes, seed):
         """Negotiated congestion from one seed; returns what is still shared."""
@@ -368,7 +472,8 @@ class Router:
                     return (1.0 + history.get(key, 0.0)) * (1.0 + pressure * others)
                 found = self._route_net(net, cost)
                 if found is None:
-                    raise LayoutError(f"{self.cell.name}: net {net} cannot close on Metal1")
+                    metal = "Metal1" if not self.jumpers else "Metal1 and Metal2 jumpers"
+                    raise LayoutError(f"{self.cell.name}: net {net} cannot close on {metal}")
                 self.routes[net] = found
                 for key in self._resources(found, net):
                     usage.setdefault(key, set()).add(net)
@@ -383,21 +488,32 @@ class Router:
     # finishing
 
     def _fill_area(self):
-        """Grow a net that is below the Metal1 minimum area into free neighbours."""
-        used = {node for route in self.routes.values() for node in route[0]}
+        """Grow each piece of Metal1 below the minimum area into free neighbours."""
+        owners = {}
+        for net, route in self.routes.items():
+            for key in self._resources(route, net):
+                if isinstance(key[0], int):
+                    owners.setdefault(key, set()).add(net)
         for net, (nodes, edges, _, _) in sorted(self.routes.items()):
-            while _area(self._boxes(net)) < self.geometry.m1_area:
+            while True:
+                small = [polygon for polygon in _region(self._boxes(net)).each()
+                         if polygon.area() < self.geometry.m1_area]
+                if not small:
+                    break
+                piece = small[0]
                 options = [(abs(self.levels[other[1]] - self.levels[node[1]]), other, node)
                            for node in sorted(n for n in nodes if n[0] != POLY)
-                           for other, _ in self._moves(node, net)
-                           if other[0] != POLY and other not in used]
+                           if piece.inside(db.Point(*self._point(node)))
+                           for other, link in self._moves(node, net)
+                           if other[0] != POLY and link != JUMP and other not in nodes
+                           and not owners.get(other, set()) - {net}]
                 if not options:
                     raise LayoutError(f"{self.cell.name}: Metal1 of {net} is below the "
                                       "minimum area and cannot grow")
                 _, other, node = min(options)
                 nodes.add(other)
                 edges.add(frozenset((node, other)))
-                used.add(other)
+                owners.setdefault(other, set()).add(net)
 
     def _point(self, node):
         return self.xs[node[0]], self.levels[node[1]]
@@ -431,6 +547,17 @@ class Router:
             a, b = tuple(edge)
             if a[0] == POLY or b[0] == POLY:
                 continue
+            if _jump(edge):
+                for end in (a, b):
+                    boxes.append(self._via_pad(end, "M1"))
+                    # a pad beside a wire of its own net is joined to it, because the gap
+                    # would be under the Metal1 space
+                    for side in (-1, 1):
+                        other = (end[0] + side, end[1])
+                        if other in nodes:
+                            (x0, y0), (x1, y1) = sorted((self._point(end), self._point(other)))
+                            boxes.append((x0 - half, y0 - half, x1 + half, y1 + half))
+                continue
             (x0, y0), (x1, y1) = sorted((self._point(a), self._point(b)))
             boxes.append((x0 - half, y0 - half, x1 + half, y1 + half))
         for node in nodes:
@@ -447,6 +574,18 @@ class Router:
             low, high = (y - half, y + grown) if side > 0 else (y - grown, y + half)
             boxes.append((x0 - half, low, x1 + half, high))
         return boxes
+
+    def _via_pad(self, node, metal):
+        """Metal over a via1 cut: the end cap runs along the level on Metal1, along the column on Metal2."""
+        rules = self.cell.rules
+        x, y = self._point(node)
+        half = rules.nm("V1_a") // 2
+        if metal == "M1":
+            side, end = rules.nm("V1_c"), rules.nm("V1_c1")
+            return (x - half - end, y - half - side, x + half + end, y + half + side)
+        side, end = rules.nm("M2_c"), rules.nm("M2_c1")
+        width = max(2 * (half + side), rules.nm("M2_a"))
+        return (x - width // 2, y - half - end, x + width - width // 2, y + half + end)
 
     def draw(self):
         g = self.geometry
@@ -485,6 +624,15 @@ class Router:
         for index, column in enumerate(self.columns):
             if column.devices:
                 stack.gate_poly(column, pads.get(index, {}), reach.get(index, {}))
+
+        # Metal2 jumpers
+        cut = self.cell.rules.nm("V1_a") // 2
+        for _, index, low, high in self.jumps():
+            ends = [(index, low), (index, high)]
+            for x, y in (self._point(end) for end in ends):
+                self.cell.box("Via1.drawing", x - cut, y - cut, x + cut, y + cut)
+            bottom, top = self._via_pad(ends[0], "M2"), self._via_pad(ends[1], "M2")
+            self.cell.box("Metal2.drawing", bottom[0], bottom[1], bottom[2], top[3])
         self._check_gates()
         self.check()
 
@@ -522,11 +670,42 @@ class Router:
         if faults:
             raise LayoutError(f"{self.cell.name}: drawn Metal1 fails {', '.join(faults)}")
 
+        rules = self.cell.rules
+        if not self.cell.region("Via1.drawing").merged().space_check(rules.nm("V1_b")).is_empty():
+            raise LayoutError(f"{self.cell.name}: drawn Via1 fails space")
+        metal2 = self.cell.region("Metal2.drawing").merged()
+        if not metal2.width_check(rules.nm("M2_a")).is_empty():
+            faults.append("width")
+        if not metal2.space_check(rules.nm("M2_b")).is_empty():
+            faults.append("space")
+        if any(polygon.area() < rules.nm("M2_d") for polygon in metal2.each()):
+            faults.append("area")
+        if faults:
+            raise LayoutError(f"{self.cell.name}: drawn Metal2 fails {', '.join(faults)}")
+
     def metal(self, net):
         """Merged Metal1 boxes of a routed net."""
         if net not in self.routes:
             return []
         return _merged(self._boxes(net))
+
+
+def _memo(function):
+    values = {}
+
+    def cached(key):
+        if key not in values:
+            values[key] = function(key)
+        return values[key]
+    return cached
+
+
+def _jump(edge):
+    """A Metal2 jumper: an edge between grid nodes that are not neighbours."""
+    a, b = tuple(edge)
+    if POLY in (a[0], b[0]):
+        return False
+    return abs(a[0] - b[0]) + abs(a[1] - b[1]) > 1
 
 
 def _order(node):
@@ -541,11 +720,11 @@ def _gap(a, b):
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _area(boxes):
+def _region(boxes):
     region = db.Region()
     for box in boxes:
         region.insert(db.Box(*box))
-    return region.merged().area()
+    return region.merged()
 
 
 def _merged(boxes):

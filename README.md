@@ -22,7 +22,7 @@ All flip-flops are positive-edge D flip-flops to the outside. Each one buffers C
 
 `rules/sg13g2.toml` holds every rule value and GDS layer the generators use, each with the kit file it comes from. The loader in `cusp/rules.py` reads the values from the kit at run time and refuses to run when the kit disagrees with the table (`python3 -m cusp.rules` prints the comparison).
 
-A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pair. The placer in `cusp/layout/stack.py` takes device sizes and nets from the hand-written schematic in `cells/`, so a column list that does not fit the schematic fails before LVS. The router in `cusp/layout/route.py` keeps every net inside the cell on Metal1, as the kit's cells do, so a block router can cross the cell on vertical Metal2 and drop a via onto any pin. It works on a grid with one wire position per contact and gate column and seven horizontal levels between the rails, whose pitches come from the rule table, so wires of different nets are clean by construction. A supply contact sits on the outermost level of its row, and the diffusion of a narrow device grows out to it, so the other levels stay free for wires. A gate can also take its contact beyond a narrow device, and two gates of one net can be joined by a poly strap under the NMOS row or over the PMOS row. A net that cannot close on this grid stops the generator with its name before anything is written. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
+A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pair. The placer in `cusp/layout/stack.py` takes device sizes and nets from the hand-written schematic in `cells/`, so a column list that does not fit the schematic fails before LVS. The router in `cusp/layout/route.py` keeps every net inside the cell on Metal1, as the kit's cells do, so a block router can cross the cell on vertical Metal2 and drop a via onto any pin. It works on a grid with one wire position per contact and gate column and seven horizontal levels between the rails, whose pitches come from the rule table, so wires of different nets are clean by construction. A supply contact sits on the outermost level of its row, and the diffusion of a narrow device grows out to it, so the other levels stay free for wires. A gate can also take its contact beyond a narrow device, and two gates of one net can be joined by a poly strap under the NMOS row or over the PMOS row. A net that cannot close on this grid stops the generator with its name before anything is written. A generator may allow a few vertical Metal2 jumpers (`JUMPERS` in its module). A jumper joins two levels of one column over the wires between them, with a via1 pad at each end, stays two columns from the cell edges and from every pin bar, and skips a column to the next jumper. The router takes Metal1 wherever it closes, because a jumper costs as much as twelve grid steps, and it refuses a route whose jumpers break one of these rules. A long gate is placed far enough from its contact columns that a supply diffusion grown out beside it keeps Gat.d (0.07 um) from the gate's end cap. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
 
 A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.replica`, one line of pair name, latch device and replica device each). The generator puts `REPLICA:<pair>:ref` on the latch device's gate and `REPLICA:<pair>:copy` on the replica's gate, as text on the kit's TEXT layer (63/0), and stops when a listed device is missing. Magic's SG13G2 tech reads that layer as comments, so the markers change neither extraction nor LVS.
 
