@@ -18,7 +18,7 @@ module cusp_rppff_1 (CLK, D, Q);
 		// delays at 0.0966 ns CLK slew, 0.0234 pF Q load
 		(posedge CLK => (Q +: D)) = (0.361, 0.361);
 		$setup(D, posedge CLK, 0.736);
-		$hold(posedge CLK, D, 0.837);
+		$hold(posedge CLK, D, 0.838);
 		// Yosys read_verilog -specify refuses $width, so it does not see these
 `ifndef YOSYS
 		$width(posedge CLK, 4.180);

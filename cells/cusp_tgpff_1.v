@@ -17,8 +17,8 @@ module cusp_tgpff_1 (CLK, D, Q);
 	specify
 		// delays at 0.0966 ns CLK slew, 0.0234 pF Q load
 		(posedge CLK => (Q +: D)) = (0.320, 0.292);
-		$setup(D, posedge CLK, 1.064);
-		$hold(posedge CLK, D, 1.074);
+		$setup(D, posedge CLK, 1.063);
+		$hold(posedge CLK, D, 1.075);
 		// Yosys read_verilog -specify refuses $width, so it does not see these
 `ifndef YOSYS
 		$width(posedge CLK, 4.180);

@@ -270,3 +270,13 @@ def test_characterise_refuses_a_netlist_that_is_not_text(tmp_path, capsys):
     (tmp_path / "ideal_pff.spice").write_bytes(b"\xff\xfe\x00garbled")
     assert flop.main(["ideal_pff", "--extracted", str(tmp_path), "--corner", "tt"]) == 2
     assert "not text" in capsys.readouterr().err
+
+
+def test_starting_states_wait_a_low_phase_after_the_init_clock():
+    # the window delay of the clock-gated cell needs hundreds of ps at ss to reset
+    fallen = flop.INIT_RISE + flop.INIT_WIDTH + flop.INIT_EDGE
+    starts = [flop.search_start(flop.Search(kind, edge, state), 1.2)
+              for kind in ("setup", "hold") for edge in ("rise", "fall") for state in (0, 1)]
+    starts += [flop.mpw_start(1.2, True, captured) for captured in (0, 1)]
+    for start in starts:
+        assert start.at - fallen >= flop.LOW_TIME - 1e-15

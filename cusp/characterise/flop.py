@@ -58,7 +58,9 @@ CLOSE = 0.95e-12
 WINDOW = 1e-12
 EDGE_WINDOW = 40e-12
 SEARCH_TRIES = 30
-SEARCH_RANGE = {"setup": (-1.0e-9, 3.0e-9), "hold": (-1.0e-9, 3.0e-9)}
+# With Q already at the new D and D ramping over 3 ns, cusp_cgpff_1 at ss still
+# held Q with D crossing 1 ns after the clock, so setup reaches further back.
+SEARCH_RANGE = {"setup": (-3.0e-9, 3.0e-9), "hold": (-1.0e-9, 3.0e-9)}
 # a margin is the log of a limit over a deviation, floored at this share of the limit
 METRIC_FLOOR = 1e-3
 
@@ -67,7 +69,10 @@ INIT_RISE = 0.1e-9
 INIT_WIDTH = 0.8e-9
 INIT_EDGE = 20e-12
 INIT_END = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
-QUIET = 0.2e-9
+# A starting state is read this long after the init edges. The window delay of
+# cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the clock fell, so its
+# first search edge found the window shut and no pulse fired.
+QUIET = LOW_TIME
 SETTLE = 1.0e-9
 # runs that start from a stored state begin this long before their first edge
 LEAD = 20e-12
@@ -626,7 +631,7 @@ MPW_RANGE = 3.0e-9
 # first upper end tried above the floor, doubled until it passes
 MPW_START = 0.3e-9
 # quiet time between the D change and the measured pulse
-MPW_QUIET = 0.5e-9
+MPW_QUIET = QUIET
 # Pulses at this clock slew and above take the large step: their floor of bare
 # ramps is several times the narrowest pulse, so the step cannot turn a pass.
 MPW_SLOW = 0.5

@@ -36,7 +36,7 @@ Each constraint table is searched in one ngspice session. A point is found when 
 
 Note that the criteria are not monotonic everywhere. Where D ramps slowly it sits between the rails while the latch is open, and a hold can pass, fail and pass again within tens of ps. Elsewhere the 15 ps step makes an edge ragged by a few ps. A search returns the edge its trials close on, so such a point can move by that much when the trials change.
 
-No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, and of the delay runs, and reads every node voltage at the end. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
+No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
 
 Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Searches take 15 ps, which moved the hold table of cusp_tgpff_1 at tt by up to 4 ps against 5 ps. Pulse width runs take 5 ps, and 15 ps at clock slews of 0.5 ns and more, where the narrowest pulse is the bare ramps. Leakage is the supply current of each of the eight CLK, D and Q states, averaged over the last 0.2 ms of a 1 ms hold. Floating stack nodes drift for tens of microseconds after an edge (holds of 10 us were up to 10% off), while 1 ms agreed with 5 ms within 0.1%. The characteriser's own definitions are tested on an ideal pulsed latch whose setup, hold and pulse width follow from its time constant (`tests/test_characterise.py`).
 
