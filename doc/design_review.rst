@@ -165,7 +165,7 @@ Once R12 and R13 were written into the plan, the changed parts were worked throu
      - serious
      - The CG-PTFF runs its hold searches from both earlier Q states. The ``_bb`` cells are searched at VBN of -0.3 and +0.3 V at one grid point and derated, not over the full grid. The stage budgets were recounted to 9,000 CPU-s in all (CUSP architecture, section Sign-off and CI).
      - The CPU-seconds of the characterisation stages in ``build/ci_times.txt``, and a derating test that compares the derated result at a second grid point.
-     - not met: the ``lib`` stage took 1,514 CPU-s for two flip-flops at three corners in the CI run at dc08bbf, so the clock-gated cell, searched from both states, would take the three past 2,000
+     - in part: the ``lib`` stage took 742.5 CPU-s for two flip-flops at three corners in the CI run at ec93899, against 1,514 to 2,216 CPU-s before the characteriser started its runs from stored node voltages. The clock-gated cell has no layout. Its schematic netlist, searched from both states at three corners, took 896 CPU-s in a working-tree run, so the three would come to about 1,640 CPU-s before that cell's parasitics are added
    * - R15
      - 900 capture samples at about 7 CPU-s each take 6,300 CPU-s, more than the 6,000 given to the whole ``signoff run``. All of CI came to about 17,000 CPU-s, which is about 143 minutes on 2 cores and past CI's cap.
      - serious
@@ -177,7 +177,7 @@ Once R12 and R13 were written into the plan, the changed parts were worked throu
      - serious
      - The push-out applies where Q switches. In the other state Q must stay within 10% of its rail (CUSP architecture, section Views and characterisation).
      - A characteriser test with both start states of the CG-PTFF, run in both orders.
-     - in part: ``test_constraint_takes_the_worse_state`` takes the worse of two start states in both orders, and ``test_hold_with_q_held`` and ``test_hold_with_q_moving`` hold both criteria to the hand figures of an ideal pulsed latch (``tests/test_characterise.py``); the CG-PTFF itself has no layout, so no extracted netlist to search
+     - in part: ``test_constraint_takes_the_worse_state`` takes the worse of two start states in both orders, and ``test_hold_with_q_held`` and ``test_hold_with_q_moving`` hold both criteria to the hand figures of an ideal pulsed latch (``tests/test_characterise.py``). The CG-PTFF has no layout, so no extracted netlist to search, and its searches were run from both states on the schematic netlist at tt, ss and ff. That run found starting states read 0.2 ns after the init clock, while the window delay at ss was still mid-swing, and a held-state setup more than 1 ns after the clock. Both were mended, and its tables are not committed
    * - R17
      - The flow's platform lays Metal2 tracks on a 0.42 um pitch, not the tech LEF's 0.48 um, so a cell on the 0.48 um site meets the tracks in seven phases. Two landings 0.48 um apart never both fall on tracks.
      - moderate
