@@ -160,13 +160,14 @@ def starts_deck(flop: Flop, vdd: float, starts: list[Start]) -> str:
     lines = [f"* {flop.name} starting states", flop.include(), *supplies(vdd),
              "VCLK CLK 0 PWL(0 0 1 0)", "VD D 0 PWL(0 0 1 0)",
              flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", ".control"]
+    nodes = flop.nodes()
     for index, start in enumerate(starts):
         # find needs a point past `at`
         lines += [f"alter @vclk[pwl] = [ {_points(start.clock)} ]",
                   f"alter @vd[pwl] = [ {_points(start.data)} ]",
                   f"tran {_number(start.step)} {_number(start.at + 2 * start.step)} 0 {_number(start.step)}"]
         lines += [f"meas tran n{index}_{number} find v({node}) at={_number(start.at)}"
-                  for number, node in enumerate(flop.nodes())]
+                  for number, node in enumerate(nodes)]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -177,10 +178,11 @@ def run_starts(flop: Flop, corner: str, starts: dict) -> dict:
     keys = list(starts)
     values = spice.run(starts_deck(flop, vdd, [starts[key] for key in keys]),
                        folder=_folder(flop, corner, "starts"), corner=corner)
+    nodes = flop.nodes()
     found = {}
     for index, key in enumerate(keys):
         voltages = []
-        for number, node in enumerate(flop.nodes()):
+        for number, node in enumerate(nodes):
             name = f"n{index}_{number}"
             if name not in values:
                 raise CharacteriseError(f"{flop.name} {corner}: no starting voltage for {node}")

@@ -555,11 +555,9 @@ class Router:
                     for side in (-1, 1):
                         other = (end[0] + side, end[1])
                         if other in nodes:
-                            (x0, y0), (x1, y1) = sorted((self._point(end), self._point(other)))
-                            boxes.append((x0 - half, y0 - half, x1 + half, y1 + half))
+                            boxes.append(self._wire(end, other))
                 continue
-            (x0, y0), (x1, y1) = sorted((self._point(a), self._point(b)))
-            boxes.append((x0 - half, y0 - half, x1 + half, y1 + half))
+            boxes.append(self._wire(a, b))
         for node in nodes:
             if node[0] != POLY:
                 x, y = self._point(node)
@@ -574,6 +572,12 @@ class Router:
             low, high = (y - half, y + grown) if side > 0 else (y - grown, y + half)
             boxes.append((x0 - half, low, x1 + half, high))
         return boxes
+
+    def _wire(self, a, b):
+        """Metal1 of a straight wire between two grid nodes."""
+        half = self.geometry.m1_width // 2
+        (x0, y0), (x1, y1) = sorted((self._point(a), self._point(b)))
+        return (x0 - half, y0 - half, x1 + half, y1 + half)
 
     def _via_pad(self, node, metal):
         """Metal over a via1 cut: the end cap runs along the level on Metal1, along the column on Metal2."""
