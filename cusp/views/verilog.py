@@ -12,31 +12,70 @@ from cusp.files import write_atomic
 COMMAND = "python3 -m cusp.views.verilog"
 DESCRIPTION = "positive-edge D flip-flop"
 
-# Table picks
-DELAY_SLEW = 0.097
-DELAY_LOAD = 0.020
+# Stated points
+DELAY_SLEW = 0.0966
+DELAY_LOAD = 0.0234
+CONSTRAINT_SLEW = 0.0186
+TOLERANCE = 0.005
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
-SETUP_HOLD_TABLES = ("rise_constraint", "fall_constraint")
 CHOICES = (
-    f"// CLK->Q delays are the table entries nearest {DELAY_SLEW:.3f} ns CLK slew and {DELAY_LOAD:.3f} pF Q load.",
-    "// Setup, hold and width limits are the greatest entries of their tables, the worst case for a check.",
+    f"// CLK->Q delays are the Liberty entries at {DELAY_SLEW:g} ns CLK slew and {DELAY_LOAD:g} pF Q load.",
+    f"// Setup, hold and pulse widths are the entries at {CONSTRAINT_SLEW:g} ns CLK and D slew.",
+    "// Negative limits are kept, and $setuphold moves delayed_CLK and delayed_D so that a late D is still captured.",
 )
 
 TIME_UNIT = "1ns"
 LOAD_UNITS = (["1", "pf"], ["1.0", "pf"])
 
+# The UDP is guarded so that several models can be compiled together.
 BEHAVIOUR = """\
-`timescale 1ns/10ps
-`celldefine
+`timescale 1ns/1ps
 
+`ifndef YOSYS
+`ifndef CUSP_PFF_STATE
+`define CUSP_PFF_STATE
+primitive cusp_pff_state (q, clk, d, notifier);
+
+	output q;
+	reg q;
+	input clk, d, notifier;
+
+	table
+	//	clk	d	notifier	: q	: q+
+		(01)	0	?		: ?	: 0;
+		(01)	1	?		: ?	: 1;
+		(0x)	0	?		: 0	: 0;
+		(0x)	1	?		: 1	: 1;
+		(x1)	0	?		: 0	: 0;
+		(x1)	1	?		: 1	: 1;
+		(?0)	?	?		: ?	: -;
+		(1x)	?	?		: ?	: -;
+		b	*	?		: ?	: -;
+		?	?	*		: ?	: x;
+	endtable
+
+endprimitive
+`endif
+`endif
+
+`celldefine
 module {cell} (CLK, D, Q);
 
 	input CLK, D;
 	output Q;
-	reg Q;
+	reg notifier;
+	wire delayed_CLK, delayed_D, state;
 
+	// Yosys reads neither a UDP nor a notifier, so it gets a plain flip-flop and the CLK->Q path
+`ifdef YOSYS
+	reg plain_state;
 	always @(posedge CLK)
-		Q <= D;
+		plain_state <= D;
+	assign state = plain_state;
+`else
+	cusp_pff_state latch (state, delayed_CLK, delayed_D, notifier);
+`endif
+	buf (Q, state);
 
 	specify
 {specify}
@@ -53,11 +92,6 @@ class ModelError(Exception):
 
 def text(value):
     return str(getattr(value, "value", value))
-
-
-def nearest(index, target):
-    """Position of the index value nearest the target, the lower one on a tie."""
-    return min(range(len(index)), key=lambda position: abs(index[position] - target))
 
 
 def ns(value):
@@ -105,39 +139,48 @@ def values(group, name, where):
     return tables[0], array
 
 
-def delay(library, group, name, where, slew=DELAY_SLEW, load=DELAY_LOAD):
-    """Delay table entry nearest the slew and load, and the index point it sits at."""
-    table, array = values(group, name, where)
+def axes(library, table, keys, name, where):
+    """Index arrays of a table, taken from its template where the table gives none."""
     template = named(library, "lu_table_template", text(table.args[0])) if table.args else None
+    try:
+        return template, [(table if key in table else template).get_array(key)[0] for key in keys]
+    except (AttributeError, TypeError, ValueError, IndexError):
+        raise ModelError(f"{where}: {name} has no readable {' and '.join(keys)}") from None
+
+
+def position(index, target, key, name, where):
+    """Position of the index entry at the target, refused unless one lies within the tolerance."""
+    nearest = min(range(len(index)), key=lambda place: abs(index[place] - target))
+    if abs(index[nearest] - target) > TOLERANCE * target:
+        raise ModelError(f"{where}: {key} of {name} has no point at {target:g} (nearest {index[nearest]:g})")
+    return nearest
+
+
+def delay(library, group, name, where, slew=DELAY_SLEW, load=DELAY_LOAD):
+    table, array = values(group, name, where)
+    template, (slews, loads) = axes(library, table, ("index_1", "index_2"), name, where)
     variables = template and (text(template.get("variable_1")), text(template.get("variable_2")))
     if variables != DELAY_VARIABLES:
         raise ModelError(f"{where}: {name} is not indexed by input transition, then output load")
-
-    try:
-        axes = [(table if key in table else template).get_array(key)[0] for key in ("index_1", "index_2")]
-    except (TypeError, ValueError, IndexError):
-        raise ModelError(f"{where}: {name} has no readable index_1 and index_2") from None
-    if array.shape != (len(axes[0]), len(axes[1])):
+    if array.shape != (len(slews), len(loads)):
         raise ModelError(f"{where}: {name} values do not match its index_1 and index_2")
-
-    row = nearest(axes[0], slew)
-    column = nearest(axes[1], load)
-    return array[row, column], (axes[0][row], axes[1][column])
+    return array[position(slews, slew, "index_1", name, where), position(loads, load, "index_2", name, where)]
 
 
-def greatest(group, names, where):
-    return max(values(group, name, where)[1].max() for name in names)
+def constraint(library, group, name, where, slew=CONSTRAINT_SLEW):
+    """Entry at the slew on every axis of a setup, hold or pulse width table."""
+    table, array = values(group, name, where)
+    keys = ("index_1", "index_2") if array.ndim == 2 and array.shape[0] > 1 else ("index_1",)
+    _, indices = axes(library, table, keys, name, where)
+    places = [position(index, slew, key, name, where) for index, key in zip(indices, keys)]
+    if len(keys) == 1:
+        array = array.reshape(-1)
+    if array.shape != tuple(map(len, indices)):
+        raise ModelError(f"{where}: {name} values do not match its {' and '.join(keys)}")
+    return array[tuple(places)]
 
 
 # Model text
-
-def check_line(kind, arguments, value, source):
-    """A $setup or $hold line, clipped at zero because Verilog takes no negative limit."""
-    line = f"\t\t${kind}({arguments}, {ns(value if value > 0 else 0.0)});"
-    if value < 0:
-        return f"\t\t// {kind} is {ns(value)} ns in {source}, clipped to 0\n{line}"
-    return line
-
 
 def model(path, cell_name, description=DESCRIPTION):
     source = Path(path).name
@@ -162,35 +205,30 @@ def model(path, cell_name, description=DESCRIPTION):
             raise ModelError(f"{source}: cell {cell_name} has no pin {name}")
     where = {name: f"{source}: pin {name} of {cell_name}" for name in pins}
 
+    # CLK->Q
     clock_to_q = timing(pins["Q"], "CLK", "rising_edge", where["Q"])
-    rise, rise_point = delay(library, clock_to_q, "cell_rise", where["Q"])
-    fall, fall_point = delay(library, clock_to_q, "cell_fall", where["Q"])
-    setup = greatest(timing(pins["D"], "CLK", "setup_rising", where["D"]), SETUP_HOLD_TABLES, where["D"])
-    hold = greatest(timing(pins["D"], "CLK", "hold_rising", where["D"]), SETUP_HOLD_TABLES, where["D"])
+    rise = delay(library, clock_to_q, "cell_rise", where["Q"])
+    fall = delay(library, clock_to_q, "cell_fall", where["Q"])
+    specify = [f"\t\t(posedge CLK => (Q +: D)) = ({ns(rise)}, {ns(fall)});"]
 
-    points = " and ".join(dict.fromkeys(f"{point[0]:g} ns CLK slew, {point[1]:g} pF Q load"
-                                        for point in (rise_point, fall_point)))
-    specify = [
-        f"\t\t// delays at {points}",
-        f"\t\t(posedge CLK => (Q +: D)) = ({ns(rise)}, {ns(fall)});",
-        check_line("setup", "D, posedge CLK", setup, source),
-        check_line("hold", "posedge CLK, D", hold, source),
-    ]
+    # Setup and hold, one check for each D edge
+    checks = []
+    setup = timing(pins["D"], "CLK", "setup_rising", where["D"])
+    hold = timing(pins["D"], "CLK", "hold_rising", where["D"])
+    for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        limits = [constraint(library, group, table, where["D"]) for group in (setup, hold)]
+        checks.append(f"\t\t$setuphold(posedge CLK, {edge} D, {ns(limits[0])}, {ns(limits[1])}, notifier, , , "
+                      "delayed_CLK, delayed_D);")
 
     # Pulse widths, each only where the Liberty has it
     widths = [group for group in pins["CLK"].get_groups("timing")
               if text(group.get("timing_type")) == "min_pulse_width"]
-    width_lines = []
-    for name, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-        if widths and widths[0].get_groups(name):
-            width = greatest(widths[0], (name,), where["CLK"])
-            width_lines.append(f"\t\t$width({edge} CLK, {ns(width)});")
-    if width_lines:
-        specify += [
-            "\t\t// Yosys read_verilog -specify refuses $width, so it does not see these",
-            "`ifndef YOSYS", *width_lines, "`endif",
-        ]
+    for table, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        if widths and widths[0].get_groups(table):
+            width = constraint(library, widths[0], table, where["CLK"])
+            checks.append(f"\t\t$width({edge} CLK, {ns(width)}, 0, notifier);")
 
+    specify += ["`ifndef YOSYS", *checks, "`endif"]
     header = [
         f"// Generated by {COMMAND} from {source}; do not edit.",
         f"// {cell_name}: {' '.join(description.split())}",

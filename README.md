@@ -28,7 +28,7 @@ A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.re
 
 ## Characterisation
 
-`make lib` extracts each drawn flip-flop with `signoff extract` and characterises that netlist with our own ngspice runs (`cusp/characterise/flop.py`), at tt, ss and ff, on the kit's grids: CLK slew 0.0186 to 2.507 ns by Q load 0.001 to 0.3 pF for CLK to Q delay, Q slew and internal energy, and D slew by CLK slew (0.0186 to 2.507 ns, 4 by 4) for setup and hold. `cusp/characterise/liberty.py` writes one library for each corner (`lib/cusp_tt.lib`, `lib/cusp_ss.lib`, `lib/cusp_ff.lib`) and `cusp/views/verilog.py` writes each cell's Verilog model with a `specify` block from the tt library. Both are generated and committed, and `signoff` checks that a rebuild gives the same files.
+`make lib` extracts each drawn flip-flop with `signoff extract` and characterises that netlist with our own ngspice runs (`cusp/characterise/flop.py`), at tt, ss and ff, on the kit's grids: CLK slew 0.0186 to 2.507 ns by Q load 0.001 to 0.3 pF for CLK to Q delay, Q slew and internal energy, and D slew by CLK slew (0.0186 to 2.507 ns, 4 by 4) for setup and hold. `cusp/characterise/liberty.py` writes one library for each corner (`lib/cusp_tt.lib`, `lib/cusp_ss.lib`, `lib/cusp_ff.lib`). `cusp/views/verilog.py` writes each flip-flop's Verilog model from the tt library, with the CLK to Q delays at 0.0966 ns CLK slew and 0.0234 pF Q load, and setup, hold and both clock pulse widths at 0.0186 ns, the first point of the constraint grid. A violation of its `$setuphold` or `$width` checks sets Q to X through a notifier, as in the kit's models, and the negative setup of a pulsed latch is kept, and delayed CLK and D nets let a D edge just after the clock edge still be captured. Icarus Verilog ignores timing checks, so a violation shows only in a simulator that enforces them, and Yosys is given a plain flip-flop with the CLK to Q path alone. The libraries and models are generated and committed, and `signoff` checks that a rebuild gives the same files.
 
 A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for an early D. Hold is the earliest D edge after the clock edge that leaves the captured value in place: once Q has come within 10% of its rail, it stays there. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail.
 
@@ -54,6 +54,7 @@ The routing trial in `block/` checks that a block router really reaches the pins
 | liberty-parser 0.0.29 (PyPI) | writing the Liberty files and reading them back |
 | lctime (PyPI) | not used: the package index refused to serve it here (HTTP 403), so it could not be tried on a pulsed flip-flop, and the library is characterised by our own ngspice runs |
 | Yosys | reading the Verilog models in the tests |
+| Icarus Verilog and OpenSTA | the paper's 500 MHz stream through the Verilog models, and its setup and hold, in the tests |
 | Magic and Netgen | extraction and LVS inside `signoff` |
 | OpenROAD with the ihp-sg13g2 platform of OpenROAD-flow-scripts (`$FLOW_HOME`) | the routing trial and the routed block |
 | pytest | the project's own tests |
