@@ -23,6 +23,7 @@ def ideal(monkeypatch, tmp_path):
     # two slews, and a 1 ps step, which the ideal latch's hard window needs
     monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186, 0.1))
     monkeypatch.setattr(flop, "SEARCH_STEP", 1e-12)
+    monkeypatch.setattr(flop, "FINE_STEP", 1e-12)
     monkeypatch.setattr(flop, "ROOT", tmp_path)
     return flop.Flop("ideal_pff", IDEAL)
 
@@ -280,3 +281,99 @@ def test_starting_states_wait_a_low_phase_after_the_init_clock():
     starts += [flop.mpw_start(1.2, True, captured) for captured in (0, 1)]
     for start in starts:
         assert start.at - fallen >= flop.LOW_TIME - 1e-15
+
+
+# hold push-out and the fine step
+
+SAFF = CASES / "ideal_saff.spice"
+# the sense-amplifier flip-flop: window, gain, regeneration and output time constants
+SA_WINDOW, SA_GAIN, SA_REGEN = 0.2e-9, 1e9, 50e-12
+SA_OUT = (0.1e-12 + flop.CONSTRAINT_LOAD * 1e-12) / 0.05
+
+
+def _saff_delay():
+    # S is 0.1 VDD off the middle when the window shuts and Q turns once it is 0.4 VDD off
+    return SA_WINDOW + SA_REGEN * math.log(0.8 / (SA_GAIN * SA_WINDOW)) + SA_OUT * math.log(2)
+
+
+def _saff_hold(push_out):
+    # D turning at x inside the window leaves S (2x - W) / W as far off, which adds
+    # regen * ln(W / (2x - W)) to CLK to Q
+    return SA_WINDOW * (1 + math.exp(-push_out * _saff_delay() / SA_REGEN)) / 2
+
+
+@pytest.fixture
+def saff(monkeypatch, tmp_path):
+    monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186,))
+    monkeypatch.setattr(flop, "SEARCH_STEP", 1e-12)
+    monkeypatch.setattr(flop, "FINE_STEP", 1e-12)
+    monkeypatch.setattr(flop, "ROOT", tmp_path)
+    return flop.Flop("ideal_saff", SAFF)
+
+
+@needs_ngspice
+def test_hold_is_the_five_percent_push_out(saff):
+    # the captured value alone would allow D to turn just after W / 2 = 100 ps
+    table = flop.run_search(saff, "tt", flop.Search("hold", "rise", 1))["table"]
+    assert _saff_hold(flop.PUSH_OUT) == pytest.approx(176.3e-12, abs=0.1e-12)
+    assert table[0][0] * 1e-9 == pytest.approx(_saff_hold(flop.PUSH_OUT), abs=1.5e-12)
+
+
+@needs_ngspice
+def test_hold_just_past_the_push_out_fails(saff):
+    # 4.5% and 5.5% of push-out, 2 ps either side of the bound
+    search = flop.Search("hold", "rise", 1)
+    inside, past = _saff_hold(0.045), _saff_hold(0.055)
+    assert inside - past > 3.5e-12
+    judged = flop.run_judge(saff, "tt", search, [[inside * 1e9]])
+    assert judged == [[True]]
+    judged = flop.run_judge(saff, "tt", search, [[past * 1e9]])
+    assert judged == [[False]]
+
+
+def _synthetic(criterion):
+    """A trial whose pass or fail is `criterion`, an ngspice expression of x and tstep."""
+    def trial(search, vdd, limit, still=False):
+        return [f"let ok = {criterion}", "let m = 0", "let mv = 0", "let tq = 0", "let te_v = 0"]
+    return trial
+
+
+@pytest.fixture
+def synthetic(monkeypatch, tmp_path):
+    monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186,))
+    monkeypatch.setattr(flop, "ROOT", tmp_path)
+
+    def run(criterion, guess):
+        monkeypatch.setattr(flop, "_trial", _synthetic(criterion))
+        monkeypatch.setattr(flop, "_prediction", lambda i, j, done: guess)
+        # Q held, so the search has no CLK to Q reference
+        return flop.run_search(flop.Flop("ideal_pff", IDEAL), "tt", flop.Search("hold", "rise", 0), start="")
+    return run
+
+
+# passes above 100 ps, except from 110 to 130 ps
+ISLAND = "(x ge 130p) or ((x ge 100p) and (x lt 110p))"
+
+
+@pytest.mark.parametrize("guess", ["0", "95p", "105p", "300p"])
+def test_answer_goes_past_a_failure_above_it(synthetic, guess):
+    result = synthetic(ISLAND, guess)
+    assert 130 - 1e-6 <= result["table"][0][0] * 1e3 <= 131
+
+
+@pytest.mark.parametrize("guess", ["0", "300p"])
+def test_optimistic_coarse_answer_moves_up_at_the_fine_step(synthetic, guess):
+    # the coarse step passes from 100 ps, the fine step only from 103.5 ps
+    result = synthetic("x ge (100p + 3.5p * (tstep lt 5p))", guess)
+    assert 100 - 1e-6 <= result["coarse"][0][0] * 1e3 <= 101
+    assert 103.5 - 1e-6 <= result["table"][0][0] * 1e3 <= 104.5
+    assert result["fine_trials"][0][0] >= 2
+
+
+def test_fine_step_is_the_judging_step():
+    deck = flop.search_deck(flop.Flop("ideal_pff", IDEAL), flop.Search("setup", "rise", 0), 1.2, "")
+    assert f"let tstep = {flop._number(flop.FINE_STEP)}" in deck
+    assert flop.FINE_STEP == 2e-12
+    judged = flop.judge_deck(flop.Flop("ideal_pff", IDEAL), flop.Search("setup", "rise", 0), 1.2, "",
+                             [[0.1] * 4 for _ in range(4)])
+    assert f"let tstep = {flop._number(flop.SEARCH_STEP)}" not in judged.split("point 0 0")[1].split("let x")[1]

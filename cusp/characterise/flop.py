@@ -32,6 +32,9 @@ STEP = 5e-12
 STEP_LARGE = 15e-12
 STEP_LOAD = 0.02
 SEARCH_STEP = STEP_LARGE
+# Searches close their bracket at SEARCH_STEP and then judge the answer again
+# at FINE_STEP, because setups found at 15 ps were up to 6 ps optimistic.
+FINE_STEP = 2e-12
 
 # delay runs: D slew in ns, phase lengths in s and s per pF of load
 DATA_SLEW = 0.0186
@@ -58,6 +61,14 @@ CLOSE = 0.95e-12
 WINDOW = 1e-12
 EDGE_WINDOW = 40e-12
 SEARCH_TRIES = 30
+FINE_TRIES = 12
+# The first fine trial goes this far above the coarse answer at most, by the
+# largest correction seen so far in the table, so most points need one trial.
+GUARD_LIMIT = 4e-12
+# Coarse trials above each answer, where a slow D edge can make the criteria
+# pass, fail and pass again within tens of ps; a failure there moves the answer up.
+PROBES = (15e-12, 40e-12)
+PROBE_ROUNDS = 4
 # With Q already at the new D and D ramping over 3 ns, cusp_cgpff_1 at ss still
 # held Q with D crossing 1 ns after the clock, so setup reaches further back.
 SEARCH_RANGE = {"setup": (-3.0e-9, 3.0e-9), "hold": (-1.0e-9, 3.0e-9)}
@@ -432,48 +443,62 @@ def search_start(search: Search, vdd: float) -> Start:
     return Start(_init_pulse(vdd), data, INIT_END + QUIET - LEAD, SEARCH_STEP)
 
 
-def _metric(deviation: str, limit: str, valid: str) -> list[str]:
-    """The margin m, ln(limit / deviation), positive where the deviation is within its limit.
+def _metric(parts: list[tuple[str, str, str]]) -> list[str]:
+    """The margin m, the least of ln(limit / deviation) over the criteria.
 
-    It only places the next trial; pass and fail come from ok alone.
+    It is positive where every deviation is within its limit, and only places
+    the next trial; pass and fail come from ok alone.
     """
-    return [f"let dev = {deviation}", f"let span = {limit}",
-            f"if dev lt span * {METRIC_FLOOR:g}", f"let dev = span * {METRIC_FLOOR:g}", "end",
-            "let m = ln(span / dev)", f"let mv = ({valid}) and (ok eq (m ge 0))"]
+    lines = []
+    for index, (deviation, limit, valid) in enumerate(parts):
+        lines += [f"let dev = {deviation}", f"let span = {limit}",
+                  f"if dev lt span * {METRIC_FLOOR:g}", f"let dev = span * {METRIC_FLOOR:g}", "end",
+                  "let mk = ln(span / dev)"]
+        if index == 0:
+            lines += ["let m = mk", f"let mv = {valid}"]
+        else:
+            lines += ["if mk lt m", "let m = mk", "end", f"let mv = mv and ({valid})"]
+    return lines + ["let mv = mv and (ok eq (m ge 0))"]
 
 
-def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
-    """Run the cell with the D edge at x, and set ok to 1 where Q ends as it must.
+def _trial(search: Search, vdd: float, limit: bool, still: bool = False) -> list[str]:
+    """Run the cell with the D edge at x, at the step tstep, and set ok to 1 where Q ends as it must.
 
     The clock edge moves with x, so each run is only as long as its own D edge
-    needs. The sources are changed with alter, which needs no reset.
+    needs. With `still`, D keeps its level, for CLK to Q with D held. The
+    sources are changed with alter, which needs no reset.
     """
     band = RAIL_BAND * vdd
     _, before, after = _levels(search, vdd)
     sign = "-" if search.kind == "setup" else "+"
-    lines = [f"let te_v = {_number(LEAD)} + rc_v / 2",
-             f"let shift = {_number(LEAD)} + rd_v / 2 {'+' if sign == '-' else '-'} x - te_v",
-             "if shift gt 0", "let te_v = te_v + shift", "end",
-             f"let dc = te_v {sign} x",
-             "let begin = te_v - rc_v / 2",
-             f"let tstop = te_v + rc_v / 2 + {_number(SETTLE)}",
-             f"if dc + rd_v / 2 + {_number(SETTLE)} gt tstop",
-             f"let tstop = dc + rd_v / 2 + {_number(SETTLE)}", "end",
-             "let c1 = te_v - rc_v / 2", "let c2 = te_v + rc_v / 2",
-             "let d1 = dc - rd_v / 2", "let d2 = dc + rd_v / 2",
-             f"alter @vclk[pwl] = [ 0 0 $&c1 0 $&c2 {vdd:g} ]",
-             f"alter @vd[pwl] = [ 0 {before:g} $&d1 {before:g} $&d2 {after:g} ]",
-             f"tran {_number(SEARCH_STEP)} $&tstop 0 {_number(SEARCH_STEP)}",
-             # the starting state must have Q at its earlier value
-             "meas tran qs find v(q) at=$&begin",
-             f"if abs(qs - {search.start * vdd:g}) gt {band:g}", "let bad = bad + 1", "end"]
+    if still:
+        lines = [f"let te_v = {_number(LEAD)} + rc_v / 2",
+                 f"let tstop = te_v + rc_v / 2 + {_number(SETTLE)}",
+                 f"alter @vd[pwl] = [ 0 {before:g} 1 {before:g} ]"]
+    else:
+        lines = [f"let te_v = {_number(LEAD)} + rc_v / 2",
+                 f"let shift = {_number(LEAD)} + rd_v / 2 {'+' if sign == '-' else '-'} x - te_v",
+                 "if shift gt 0", "let te_v = te_v + shift", "end",
+                 f"let dc = te_v {sign} x",
+                 f"let tstop = te_v + rc_v / 2 + {_number(SETTLE)}",
+                 f"if dc + rd_v / 2 + {_number(SETTLE)} gt tstop",
+                 f"let tstop = dc + rd_v / 2 + {_number(SETTLE)}", "end",
+                 "let d1 = dc - rd_v / 2", "let d2 = dc + rd_v / 2",
+                 f"alter @vd[pwl] = [ 0 {before:g} $&d1 {before:g} $&d2 {after:g} ]"]
+    lines += ["let begin = te_v - rc_v / 2",
+              "let c1 = te_v - rc_v / 2", "let c2 = te_v + rc_v / 2",
+              f"alter @vclk[pwl] = [ 0 0 $&c1 0 $&c2 {vdd:g} ]",
+              "tran $&tstep $&tstop 0 $&tstep",
+              # the starting state must have Q at its earlier value
+              "meas tran qs find v(q) at=$&begin",
+              f"if abs(qs - {search.start * vdd:g}) gt {band:g}", "let bad = bad + 1", "end"]
     if search.start == search.captured:
         # Q never moves: it stays in the band of its rail
         lines += ["meas tran qmax max v(q) from=$&begin to=$&tstop",
                   "meas tran qmin min v(q) from=$&begin to=$&tstop"]
         held = f"qmin ge {vdd - band:g}" if search.captured else f"qmax le {band:g}"
         deviation = f"{vdd:g} - qmin" if search.captured else "qmax"
-        return lines + [f"let ok = {held}", *_metric(deviation, f"{band:g}", "1")]
+        return lines + [f"let ok = {held}", *_metric([(deviation, f"{band:g}", "1")])]
 
     # Q moves once, to the captured value, and stays there
     sense = "rise" if search.captured else "fall"
@@ -486,15 +511,15 @@ def _trial(search: Search, vdd: float, limit: bool) -> list[str]:
               f"meas tran qx {'min' if search.captured else 'max'} v(q) from=$&tb to=$&tstop",
               "end"]
     held = f"qx ge {vdd - band:g}" if search.captured else f"qx le {band:g}"
+    stays = (f"{vdd:g} - qx" if search.captured else "qx", f"{band:g}", "tb lt tstop")
     if limit:
         return lines + [f"let ok = ({held}) and (tq - te_v le lim)",
-                        *_metric("tq - te_v - ref", "lim - ref", "tq lt tstop")]
-    deviation = f"{vdd:g} - qx" if search.captured else "qx"
-    return lines + [f"let ok = {held}", *_metric(deviation, f"{band:g}", "tb lt tstop")]
+                        *_metric([("tq - te_v - ref", "lim - ref", "tq lt tstop"), stays])]
+    return lines + [f"let ok = {held}", *_metric([stays])]
 
 
 def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -> list[str]:
-    """Close a pass/fail bracket round one grid point to RESOLUTION.
+    """Close a pass/fail bracket round one grid point to RESOLUTION, at SEARCH_STEP.
 
     hi passes and lo fails. Until both are known the search steps out from the
     guess, by the margin over its slope at the bracket before or by doubling
@@ -503,10 +528,14 @@ def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -
     where that has not halved the bracket over two trials or an end has no
     margin. A crossing within CLOSE of an end moves the trial CLOSE inside it,
     so that one trial can close the bracket.
+
+    Once closed, trials at each of PROBES above hi look for a failure there.
+    The first one found becomes lo, and the search steps out upwards again.
     """
     low, high = SEARCH_RANGE[search.kind]
-    lines = ["let n = 0", "let go = 1", "let side = -1", "let step = 0", "let fresh = 1",
-             "let w1 = 1", "let w2 = 1", "let hl = 0", "let hh = 0", "let vl = 0", "let vh = 0",
+    restart = ["let go = 1", "let side = -1", "let step = 0", "let fresh = 1", "let sv = 0",
+               "let w1 = 1", "let w2 = 1"]
+    lines = ["let n = 0", *restart, "let hl = 0", "let hh = 0", "let vl = 0", "let vh = 0",
              f"let x = {guess}",
              f"if x gt {_number(high)}", f"let x = {_number(high)}", "end",
              f"if x lt {_number(low)}", f"let x = {_number(low)}", "end"]
@@ -532,63 +561,182 @@ def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -
                f"if x lt {_number(low)}", f"let x = {_number(low)}", "end",
                # a range end that was tried already
                "if x eq xo", "let go = 0", "let bad = bad + 1", "end"]
-    lines += ["while go", *_trial(search, vdd, timed),
-              "if ok",
-              "if (side eq 1) and vl", "let ml = ml / 2", "end",
-              "let hi = x", "let mh = m", "let vh = mv", "let hh = 1", "let side = 1",
-              "else",
-              "if (side eq 0) and vh", "let mh = mh / 2", "end",
-              "let lo = x", "let ml = m", "let vl = mv", "let hl = 1", "let side = 0",
-              "end",
-              "let n = n + 1",
-              "if hl and hh", *bracket, "else", *outward, "end",
-              f"if go and (n ge {SEARCH_TRIES})", "let go = 0", "let bad = bad + 1", "end",
+    search_loop = ["let n0 = n", "while go", *_trial(search, vdd, timed),
+                   "if ok",
+                   "if (side eq 1) and vl", "let ml = ml / 2", "end",
+                   "let hi = x", "let mh = m", "let vh = mv", "let hh = 1", "let side = 1",
+                   "else",
+                   "if (side eq 0) and vh", "let mh = mh / 2", "end",
+                   "let lo = x", "let ml = m", "let vl = mv", "let hl = 1", "let side = 0",
+                   "end",
+                   "let n = n + 1",
+                   "if hl and hh", *bracket, "else", *outward, "end",
+                   f"if go and (n - n0 ge {SEARCH_TRIES})", "let go = 0", "let bad = bad + 1", "end",
+                   "end"]
+    probes = []
+    for offset in PROBES:
+        probes += ["if again eq 0", f"let x = hi + {_number(offset)}",
+                   f"if x lt {_number(high)}", *_trial(search, vdd, timed), "let n = n + 1",
+                   "if ok eq 0",
+                   # step out upwards from the failure
+                   "let again = 1", "let lo = x", "let ml = m", "let vl = mv", "let hh = 0",
+                   *restart, f"let x = lo + {_number(window)}",
+                   "end", "end", "end"]
+    lines += ["let rounds = 0", "let again = 1",
+              "while again", *search_loop, "let again = 0", *probes,
+              "let rounds = rounds + 1",
+              f"if again and (rounds ge {PROBE_ROUNDS})", "let again = 0", "let bad = bad + 1", "end",
               "end",
               f"if (hi ge {_number(high)}) or (hi le {_number(low)})", "let bad = bad + 1", "end"]
     return lines
 
 
-def search_deck(flop: Flop, search: Search, vdd: float, start: str) -> str:
-    """One session that searches every grid point of one constraint, each warm-started from its neighbours."""
-    _, before, _ = _levels(search, vdd)
+def _confirm(search: Search, vdd: float, timed: bool) -> list[str]:
+    """Judge the coarse answer hi again at FINE_STEP, and move it up until it passes there.
+
+    The first trial goes guard above hi. A failure steps up by doubling steps
+    until a trial passes, and the last failure and that pass are then closed to
+    RESOLUTION, so the answer lies above every failure found.
+    """
     high = SEARCH_RANGE[search.kind][1]
-    timed = search.kind == "setup" and search.start != search.captured
-    lines = [f"* {flop.name} {search.kind} {search.edge}, Q from {search.start}",
+    swap = ["let ref = reff", "let lim = limf"] if timed else []
+    back = ["let ref = refc", "let lim = limc"] if timed else []
+    trial = [*_trial(search, vdd, timed), "let nf = nf + 1"]
+    return [f"let tstep = {_number(FINE_STEP)}", *swap, "let nf = 0",
+            "let x = hi + guard", *trial,
+            "if ok", "let fh = x", "else",
+            "let fl = x", f"let s = {_number(RESOLUTION)}", "let go = 1",
+            "while go",
+            "let x = fl + s", *trial,
+            "if ok", "let fh = x", "let go = 0", "else", "let fl = x", "let s = 2 * s", "end",
+            f"if go and ((nf ge {FINE_TRIES}) or (x ge {_number(high)}))",
+            "let go = 0", "let fh = x", "let bad = bad + 1", "end",
+            "end",
+            f"while (fh - fl gt {_number(RESOLUTION)}) and (nf lt {FINE_TRIES})",
+            "let x = (fl + fh) / 2", *trial,
+            "if ok", "let fh = x", "else", "let fl = x", "end",
+            "end",
+            f"if fh - fl gt {_number(RESOLUTION)}", "let bad = bad + 1", "end",
+            "end",
+            "let gap = fh - hi",
+            "if gap gt guard", "let guard = gap", "end",
+            f"if guard gt {_number(GUARD_LIMIT)}", f"let guard = {_number(GUARD_LIMIT)}", "end",
+            "let hi = fh",
+            f"let tstep = {_number(SEARCH_STEP)}", *back]
+
+
+SEARCH_VECTORS = ("lo", "hi", "x", "xo", "n", "n0", "nf", "go", "ok", "ref", "lim", "refc", "limc",
+                  "reff", "limf", "bad", "shift", "te_v", "rc_v", "rd_v", "dc", "begin", "tstop",
+                  "tstep", "c1", "c2", "d1", "d2", "m", "mk", "mv", "ml", "mh", "vl", "vh", "hl", "hh",
+                  "dev", "span", "side", "step", "reach", "slope", "sv", "fresh", "r", "w1", "w2",
+                  "again", "rounds", "fl", "fh", "s", "gap", "guard", "coarse")
+
+
+def _references(search: Search, vdd: float, index: int) -> list[str]:
+    """CLK to Q with D settled, at the coarse and the fine step, for clock slew `index`.
+
+    Setup takes D long before the edge, hold D that never moves.
+    """
+    high = SEARCH_RANGE[search.kind][1]
+    lines = []
+    for step, ref, lim in ((SEARCH_STEP, "refc", "limc"), (FINE_STEP, "reff", "limf")):
+        if search.kind == "setup":
+            trial = [f"let x = {_number(high)}", *_trial(search, vdd, False)]
+        else:
+            trial = _trial(search, vdd, False, still=True)
+        lines += [f"let tstep = {_number(step)}", *trial,
+                  "if ok eq 0", "let bad = bad + 1", "end",
+                  f"let {ref} = tq - te_v", f"let {lim} = {ref} * {1 + PUSH_OUT:g}"]
+    return lines + [f"let tstep = {_number(SEARCH_STEP)}", "let ref = refc", "let lim = limc",
+                    f"echo \"ref_{index} = $&refc\"", f"echo \"reff_{index} = $&reff\""]
+
+
+def _deck_head(flop: Flop, search: Search, vdd: float, start: str, title: str) -> list[str]:
+    _, before, _ = _levels(search, vdd)
+    lines = [f"* {flop.name} {search.kind} {search.edge}, Q from {search.start}, {title}",
              flop.include(), *supplies(vdd),
              "VCLK CLK 0 PWL(0 0 1 0)", f"VD D 0 PWL(0 {before:g} 1 {before:g})",
              flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", start, ".control"]
-
     # vectors made before the first run belong to the constant plot and outlast every run
-    points = _grid_order()
-    lines += [f"let r_{i}_{j} = 0" for i, j in points]
-    lines += [f"let {name} = 0" for name in
-              ("lo", "hi", "x", "xo", "n", "go", "ok", "ref", "lim", "bad", "shift",
-               "te_v", "rc_v", "rd_v", "dc", "begin", "tstop", "c1", "c2", "d1", "d2",
-               "m", "mv", "ml", "mh", "vl", "vh", "hl", "hh", "dev", "span", "side", "step",
-               "reach", "slope", "sv", "fresh", "r", "w1", "w2")]
+    lines += [f"let r_{i}_{j} = 0" for i, j in _grid_order()]
+    lines += [f"let {name} = 0" for name in SEARCH_VECTORS]
+    return lines
+
+
+def _timed(search: Search) -> bool:
+    """CLK to Q is bounded where Q switches; where it already equals the new D it has no edge."""
+    return search.start != search.captured
+
+
+def search_deck(flop: Flop, search: Search, vdd: float, start: str) -> str:
+    """One session that searches every grid point of one constraint, each warm-started from its neighbours."""
+    timed = _timed(search)
+    lines = _deck_head(flop, search, vdd, start, "search")
 
     done = set()
-    for i, j in points:
+    for i, j in _grid_order():
         clock_slew, data_slew = CONSTRAINT_SLEWS[j], CONSTRAINT_SLEWS[i]
         tag = f"r_{i}_{j}"
         lines += [f"* point {i} {j}",
                   f"let rc_v = {_number(ramp(clock_slew))}",
-                  f"let rd_v = {_number(ramp(data_slew))}"]
+                  f"let rd_v = {_number(ramp(data_slew))}",
+                  f"let tstep = {_number(SEARCH_STEP)}"]
 
-        # CLK to Q with D long before the edge, once for each clock slew
+        # CLK to Q with D settled, once for each clock slew
         if timed and i == 0:
-            lines += [f"let x = {_number(high)}", *_trial(search, vdd, False),
-                      "let ref = tq - te_v", "if ok eq 0", "let bad = bad + 1", "end",
-                      f"let lim = ref * {1 + PUSH_OUT:g}", f"echo \"ref_{j} = $&ref\""]
+            lines += _references(search, vdd, j)
 
         # the first point starts with D at the clock edge; predictions along an
         # edge of the grid are coarse, so their first step is wider
         guess = _prediction(i, j, done) or "0"
         lines += _point(search, vdd, timed, guess, WINDOW if i and j else EDGE_WINDOW)
-        lines += [f"let {tag} = hi", f"echo \"{tag} = $&{tag}\"", f"echo \"n_{i}_{j} = $&n\""]
+        lines += ["let coarse = hi", *_confirm(search, vdd, timed)]
+        lines += [f"let {tag} = hi", f"echo \"{tag} = $&{tag}\"",
+                  f"echo \"c_{i}_{j} = $&coarse\"", f"echo \"n_{i}_{j} = $&n\"",
+                  f"echo \"nf_{i}_{j} = $&nf\""]
         done.add((i, j))
     lines += ["echo \"bad = $&bad\"", ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def judge_deck(flop: Flop, search: Search, vdd: float, start: str, table: list[list[float]]) -> str:
+    """One session that runs one trial at FINE_STEP at each entry of a constraint table, in ns.
+
+    ok_I_J is 1 where the entry passes.
+    """
+    timed = _timed(search)
+    lines = _deck_head(flop, search, vdd, start, "judged")
+    for i, j in _grid_order():
+        lines += [f"* point {i} {j}",
+                  f"let rc_v = {_number(ramp(CONSTRAINT_SLEWS[j]))}",
+                  f"let rd_v = {_number(ramp(CONSTRAINT_SLEWS[i]))}"]
+        if timed and i == 0:
+            lines += _references(search, vdd, j)
+        lines += [f"let tstep = {_number(FINE_STEP)}", "let ref = reff", "let lim = limf",
+                  f"let x = {_number(table[i][j] * 1e-9)}", *_trial(search, vdd, timed),
+                  f"echo \"ok_{i}_{j} = $&ok\""]
+    lines += ["echo \"bad = $&bad\"", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def _search_values(flop: Flop, corner: str, name: str, deck: str) -> dict:
+    values = spice.run(deck, folder=_folder(flop, corner, name), corner=corner, may_fail=("tq", "tb", "qx"))
+    if "bad" not in values:
+        raise CharacteriseError(f"{flop.name} {corner} {name}: the session did not finish")
+    if values["bad"] != 0:
+        raise CharacteriseError(f"{flop.name} {corner} {name}: {values['bad']:g} "
+                                "searches did not close inside their range or tries")
+    return values
+
+
+def _table(values: dict, prefix: str, flop: Flop, corner: str, name: str, scale: float = 1.0) -> list:
+    table = [[0.0] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+    for i, j in _grid_order():
+        key = f"{prefix}_{i}_{j}"
+        if key not in values:
+            raise CharacteriseError(f"{flop.name} {corner} {name}: no result for point {i} {j}")
+        table[i][j] = values[key] * scale
+    return table
 
 
 def run_search(flop: Flop, corner: str, search: Search, start: str | None = None) -> dict:
@@ -596,20 +744,22 @@ def run_search(flop: Flop, corner: str, search: Search, start: str | None = None
     name = f"{search.kind}_{search.edge}_q{search.start}"
     if start is None:
         start = run_starts(flop, corner, {"search": search_start(search, vdd)})["search"]
-    values = spice.run(search_deck(flop, search, vdd, start), folder=_folder(flop, corner, name),
-                       corner=corner, may_fail=("tq", "tb", "qx"))
-    if "bad" not in values:
-        raise CharacteriseError(f"{flop.name} {corner} {name}: the session did not finish")
-    if values["bad"] != 0:
-        raise CharacteriseError(f"{flop.name} {corner} {name}: {values['bad']:g} "
-                                "searches did not close inside their range or tries")
-    table = [[0.0] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
-    for i, j in _grid_order():
-        key = f"r_{i}_{j}"
-        if key not in values:
-            raise CharacteriseError(f"{flop.name} {corner} {name}: no result for point {i} {j}")
-        table[i][j] = values[key] * 1e9
-    return {"table": table}
+    values = _search_values(flop, corner, name, search_deck(flop, search, vdd, start))
+    return {"table": _table(values, "r", flop, corner, name, 1e9),
+            "coarse": _table(values, "c", flop, corner, name, 1e9),
+            "trials": _table(values, "n", flop, corner, name),
+            "fine_trials": _table(values, "nf", flop, corner, name)}
+
+
+def run_judge(flop: Flop, corner: str, search: Search, table: list[list[float]],
+              start: str | None = None) -> list[list[bool]]:
+    """Whether each entry of `table` (ns) passes its criteria in one trial at FINE_STEP."""
+    vdd = spice.corner(corner).vdd
+    name = f"judge_{search.kind}_{search.edge}_q{search.start}"
+    if start is None:
+        start = run_starts(flop, corner, {"search": search_start(search, vdd)})["search"]
+    values = _search_values(flop, corner, name, judge_deck(flop, search, vdd, start, table))
+    return [[value > 0.5 for value in row] for row in _table(values, "ok", flop, corner, name)]
 
 
 def run_delay(flop: Flop, corner: str, slew: float, start: str | None = None) -> dict:
