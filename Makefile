@@ -4,6 +4,8 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS := cusp_tgpff_1 cusp_rppff_1
+# the kit's flip-flop, characterised beside ours at tt for the README's comparison
+KIT_FLOP := sg13g2_dfrbp_1
 STAGE := scripts/stage
 
 CORNERS := tt ss ff
@@ -35,18 +37,22 @@ trial: lef
 	  openroad -exit -no_init block/trial.tcl > build/trial/openroad.log 2>&1; status=$$?; \
 	  cat build/trial/report.txt || tail -20 build/trial/openroad.log; exit $$status'
 
-# Liberty of every corner from the extracted netlists, and the Verilog models from tt
+# Liberty of every corner from the extracted netlists, and the Verilog models from tt.
+# The kit's flip-flop goes through the same characteriser at tt only, and never into our Liberty.
 lib: cells lef
 	mkdir -p build/lib build/verilog
-	$(STAGE) lib sh -c 'signoff extract signoff/cusp.toml $(CELLS) > build/lib/extract.log && \
+	$(STAGE) lib sh -c 'signoff extract signoff/cusp.toml $(CELLS) $(KIT_FLOP) > build/lib/extract.log && \
 	  $(PYTHON) -m cusp.characterise.flop $(CELLS) --corner $(CORNERS) --jobs $(JOBS) --out build/char && \
 	  for corner in $(CORNERS); do \
-	    $(PYTHON) -m cusp.characterise.liberty build/char/*/$$corner.json --corner $$corner \
+	    $(PYTHON) -m cusp.characterise.liberty $(CELLS:%=build/char/%/$$corner.json) --corner $$corner \
 	      --lef build/lef -o build/lib/cusp_$$corner.lib || exit 2; done && \
 	  for cell in $(CELLS); do \
 	    $(PYTHON) -m cusp.views.verilog build/lib/cusp_tt.lib $$cell \
 	      --describe "$$(sed -n "s|^// $$cell: ||p" cells/$$cell.v | head -1)" \
 	      -o build/verilog/$$cell.v || exit 2; done'
+	$(STAGE) lib-kit $(PYTHON) -m cusp.characterise.flop $(KIT_FLOP) --corner tt \
+	  --tie $(KIT_FLOP):RESET_B=VDD --jobs $(JOBS) --out build/char
+	$(PYTHON) -m cusp.characterise.compare $(CELLS) --kit $(KIT_FLOP) --lef build/lef -o build/char/compare.md
 
 # routed block of the pulsed flip-flops, and the same RTL on kit flip-flops (block/config.mk, block/config_ref.mk)
 block: cells

@@ -1,15 +1,19 @@
 import json
 import math
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
 from cusp import spice
-from cusp.characterise import flop, liberty
+from cusp.characterise import compare, flop, liberty
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 IDEAL = CASES / "ideal_pff.spice"
+IDEAL_RN = CASES / "ideal_pff_rn.spice"
+# figures of cusp_tgpff_1 at tt from `make lib`
+FIGURES = CASES / "cusp_tgpff_1.tt.json"
 
 # the ideal latch: Q follows D with this time constant while the window is open
 TAU = (0.749e-12 + flop.CONSTRAINT_LOAD * 1e-12) / 2.5e-3
@@ -259,11 +263,54 @@ def test_liberty_refuses_figures_without_a_table(tmp_path):
         liberty.build("tt", [path], _lef(tmp_path))
 
 
-def test_characterise_refuses_ports_out_of_order(tmp_path, capsys):
-    text = IDEAL.read_text().replace(".subckt ideal_pff CLK D Q VDD VSS", ".subckt ideal_pff D CLK Q VDD VSS")
+def test_characterise_refuses_a_missing_pin(tmp_path, capsys):
+    text = IDEAL.read_text().replace(".subckt ideal_pff CLK D Q VDD VSS", ".subckt ideal_pff CLK D VDD VSS")
     (tmp_path / "ideal_pff.spice").write_text(text)
     assert flop.main(["ideal_pff", "--extracted", str(tmp_path), "--corner", "tt"]) == 2
-    assert "expected CLK D Q VDD VSS" in capsys.readouterr().err
+    assert "missing ['Q']" in capsys.readouterr().err
+
+
+# other ports: the latch with RN and QN, ports in another order
+
+def test_instance_maps_ports_by_name():
+    cell = flop.Flop("ideal_pff_rn", IDEAL_RN, ties={"RN": "VDD"})
+    assert cell.instance() == "X1 Q open_qn VSS D VDD CLK VDD ideal_pff_rn"
+    assert cell.nodes() == ["q", "open_qn", "x1.ckd"]
+    assert flop.Flop("ideal_pff", IDEAL).instance() == "X1 CLK D Q VDD VSS ideal_pff"
+
+
+@pytest.mark.parametrize("ties, message", [
+    ([], "input RN of ideal_pff_rn is not tied"),
+    (["ideal_pff_rn:RST=VDD"], "has no port RST"),
+    (["ideal_pff_rn:RN=VCC"], "can only be tied to VDD or VSS"),
+    (["ideal_pff_rn:RN=0"], "can only be tied to VDD or VSS"),
+    (["ideal_pff_rn:QN=VSS"], "QN is an output"),
+    (["ideal_pff_rn:CLK=VSS"], "cannot be tied"),
+    (["ideal_pff_rn:RN=VDD", "ideal_pff_rn:rn=VSS"], "tied twice"),
+    (["ideal_pff_rn:RN"], "expected CELL:PORT=VDD"),
+    (["ideal_pff:RN=VDD"], "not one of the cells"),
+])
+def test_tie_refusals(tmp_path, capsys, ties, message):
+    shutil.copy(IDEAL_RN, tmp_path / "ideal_pff_rn.spice")
+    arguments = ["ideal_pff_rn", "--extracted", str(tmp_path), "--corner", "tt"]
+    for tie in ties:
+        arguments += ["--tie", tie]
+    assert flop.main(arguments) == 2
+    assert message in capsys.readouterr().err
+
+
+@needs_ngspice
+@pytest.mark.parametrize("supply, q", [("VDD", 1), ("VSS", 0)])
+def test_tied_reset_reaches_its_port(monkeypatch, tmp_path, supply, q):
+    # the init pulse sets Q unless RN, tied by name, holds the latch in reset
+    monkeypatch.setattr(flop, "ROOT", tmp_path)
+    cell = flop.Flop("ideal_pff_rn", IDEAL_RN, ties={"RN": supply})
+    vdd = spice.corner("tt").vdd
+    start = {"start": flop.search_start(flop.Search("hold", "fall", 1), vdd)}
+    line = flop.run_starts(cell, "tt", start)["start"]
+    voltages = dict(item.split("=") for item in line.split()[1:])
+    assert float(voltages["v(q)"]) == pytest.approx(q * vdd, abs=flop.RAIL_BAND * vdd)
+    assert float(voltages["v(open_qn)"]) == pytest.approx((1 - q) * vdd, abs=flop.RAIL_BAND * vdd)
 
 
 def test_characterise_refuses_a_netlist_that_is_not_text(tmp_path, capsys):
@@ -280,3 +327,72 @@ def test_starting_states_wait_a_low_phase_after_the_init_clock():
     starts += [flop.mpw_start(1.2, True, captured) for captured in (0, 1)]
     for start in starts:
         assert start.at - fallen >= flop.LOW_TIME - 1e-15
+
+
+# comparison table
+
+COMPARED = ("cusp_tgpff_1", "cusp_rppff_1")
+KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / compare.KIT_LIBERTY
+
+
+def _char(tmp_path, change=None):
+    """A build/char tree of FIGURES under each compared name and sg13g2_dfrbp_1, `change` applied to the kit's."""
+    for name in (*COMPARED, "sg13g2_dfrbp_1"):
+        figure = json.loads(FIGURES.read_text())
+        figure["cell"] = name
+        if change and name == "sg13g2_dfrbp_1":
+            change(figure)
+        (tmp_path / "char" / name).mkdir(parents=True)
+        (tmp_path / "char" / name / "tt.json").write_text(json.dumps(figure))
+        _lef(tmp_path, name)
+    return ["--kit", "sg13g2_dfrbp_1", "--char", str(tmp_path / "char"), "--lef", str(tmp_path)]
+
+
+@pytest.mark.skipif(not KIT_LIBERTY.is_file(), reason="the kit's Liberty is not installed")
+def test_compare_prints_figures_read_by_hand(tmp_path, capsys):
+    assert compare.main([*COMPARED, *_char(tmp_path), "--kit-liberty", str(KIT_LIBERTY)]) == 0
+    rows = {line.split(" | ")[0]: line.split(" | ")[2:] for line in capsys.readouterr().out.splitlines()}
+    # cell_rise[1][1] of FIGURES is 0.3195705 ns; the kit's Liberty gives 0.286641 ns
+    assert rows["| CLK to Q, Q rising"] == ["319.6"] * 3 + ["286.6 |"]
+    # hold_fall[0][0] is 0.216044 ns, and the kit's hold_rising fall_constraint starts at -0.0317875 ns
+    assert rows["| hold, D falling"] == ["216.0"] * 3 + ["-31.8 |"]
+    # 12.96 by 3.78 um from the LEF, the kit's area for its own cell
+    assert rows["| area"] == ["48.99", "48.99", "52.62", "52.62 |"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "cannot read"),
+    ("garbled", "cannot read"),
+    ("short row", "garbled figures"),
+    ("no table", "no setup_rise"),
+    ("slew moved", "no CLK slew of 0.0966"),
+    ("corner", "expected sg13g2_dfrbp_1 at tt"),
+])
+def test_compare_refuses_bad_figures(tmp_path, capsys, damage, message):
+    def change(figure):
+        if damage == "short row":
+            figure["delay"]["cell_rise"][1] = figure["delay"]["cell_rise"][1][:1]
+        elif damage == "no table":
+            del figure["setup_rise"]
+        elif damage == "slew moved":
+            figure["slews"][1] = 0.0967
+        elif damage == "corner":
+            figure["corner"] = "ss"
+    arguments = _char(tmp_path, change)
+    kit = tmp_path / "char" / "sg13g2_dfrbp_1" / "tt.json"
+    if damage == "missing":
+        kit.unlink()
+    elif damage == "garbled":
+        kit.write_text("{ not json")
+    out = tmp_path / "compare.md"
+    out.write_text("old\n")
+    assert compare.main([*COMPARED, *arguments, "--kit-liberty", str(tmp_path / "nokit.lib"), "-o", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert out.read_text() == "old\n"
+
+
+def test_compare_refuses_a_garbled_kit_liberty(tmp_path, capsys):
+    broken = tmp_path / "nokit.lib"
+    broken.write_text("library (nokit) { cell (sg13g2_dfrbp_1) { area : ")
+    assert compare.main([*COMPARED, *_char(tmp_path), "--kit-liberty", str(broken)]) == 2
+    assert "cannot read the kit's Liberty" in capsys.readouterr().err

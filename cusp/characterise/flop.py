@@ -7,11 +7,11 @@ import json
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from cusp import spice
-from cusp.characterise.pulse import NetlistError, pwl, read_cell
+from cusp.characterise.pulse import NetlistError, device_nodes, is_element, is_mos, pwl, read_cell
 from cusp.files import write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -82,33 +82,84 @@ class CharacteriseError(RuntimeError):
     pass
 
 
+PINS = ("CLK", "D", "Q", "VDD", "VSS")
+SUPPLIES = ("VDD", "VSS")
+# deck node of an output the testbench leaves open
+OPEN = "open_"
+
+
 @dataclass
 class Flop:
-    """The extracted netlist of one flip-flop with pins CLK, D, Q, VDD and VSS."""
+    """The extracted netlist of one flip-flop with pins CLK, D, Q, VDD and VSS.
+
+    Any other input is tied to a supply (`ties`, supply by port name) and any
+    other output is left open, as check_netlist sets out.
+    """
 
     name: str
     netlist: Path
     # searches start from both earlier Q states, D equal to Q included
     both_states: bool = False
+    ties: dict[str, str] = field(default_factory=dict)
 
     def instance(self) -> str:
-        return f"X1 CLK D Q VDD VSS {self.name}"
+        return " ".join(["X1", *check_netlist(self.netlist, self.name, self.ties), self.name])
 
     def include(self) -> str:
         return f".include {self.netlist.resolve()}"
 
     def nodes(self) -> list[str]:
-        """Q and the cell's inner nodes, as ngspice names them."""
-        cell = read_cell(self.netlist, self.name, inner=())
+        """Q, any open output and the cell's inner nodes, as ngspice names them."""
+        cell = read_cell(self.netlist, self.name, inner=(), other_ports=True)
         ports = {port.lower() for port in cell.ports}
-        return ["q"] + [f"x1.{net}" for net in sorted(cell.nets() - ports)]
+        opened = [node for node in check_netlist(self.netlist, self.name, self.ties) if node.startswith(OPEN)]
+        return ["q", *opened] + [f"x1.{net}" for net in sorted(cell.nets() - ports)]
 
 
-def check_netlist(path: Path, name: str) -> None:
-    """The netlist holds subcircuit `name` with the flip-flop's ports in their order."""
-    cell = read_cell(path, name, inner=())
-    if [port.upper() for port in cell.ports] != ["CLK", "D", "Q", "VDD", "VSS"]:
-        raise NetlistError(f"{path}: {name} has ports {' '.join(cell.ports)}, expected CLK D Q VDD VSS")
+def check_netlist(path: Path, name: str, ties: dict[str, str] | None = None) -> list[str]:
+    """The deck node of each port of subcircuit `name`, in the subcircuit's port order.
+
+    CLK, D, Q, VDD and VSS take the nodes of those names. A port that is a
+    transistor's drain or source, or a source's output, is an output and is left
+    open. Every other port is an input and must be tied to VDD or VSS.
+    """
+    cell = read_cell(path, name, inner=(), other_ports=True)
+    ports = [port.upper() for port in cell.ports]
+    tied = {port.upper(): supply.upper() for port, supply in (ties or {}).items()}
+    for port, supply in tied.items():
+        if port not in ports:
+            raise NetlistError(f"{path}: {name} has no port {port} to tie (ports {' '.join(cell.ports)})")
+        if port in PINS:
+            raise NetlistError(f"{name}: {port} is driven by the testbench and cannot be tied")
+        if supply not in SUPPLIES:
+            raise NetlistError(f"{name}: {port} tied to {supply}, but a port can only be tied to VDD or VSS")
+
+    # outputs
+    driven = set()
+    for line in cell.body:
+        if not is_element(line):
+            continue
+        nodes, _ = device_nodes(line)
+        if is_mos(line):
+            driven.update(nodes[0::2])
+        elif line.strip()[0].lower() in "bvieghf":
+            driven.update(nodes[:2])
+    driven = {node.upper() for node in driven}
+
+    found = []
+    for port, given in zip(ports, cell.ports):
+        if port in PINS:
+            found.append(port)
+        elif port in tied:
+            if port in driven:
+                raise NetlistError(f"{name}: {given} is an output and cannot be tied")
+            found.append(tied[port])
+        elif port in driven:
+            found.append(OPEN + port.lower())
+        else:
+            raise NetlistError(f"{path}: input {given} of {name} is not tied "
+                               f"(--tie {name}:{given}=VDD or --tie {name}:{given}=VSS)")
+    return found
 
 
 def ramp(slew_ns: float) -> float:
@@ -875,16 +926,30 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--both-states", nargs="*", default=[],
                         help="cells whose searches start from both earlier Q states")
+    parser.add_argument("--tie", action="append", default=[], metavar="CELL:PORT=SUPPLY",
+                        help="tie an input other than CLK and D to VDD or VSS, "
+                             "for instance sg13g2_dfrbp_1:RESET_B=VDD")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "char")
     args = parser.parse_args(argv)
 
     flops = []
     try:
+        ties: dict[str, dict[str, str]] = {}
+        for text in args.tie:
+            name, _, tie = text.partition(":")
+            port, _, supply = tie.partition("=")
+            if not (name and port and supply):
+                raise NetlistError(f"--tie {text}: expected CELL:PORT=VDD or CELL:PORT=VSS")
+            if name not in args.cells:
+                raise NetlistError(f"--tie {text}: {name} is not one of the cells to characterise")
+            if port.upper() in ties.setdefault(name, {}):
+                raise NetlistError(f"--tie {text}: {port} of {name} is tied twice")
+            ties[name][port.upper()] = supply
         for name in args.cells:
             path = args.extracted / f"{name}.spice"
-            check_netlist(path, name)
-            flops.append(Flop(name, path, name in args.both_states))
+            check_netlist(path, name, ties.get(name))
+            flops.append(Flop(name, path, name in args.both_states, ties.get(name, {})))
         for corner in args.corner:
             spice.corner(corner)
         figures = characterise(flops, args.corner, args.jobs)

@@ -96,7 +96,8 @@ class Cell:
         return found
 
 
-def read_cell(path: str | Path, name: str | None = None, inner: tuple[str, ...] = INNER_NETS) -> Cell:
+def read_cell(path: str | Path, name: str | None = None, inner: tuple[str, ...] = INNER_NETS,
+              other_ports: bool = False) -> Cell:
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist {path} not found")
@@ -126,7 +127,8 @@ def read_cell(path: str | Path, name: str | None = None, inner: tuple[str, ...] 
     cell = Cell(path.resolve(), cell_name, ports, lines, start, end)
 
     missing = [port for port in PORTS if port not in {p.upper() for p in ports}]
-    unknown = [port for port in ports if port.upper() not in {*PORTS, "VBN"}]
+    # a caller that takes other ports checks them itself
+    unknown = [] if other_ports else [port for port in ports if port.upper() not in {*PORTS, "VBN"}]
     if missing or unknown:
         raise NetlistError(f"{path}: {cell_name} ports {' '.join(ports)}; missing {missing}, unknown {unknown}")
     absent = [net for net in inner if net not in cell.nets()]
