@@ -40,6 +40,28 @@ No run simulates again the edges that set the flip-flop's state. One short sessi
 
 Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Searches take 15 ps, which moved the hold table of cusp_tgpff_1 at tt by up to 4 ps against 5 ps. Pulse width runs take 5 ps, and 15 ps at clock slews of 0.5 ns and more, where the narrowest pulse is the bare ramps. Leakage is the supply current of each of the eight CLK, D and Q states, averaged over the last 0.2 ms of a 1 ms hold. Floating stack nodes drift for tens of microseconds after an edge (holds of 10 us were up to 10% off), while 1 ms agreed with 5 ms within 0.1%. The characteriser's own definitions are tested on an ideal pulsed latch whose setup, hold and pulse width follow from its time constant (`tests/test_characterise.py`).
 
+### The kit's flip-flop
+
+`make lib` also extracts the kit's sg13g2_dfrbp_1 and runs it through the same characteriser at tt, so our cells are compared with it like for like. Its figures go to `build/char/sg13g2_dfrbp_1/tt.json` and never into our Liberty, which the Makefile writes from our cells' files, listed by name. The characteriser maps a netlist's ports by name. An input other than CLK and D must be tied to VDD or VSS on the command line (`--tie sg13g2_dfrbp_1:RESET_B=VDD`), and an output other than Q is left open, as Q_N is here. A port counts as an output when it is a transistor's drain or source. The extracted kit cell has the ports Q Q_N CLK D RESET_B VDD VSS. Its run is a stage of its own (`lib-kit` in `build/ci_times.txt`) and took 170 to 197 CPU-s in two runs.
+
+`python3 -m cusp.characterise.compare cusp_tgpff_1 cusp_rppff_1 --kit sg13g2_dfrbp_1` prints the whole table below from those files, and `make lib` writes it to `build/char/compare.md`, so it can be pasted in again after the characteriser changes. Delays and slews are read at a CLK slew of 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both D and CLK. The clock energy is the supply energy of a rising CLK edge with D and Q at 0, and the leakage is the average over the eight CLK, D and Q states. Our cells' areas come from their LEF, the kit cell's from the kit's Liberty. The last column is read from the kit's Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the same points, with RESET_B high for the clock energy and leakage, and was not made by our characteriser. The two sg13g2_dfrbp_1 columns differ by up to 71 ps in setup and hold and 28 ps in CLK to Q, and we have not worked out how much of that comes from the kit's own criteria and how much from its netlist.
+
+The figures come from `make lib CORNERS=tt JOBS=3` at commit 10626ad in the kitflop worktree, run on 20 December 2026.
+
+| figure | unit | cusp_tgpff_1 | cusp_rppff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbp_1, read from the kit's Liberty |
+|---|---|---:|---:|---:|---:|
+| area | µm² | 48.99 | 50.80 | 52.62 | 52.62 |
+| CLK to Q, Q rising | ps | 319.6 | 361.5 | 258.8 | 286.6 |
+| CLK to Q, Q falling | ps | 291.9 | 361.2 | 247.8 | 261.6 |
+| Q rise slew | ps | 107.1 | 139.5 | 103.6 | 103.3 |
+| Q fall slew | ps | 110.4 | 133.9 | 79.1 | 79.0 |
+| setup, D rising | ps | -137.7 | -168.1 | 183.0 | 112.5 |
+| setup, D falling | ps | -91.4 | -124.9 | 157.8 | 114.9 |
+| hold, D rising | ps | 217.8 | 316.5 | -85.0 | -56.2 |
+| hold, D falling | ps | 216.0 | 258.4 | -85.3 | -31.8 |
+| clock energy per rising edge, D and Q at 0 | fJ | 26.84 | 34.14 | 8.14 | 10.45 |
+| leakage, average of the CLK, D, Q states | pW | 359.1 | 334.3 | 531.9 | 606.3 |
+
 `make block` places and routes a small pipeline of our flip-flops and the kit's through OpenROAD-flow-scripts, with a reference copy on the kit's flip-flop alone (`block/README.md`). signoff's `routed` check judges its DRC and LVS.
 
 The routing trial in `block/` checks that a block router really reaches the pins. It places chains of each drawn flip-flop with kit buffers and inverters at all seven offsets of the cell against the Metal2 tracks, in both row orientations, and routes them with OpenROAD on the ihp-sg13g2 platform (`block/README.md`).
