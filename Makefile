@@ -11,11 +11,11 @@ STAGE := scripts/stage
 CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test cells lef trial lib block views signoff pending clean
+.PHONY: all check test cells lef trial lib judge block views signoff pending clean
 
-all: cells lef trial lib block signoff
+all: cells lef trial lib judge block signoff
 
-check: test cells lef trial lib block signoff
+check: test cells lef trial lib judge block signoff
 
 test:
 	$(STAGE) test $(PYTHON) -m pytest -q tests
@@ -53,6 +53,11 @@ lib: cells lef
 	$(STAGE) lib-kit $(PYTHON) -m cusp.characterise.flop $(KIT_FLOP) --corner tt \
 	  --tie $(KIT_FLOP):RESET_B=VDD --jobs $(JOBS) --out build/char
 	$(PYTHON) -m cusp.characterise.compare $(CELLS) --kit $(KIT_FLOP) --lef build/lef -o build/char/compare.md
+
+# every setup and hold entry of the tt library, run once more at the fine step
+judge: lib
+	$(STAGE) judge $(PYTHON) -m cusp.characterise.judge build/lib/cusp_tt.lib $(CELLS) --corner tt \
+	  --jobs $(JOBS) -o build/char/judge_tt.txt
 
 # routed block of the pulsed flip-flops, and the same RTL on kit flip-flops (block/config.mk, block/config_ref.mk)
 block: cells

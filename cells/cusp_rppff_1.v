@@ -54,8 +54,8 @@ module cusp_rppff_1 (CLK, D, Q);
 	specify
 		(posedge CLK => (Q +: D)) = (0.361, 0.361);
 `ifndef YOSYS
-		$setuphold(posedge CLK, posedge D, -0.168, 0.317, notifier, , , delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, negedge D, -0.125, 0.258, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, posedge D, -0.165, 0.318, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, -0.123, 0.259, notifier, , , delayed_CLK, delayed_D);
 		$width(posedge CLK, 0.120, 0, notifier);
 		$width(negedge CLK, 0.101, 0, notifier);
 `endif

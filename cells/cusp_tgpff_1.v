@@ -54,8 +54,8 @@ module cusp_tgpff_1 (CLK, D, Q);
 	specify
 		(posedge CLK => (Q +: D)) = (0.320, 0.292);
 `ifndef YOSYS
-		$setuphold(posedge CLK, posedge D, -0.138, 0.218, notifier, , , delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, negedge D, -0.091, 0.216, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, posedge D, -0.135, 0.219, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, -0.086, 0.216, notifier, , , delayed_CLK, delayed_D);
 		$width(posedge CLK, 0.096, 0, notifier);
 		$width(negedge CLK, 0.151, 0, notifier);
 `endif

@@ -87,7 +87,7 @@ def test_search_recovers_from_a_poor_prediction(ideal, monkeypatch):
     monkeypatch.setattr(flop, "_prediction", lambda i, j, done: "1.5e-9" if done else None)
     poor = flop.run_search(ideal, "tt", flop.Search("hold", "rise", 0))["table"]
     for row, other in zip(good, poor):
-        assert other == pytest.approx(row, abs=1e-3)
+        assert other == pytest.approx(row, abs=flop.COARSE_RESOLUTION * 1e9)
 
 
 @needs_ngspice
@@ -363,7 +363,9 @@ def test_hold_is_the_five_percent_push_out(saff):
     # the captured value alone would allow D to turn just after W / 2 = 100 ps
     table = flop.run_search(saff, "tt", flop.Search("hold", "rise", 1))["table"]
     assert _saff_hold(flop.PUSH_OUT) == pytest.approx(176.3e-12, abs=0.1e-12)
-    assert table[0][0] * 1e-9 == pytest.approx(_saff_hold(flop.PUSH_OUT), abs=1.5e-12)
+    # on the safe side, within the coarse bracket
+    hold = _saff_hold(flop.PUSH_OUT)
+    assert hold - 0.5e-12 <= table[0][0] * 1e-9 <= hold + flop.COARSE_RESOLUTION + 0.5e-12
 
 
 @needs_ngspice
@@ -388,6 +390,7 @@ def _synthetic(criterion):
 @pytest.fixture
 def synthetic(monkeypatch, tmp_path):
     monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186,))
+    monkeypatch.setattr(flop, "PROBE_SLEW", 0.0)
     monkeypatch.setattr(flop, "ROOT", tmp_path)
 
     def run(criterion, guess):
@@ -405,25 +408,39 @@ ISLAND = "(x ge 130p) or ((x ge 100p) and (x lt 110p))"
 @pytest.mark.parametrize("guess", ["0", "95p", "105p", "300p"])
 def test_answer_goes_past_a_failure_above_it(synthetic, guess):
     result = synthetic(ISLAND, guess)
-    assert 130 - 1e-6 <= result["table"][0][0] * 1e3 <= 131
+    assert 130 - 1e-6 <= result["table"][0][0] * 1e3 <= 130 + flop.COARSE_RESOLUTION * 1e12
 
 
 @pytest.mark.parametrize("guess", ["0", "300p"])
 def test_optimistic_coarse_answer_moves_up_at_the_fine_step(synthetic, guess):
     # the coarse step passes from 100 ps, the fine step only from 103.5 ps
     result = synthetic("x ge (100p + 3.5p * (tstep lt 5p))", guess)
-    assert 100 - 1e-6 <= result["coarse"][0][0] * 1e3 <= 101
-    assert 103.5 - 1e-6 <= result["table"][0][0] * 1e3 <= 104.5
+    assert 100 - 1e-6 <= result["coarse"][0][0] * 1e3 <= 100 + flop.COARSE_RESOLUTION * 1e12
+    assert 103.5 - 1e-6 <= result["table"][0][0] * 1e3 <= 100 + flop.COARSE_RESOLUTION * 1e12 + 1.5
     assert result["fine_trials"][0][0] >= 2
 
 
+def _steps_of_runs(deck):
+    """The tstep in force at each transient of a deck."""
+    steps, step = [], None
+    for line in deck.splitlines():
+        if line.startswith("let tstep = "):
+            step = float(line.split("=")[1])
+        elif line.startswith("tran "):
+            steps.append(step)
+    return steps
+
+
 def test_fine_step_is_the_judging_step():
-    deck = flop.search_deck(flop.Flop("ideal_pff", IDEAL), flop.Search("setup", "rise", 0), 1.2, "")
-    assert f"let tstep = {flop._number(flop.FINE_STEP)}" in deck
+    cell = flop.Flop("ideal_pff", IDEAL)
+    search = flop.Search("setup", "rise", 0)
     assert flop.FINE_STEP == 2e-12
-    judged = flop.judge_deck(flop.Flop("ideal_pff", IDEAL), flop.Search("setup", "rise", 0), 1.2, "",
-                             [[0.1] * 4 for _ in range(4)])
-    assert f"let tstep = {flop._number(flop.SEARCH_STEP)}" not in judged.split("point 0 0")[1].split("let x")[1]
+    searched = _steps_of_runs(flop.search_deck(cell, search, 1.2, ""))
+    assert set(searched) == {flop.SEARCH_STEP, flop.FINE_STEP}
+    judged = _steps_of_runs(flop.judge_deck(cell, search, 1.2, "", [[0.1] * 4 for _ in range(4)]))
+    assert set(judged) == {flop.FINE_STEP}
+    # a fine reference for each clock slew and one trial for each entry
+    assert len(judged) == 4 + 16
 
 
 # comparison table

@@ -26,14 +26,15 @@ RAMP = 0.6
 LOW, HIGH = 0.2, 0.8
 
 # Time step: 5 ps at the smallest load, where a 15 ps step moved the Q slew by
-# 10%; 15 ps elsewhere, where it moved delays and slews by less than 1%, and in
-# the searches, where it moved a hold table by up to 4 ps.
+# 10%; 15 ps elsewhere, where it moved delays and slews by less than 1%.
 STEP = 5e-12
 STEP_LARGE = 15e-12
 STEP_LOAD = 0.02
-SEARCH_STEP = STEP_LARGE
 # Searches close their bracket at SEARCH_STEP and then judge the answer again
-# at FINE_STEP, because setups found at 15 ps were up to 6 ps optimistic.
+# at FINE_STEP, because setups found at 15 ps were up to 6 ps optimistic at tt
+# and holds up to 56 ps at ff. At 10 ps the corrections at ff were at most
+# 13 ps, and a table cost less than at 15 or 5 ps.
+SEARCH_STEP = 10e-12
 FINE_STEP = 2e-12
 
 # delay runs: D slew in ns, phase lengths in s and s per pF of load
@@ -55,23 +56,28 @@ PUSH_OUT = 0.05
 RAIL_BAND = 0.10
 SETTLED = 0.02
 RESOLUTION = 1e-12
+# the coarse bracket only places the fine trials, so it closes sooner
+COARSE_RESOLUTION = 3e-12
 # a trial this far inside a bracket closes it when it lands on the far side
-CLOSE = 0.95e-12
+CLOSE = 0.95 * COARSE_RESOLUTION
 # first outward step from a prediction
-WINDOW = 1e-12
+WINDOW = 3e-12
 EDGE_WINDOW = 40e-12
 SEARCH_TRIES = 30
-FINE_TRIES = 12
+FINE_TRIES = 16
 # The first fine trial goes this far above the coarse answer at most, by the
 # largest correction seen so far in the table, so most points need one trial.
 GUARD_LIMIT = 4e-12
 # Coarse trials above each answer, where a slow D edge can make the criteria
 # pass, fail and pass again within tens of ps; a failure there moves the answer up.
 PROBES = (15e-12, 40e-12)
+PROBE_SLEW = 0.5
 PROBE_ROUNDS = 4
 # With Q already at the new D and D ramping over 3 ns, cusp_cgpff_1 at ss still
 # held Q with D crossing 1 ns after the clock, so setup reaches further back.
 SEARCH_RANGE = {"setup": (-3.0e-9, 3.0e-9), "hold": (-1.0e-9, 3.0e-9)}
+# D this long before the clock edge counts as settled
+REFERENCE_LEAD = 1.0e-9
 # a margin is the log of a limit over a deviation, floored at this share of the limit
 METRIC_FLOOR = 1e-3
 
@@ -460,23 +466,23 @@ def _grid_order() -> list[tuple[int, int]]:
 
 
 def _prediction(i: int, j: int, done: set) -> str | None:
-    """A ngspice expression for point (i, j) from the points already found.
+    """A ngspice expression for point (i, j) from the coarse answers already found.
 
     Inside the grid the plane through three neighbours; along an edge a straight
     line through the two points before, over the ramp time; next to the first
     point a copy of it.
     """
     if {(i - 1, j), (i, j - 1), (i - 1, j - 1)} <= done:
-        return f"r_{i - 1}_{j} + r_{i}_{j - 1} - r_{i - 1}_{j - 1}"
+        return f"c_{i - 1}_{j} + c_{i}_{j - 1} - c_{i - 1}_{j - 1}"
     for (a, b), (c, d), slews, k in (((i - 1, j), (i - 2, j), CONSTRAINT_SLEWS, i),
                                      ((i, j - 1), (i, j - 2), CONSTRAINT_SLEWS, j)):
         if {(a, b), (c, d)} <= done:
             scale = (slews[k] - slews[k - 1]) / (slews[k - 1] - slews[k - 2])
-            return f"r_{a}_{b} + (r_{a}_{b} - r_{c}_{d}) * {scale:.6g}"
+            return f"c_{a}_{b} + (c_{a}_{b} - c_{c}_{d}) * {scale:.6g}"
     if (i - 1, j) in done:
-        return f"r_{i - 1}_{j}"
+        return f"c_{i - 1}_{j}"
     if (i, j - 1) in done:
-        return f"r_{i}_{j - 1}"
+        return f"c_{i}_{j - 1}"
     return None
 
 
@@ -569,8 +575,9 @@ def _trial(search: Search, vdd: float, limit: bool, still: bool = False) -> list
     return lines + [f"let ok = {held}", *_metric([stays])]
 
 
-def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -> list[str]:
-    """Close a pass/fail bracket round one grid point to RESOLUTION, at SEARCH_STEP.
+def _point(search: Search, vdd: float, timed: bool, guess: str, window: float,
+           probes: tuple[float, ...] = ()) -> list[str]:
+    """Close a pass/fail bracket round one grid point to COARSE_RESOLUTION, at SEARCH_STEP.
 
     hi passes and lo fails. Until both are known the search steps out from the
     guess, by the margin over its slope at the bracket before or by doubling
@@ -580,17 +587,16 @@ def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -
     margin. A crossing within CLOSE of an end moves the trial CLOSE inside it,
     so that one trial can close the bracket.
 
-    Once closed, trials at each of PROBES above hi look for a failure there.
+    Once closed, trials at each of `probes` above hi look for a failure there.
     The first one found becomes lo, and the search steps out upwards again.
     """
     low, high = SEARCH_RANGE[search.kind]
-    restart = ["let go = 1", "let side = -1", "let step = 0", "let fresh = 1", "let sv = 0",
-               "let w1 = 1", "let w2 = 1"]
+    restart = ["let go = 1", "let side = -1", "let step = 0", "let fresh = 1", "let w1 = 1", "let w2 = 1"]
     lines = ["let n = 0", *restart, "let hl = 0", "let hh = 0", "let vl = 0", "let vh = 0",
              f"let x = {guess}",
              f"if x gt {_number(high)}", f"let x = {_number(high)}", "end",
              f"if x lt {_number(low)}", f"let x = {_number(low)}", "end"]
-    bracket = [f"if hi - lo le {_number(RESOLUTION)}", "let go = 0", "else",
+    bracket = [f"if hi - lo le {_number(COARSE_RESOLUTION)}", "let go = 0", "else",
                "if vl and vh and fresh",
                "let slope = (mh - ml) / (hi - lo)", "let sv = 1", "let fresh = 0", "end",
                "let r = (lo + hi) / 2",
@@ -624,9 +630,9 @@ def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -
                    "if hl and hh", *bracket, "else", *outward, "end",
                    f"if go and (n - n0 ge {SEARCH_TRIES})", "let go = 0", "let bad = bad + 1", "end",
                    "end"]
-    probes = []
-    for offset in PROBES:
-        probes += ["if again eq 0", f"let x = hi + {_number(offset)}",
+    checks = []
+    for offset in probes:
+        checks += ["if again eq 0", f"let x = hi + {_number(offset)}",
                    f"if x lt {_number(high)}", *_trial(search, vdd, timed), "let n = n + 1",
                    "if ok eq 0",
                    # step out upwards from the failure
@@ -634,7 +640,7 @@ def _point(search: Search, vdd: float, timed: bool, guess: str, window: float) -
                    *restart, f"let x = lo + {_number(window)}",
                    "end", "end", "end"]
     lines += ["let rounds = 0", "let again = 1",
-              "while again", *search_loop, "let again = 0", *probes,
+              "while again", *search_loop, "let again = 0", *checks,
               "let rounds = rounds + 1",
               f"if again and (rounds ge {PROBE_ROUNDS})", "let again = 0", "let bad = bad + 1", "end",
               "end",
@@ -656,7 +662,7 @@ def _confirm(search: Search, vdd: float, timed: bool) -> list[str]:
     return [f"let tstep = {_number(FINE_STEP)}", *swap, "let nf = 0",
             "let x = hi + guard", *trial,
             "if ok", "let fh = x", "else",
-            "let fl = x", f"let s = {_number(RESOLUTION)}", "let go = 1",
+            "let fl = x", f"let s = {_number(2 * RESOLUTION)}", "let go = 1",
             "while go",
             "let x = fl + s", *trial,
             "if ok", "let fh = x", "let go = 0", "else", "let fl = x", "let s = 2 * s", "end",
@@ -680,19 +686,19 @@ SEARCH_VECTORS = ("lo", "hi", "x", "xo", "n", "n0", "nf", "go", "ok", "ref", "li
                   "reff", "limf", "bad", "shift", "te_v", "rc_v", "rd_v", "dc", "begin", "tstop",
                   "tstep", "c1", "c2", "d1", "d2", "m", "mk", "mv", "ml", "mh", "vl", "vh", "hl", "hh",
                   "dev", "span", "side", "step", "reach", "slope", "sv", "fresh", "r", "w1", "w2",
-                  "again", "rounds", "fl", "fh", "s", "gap", "guard", "coarse")
+                  "again", "rounds", "fl", "fh", "s", "gap", "guard")
 
 
-def _references(search: Search, vdd: float, index: int) -> list[str]:
-    """CLK to Q with D settled, at the coarse and the fine step, for clock slew `index`.
+def _references(search: Search, vdd: float, index: int, coarse: bool = True) -> list[str]:
+    """CLK to Q with D settled, at the fine and the coarse step, for clock slew `index`.
 
     Setup takes D long before the edge, hold D that never moves.
     """
-    high = SEARCH_RANGE[search.kind][1]
     lines = []
-    for step, ref, lim in ((SEARCH_STEP, "refc", "limc"), (FINE_STEP, "reff", "limf")):
+    steps = [(FINE_STEP, "reff", "limf")] + ([(SEARCH_STEP, "refc", "limc")] if coarse else [])
+    for step, ref, lim in steps:
         if search.kind == "setup":
-            trial = [f"let x = {_number(high)}", *_trial(search, vdd, False)]
+            trial = [f"let x = {_number(REFERENCE_LEAD)}", *_trial(search, vdd, False)]
         else:
             trial = _trial(search, vdd, False, still=True)
         lines += [f"let tstep = {_number(step)}", *trial,
@@ -709,7 +715,7 @@ def _deck_head(flop: Flop, search: Search, vdd: float, start: str, title: str) -
              "VCLK CLK 0 PWL(0 0 1 0)", f"VD D 0 PWL(0 {before:g} 1 {before:g})",
              flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", start, ".control"]
     # vectors made before the first run belong to the constant plot and outlast every run
-    lines += [f"let r_{i}_{j} = 0" for i, j in _grid_order()]
+    lines += [f"let {prefix}_{i}_{j} = 0" for prefix in ("r", "c") for i, j in _grid_order()]
     lines += [f"let {name} = 0" for name in SEARCH_VECTORS]
     return lines
 
@@ -740,10 +746,11 @@ def search_deck(flop: Flop, search: Search, vdd: float, start: str) -> str:
         # the first point starts with D at the clock edge; predictions along an
         # edge of the grid are coarse, so their first step is wider
         guess = _prediction(i, j, done) or "0"
-        lines += _point(search, vdd, timed, guess, WINDOW if i and j else EDGE_WINDOW)
-        lines += ["let coarse = hi", *_confirm(search, vdd, timed)]
+        probes = PROBES if data_slew >= PROBE_SLEW else ()
+        lines += _point(search, vdd, timed, guess, WINDOW if i and j else EDGE_WINDOW, probes)
+        lines += [f"let c_{i}_{j} = hi", *_confirm(search, vdd, timed)]
         lines += [f"let {tag} = hi", f"echo \"{tag} = $&{tag}\"",
-                  f"echo \"c_{i}_{j} = $&coarse\"", f"echo \"n_{i}_{j} = $&n\"",
+                  f"echo \"c_{i}_{j} = $&c_{i}_{j}\"", f"echo \"n_{i}_{j} = $&n\"",
                   f"echo \"nf_{i}_{j} = $&nf\""]
         done.add((i, j))
     lines += ["echo \"bad = $&bad\"", ".endc"]
@@ -762,7 +769,7 @@ def judge_deck(flop: Flop, search: Search, vdd: float, start: str, table: list[l
                   f"let rc_v = {_number(ramp(CONSTRAINT_SLEWS[j]))}",
                   f"let rd_v = {_number(ramp(CONSTRAINT_SLEWS[i]))}"]
         if timed and i == 0:
-            lines += _references(search, vdd, j)
+            lines += _references(search, vdd, j, coarse=False)
         lines += [f"let tstep = {_number(FINE_STEP)}", "let ref = reff", "let lim = limf",
                   f"let x = {_number(table[i][j] * 1e-9)}", *_trial(search, vdd, timed),
                   f"echo \"ok_{i}_{j} = $&ok\""]

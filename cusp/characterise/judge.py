@@ -78,19 +78,24 @@ def read_tables(library, path: Path, cell: str) -> dict:
 
 
 def _judge(task):
-    cell, corner, search, table = task
-    return task, flop.run_judge(cell, corner, search, table)
+    cell, corner, search, table, start = task
+    return flop.run_judge(cell, corner, search, table, start)
 
 
 def judge(path: Path, flops: list[flop.Flop], corner: str, jobs: int) -> list[tuple]:
     library = read_library(path, corner)
+    vdd = spice.corner(corner).vdd
+    tables = {cell.name: read_tables(library, path, cell.name) for cell in flops}
     tasks = []
     for cell in flops:
-        tables = read_tables(library, path, cell.name)
-        tasks += [(cell, corner, search, tables[(search.kind, search.edge)]) for search in flop.searches(cell)]
+        # the starting states of one cell come from one session
+        searches = flop.searches(cell)
+        starts = flop.run_starts(cell, corner, {search: flop.search_start(search, vdd) for search in searches})
+        tasks += [(cell, corner, search, tables[cell.name][(search.kind, search.edge)], starts[search])
+                  for search in searches]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         return [(cell, search, table, passed)
-                for (cell, _, search, table), passed in pool.map(_judge, tasks)]
+                for (cell, _, search, table, _), passed in zip(tasks, pool.map(_judge, tasks))]
 
 
 def report(results: list[tuple], corner: str) -> tuple[str, int]:
