@@ -190,3 +190,43 @@ Once R12 and R13 were written into the plan, the changed parts were worked throu
      - Before it writes a layout, the generator checks that every inner net closes and names any net that does not. Output columns run to the cell edge, and drain contacts are shortened where a net must pass.
      - A layout test in ``tests/test_layout.py`` in which a net cannot close and the generator fails with that net's name (``test_router_names_a_net_that_cannot_close``).
      - yes
+
+Review after the block
+----------------------
+
+The plan was read again once the block was routed, and two more findings came from runs that used none of the project's code. Each one was checked and the plan fixed. Only the rows whose parts have landed are listed here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - R20
+     - The Verilog models took the greatest entry of each constraint table, so cusp_tgpff_1 asked for a 4.18 ns clock width and 1.06 ns of setup and of hold. A simulator that enforces them flags every cycle of a clock faster than about 120 MHz, the paper's 500 MHz bench included.
+     - serious
+     - Delays are read at 0.0966 ns and 0.0234 pF, setup, hold and width at the constraint grid's 0.0186 ns, with ``$setuphold`` and ``$width`` and a notifier that sets Q to X, as in the kit's models (CUSP architecture, section Views and characterisation).
+     - ``tests/test_verilog.py``: ``test_committed_model_matches_liberty`` compares every ``specify`` figure of both committed models with its Liberty entry, and ``test_paper_stream_in_opensta`` times the paper's 500 MHz stream through both cells in OpenSTA with no setup or hold violation.
+     - yes
+   * - R23
+     - Icarus Verilog ignores ``$setuphold``, ``$width`` and the SETUP and HOLD of SDF, so a gate-level test can show neither a violation nor its absence. The constraint grid has no 0.097 ns point, so one stated point was really two.
+     - moderate
+     - Both points are stated in the models and the README, the models are tested against their Liberty entries, and the 500 MHz stream is timed in OpenSTA (R20). The README says that a violation shows only in a simulator that enforces timing checks.
+     - The tests of R20, and ``test_paper_stream_in_iverilog``, which runs the paper's stream through both models in Icarus and checks Q cycle by cycle. The notifier itself cannot be exercised on this machine.
+     - yes
+   * - R25
+     - Setup entries were 1.2 to 5.8 ps optimistic. With D at the Liberty setup edge of cusp_tgpff_1 (tt, 0.0186 ns slews, 1 fF, 2 ps step), CLK to Q was 222.3 ps against 210.5 ps, past the 5% push-out. The searches ran at a 15 ps step. At a 2.507 ns D slew, hold passes, fails and passes within 40 ps, and one entry sat 1.5 ps on the wrong side.
+     - moderate
+     - Each search closes its bracket at a 10 ps step and then judges the answer at 2 ps, moving it up past every failure found until it passes. At D slews of 0.5 ns and more, coarse trials 15 and 40 ps above each answer look for a failure there.
+     - ``make judge`` runs every setup and hold entry of both drawn cells at tt once more at 2 ps from the Liberty file, and fails on any entry that fails (``cusp/characterise/judge.py``). In ``tests/test_characterise.py``, ``test_answer_goes_past_a_failure_above_it`` searches a synthetic criterion that passes, fails and passes, from below and from above, and ``test_optimistic_coarse_answer_moves_up_at_the_fine_step`` one whose coarse answer is optimistic.
+     - yes
+   * - R26
+     - Hold had no push-out bound. On the kit's sg13g2_dfrbpq_1 our characteriser gave holds at which CLK to Q was 114% and 212% longer than nominal, so static timing would launch Q far earlier than the cell does.
+     - moderate
+     - Hold keeps CLK to Q within 5% of its value with D held, as setup does (CUSP architecture, section Views and characterisation).
+     - ``test_hold_is_the_five_percent_push_out`` holds the search to a hand figure on an ideal sense-amplifier flip-flop, whose hold is set by the push-out bound alone, and ``test_hold_just_past_the_push_out_fails`` judges that cell at 4.5% and 5.5% of push-out (``tests/test_characterise.py``). ``make judge`` covers the hold entries of R25.
+     - yes
