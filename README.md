@@ -28,19 +28,19 @@ A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.re
 
 ## Characterisation
 
-`make lib` extracts each drawn flip-flop with `signoff extract` and characterises that netlist with our own ngspice runs (`cusp/characterise/flop.py`), at tt, ss and ff, on the kit's grids: CLK slew 0.0186 to 2.507 ns by Q load 0.001 to 0.3 pF for CLK to Q delay, Q slew and internal energy, and D slew by CLK slew (0.0186 to 2.507 ns, 4 by 4) for setup and hold. `cusp/characterise/liberty.py` writes one library for each corner (`lib/cusp_tt.lib`, `lib/cusp_ss.lib`, `lib/cusp_ff.lib`). `cusp/views/verilog.py` writes each flip-flop's Verilog model from the tt library, with the CLK to Q delays at 0.0966 ns CLK slew and 0.0234 pF Q load, and setup, hold and both clock pulse widths at 0.0186 ns, the first point of the constraint grid. A violation of its `$setuphold` or `$width` checks sets Q to X through a notifier, as in the kit's models, and the negative setup of a pulsed latch is kept, and delayed CLK and D nets let a D edge just after the clock edge still be captured. Icarus Verilog ignores timing checks, so a violation shows only in a simulator that enforces them, and Yosys is given a plain flip-flop with the CLK to Q path alone. The libraries and models are generated and committed, and `signoff` checks that a rebuild gives the same files.
+`make lib` extracts each drawn flip-flop with `signoff extract` and characterises that netlist with our own ngspice runs (`cusp/characterise/flop.py`), at tt, ss and ff, on the kit's grids: CLK slew 0.0186 to 2.507 ns by Q load 0.001 to 0.3 pF for CLK to Q delay, Q slew and internal energy, and D slew by CLK slew (0.0186 to 2.507 ns, 4 by 4) for setup and hold. `cusp/characterise/liberty.py` writes one library for each corner (`lib/cusp_tt.lib`, `lib/cusp_ss.lib`, `lib/cusp_ff.lib`). `cusp/views/verilog.py` writes each flip-flop's Verilog model from the tt library, with the CLK to Q delays at 0.0966 ns CLK slew and 0.0234 pF Q load, and setup, hold and both clock pulse widths at 0.0186 ns, the first point of the constraint grid. A violation of its `$setuphold` or `$width` checks sets Q to X through a notifier, as in the kit's models. The negative setup of a pulsed latch is kept, and delayed CLK and D nets let a D edge just after the clock edge still be captured. Icarus Verilog ignores timing checks, so a violation shows only in a simulator that enforces them, and Yosys is given a plain flip-flop with the CLK to Q path alone. The libraries and models are generated and committed, and `signoff` checks that a rebuild gives the same files.
 
 A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for a D settled 1 ns before the clock. Hold is the earliest D edge after the clock edge that leaves the captured value in place (once Q has come within 10% of its rail, it stays there) and keeps CLK to Q within 5% of its value with D held. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail.
 
-The push-out bound on hold matters where D ramps slowly. A 2.507 ns D ramp that ends after the clock edge has already begun to move while the pulse is open, so the latch passes a level between the rails and Q leaves late. At that D slew the holds of both cells grew by 0.14 to 0.68 ns against the tables made before the bound, over the three corners in RUNREF, while at 0.0186 ns they moved by at most 9 ps. The review found the same effect on the kit's sg13g2_dfrbpq_1, where holds without the bound let CLK to Q grow by 114% and 212% (design review of the CUSP plan, R26).
+The push-out bound on hold matters where D ramps slowly. A 2.507 ns D ramp whose midpoint lies after the clock edge has already begun to move while the pulse is open, so the latch passes a level between the rails and Q leaves late. At that D slew the holds of both cells grew by 0.14 to 0.68 ns against the tables made before the bound, over the three corners in the clean-clone CI run at 459db38, while at 0.0186 ns they moved by at most 9 ps. The review found the same effect on the kit's sg13g2_dfrbpq_1, where holds without the bound let CLK to Q grow by 114% and 212% (design review of the CUSP plan, R26).
 
 Each constraint table is searched in one ngspice session, first at a 10 ps time step and then at 2 ps. The coarse search closes a bracket of a failing and a passing D edge at most 3 ps apart. The first point starts with D at the clock edge, and every later one starts from a prediction from the coarse answers already found: inside the grid the plane through three found neighbours, along an edge the line through the two points before. From there the search steps outwards until it has one edge of each kind, and then narrows the bracket. Besides pass or fail, each trial gives a margin, the least over its criteria of the logarithm of the limit over the CLK to Q push-out or over the distance from the rail. The next trial goes where that margin, drawn as a line between the two ends, crosses zero, and to the middle where this has not halved the bracket over two trials. The margin only places trials, so a point is still decided by the criteria above. Each run moves the clock and data edges with `alter`, which needs no `reset` of the circuit.
 
-The passing end of the coarse bracket is then judged again at a 2 ps step, with CLK to Q references of its own taken at 2 ps. The first fine trial goes above the coarse answer by the largest correction seen so far in the table, at most 4 ps, so most points need only this one trial. Where it fails, the trial steps up by 2, 4, 8 ps and so on until one passes, and the last failure and that pass are closed to 1 ps at 2 ps. Every entry therefore passes its own criteria in a run at a 2 ps step at the entry itself, and lies above every failure found. An entry can sit up to 7 ps later than the edge itself (the 3 ps bracket and the 4 ps guard), which errs on the safe side. In RUNREF the fine step moved entries up by at most 7 ps at tt, 4 ps at ss and 16 ps at ff. In working-tree runs at a 15 ps coarse step the corrections at ff reached 56 ps, and at 5 ps a table of cusp_tgpff_1 took more CPU time than at 10 ps.
+The passing end of the coarse bracket is then judged again at a 2 ps step, with CLK to Q references of its own taken at 2 ps. The first fine trial goes above the coarse answer by the largest correction seen so far in the table, at most 4 ps, so most points need only this one trial. Where it fails, the trial steps up by 2, 4, 8 ps and so on until one passes, and the last failure and that pass are closed to 1 ps at 2 ps. Every entry therefore passes its own criteria in a run at a 2 ps step at the entry itself, and lies above every failure found. An entry can sit up to 7 ps later than the edge itself (the 3 ps bracket and the 4 ps guard), which errs on the safe side. In that run the fine step moved entries up by at most 7 ps at tt, 4 ps at ss and 16 ps at ff. In working-tree runs at a 15 ps coarse step the corrections at ff reached 56 ps, and at 5 ps a table of cusp_tgpff_1 took more CPU time than at 10 ps.
 
 Note that the criteria are not monotonic everywhere. Where D ramps slowly it sits between the rails while the latch is open, and a hold can pass, fail and pass again within tens of ps. So at D slews of 0.5 ns and more, two coarse trials 15 and 40 ps above each coarse answer look for a failure there, and the first one found becomes the failing end of a new search upwards. A failure island that lies between or beyond these probes is not found, and such a point can still move by tens of ps when the trials change. At ff, setups at the slowest D slew moved by up to 80 ps against the tables before this search, to an edge that the fine step passes.
 
-`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In RUNREF all 128 entries of the two drawn cells passed. The searches now take most of the `lib` stage, which took LIBCPU CPU-s for the two drawn cells at three corners in RUNREF, against 806 CPU-s before the fine step and the hold bound. The plan gives 2,000 CPU-s to all three central cells (design review of the CUSP plan, R14), so that line of the budget no longer holds once cusp_cgpff_1 is characterised with its two starting states.
+`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In the clean-clone CI run at 459db38 all 128 entries of the two drawn cells passed. The searches now take most of the `lib` stage, which took 2,132 CPU-s for the two drawn cells at three corners in that run, and `make judge` took 213 CPU-s, against 806 CPU-s before the fine step and the hold bound. The plan gives 2,000 CPU-s to all three central cells (design review of the CUSP plan, R14), so that line of the budget no longer holds once cusp_cgpff_1 is characterised with its two starting states.
 
 No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
 
@@ -48,11 +48,11 @@ Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q
 
 ### The kit's flip-flop
 
-`make lib` also extracts the kit's sg13g2_dfrbp_1 and runs it through the same characteriser at tt, so our cells are compared with it like for like. Its figures go to `build/char/sg13g2_dfrbp_1/tt.json` and never into our Liberty, which the Makefile writes from our cells' files, listed by name. The characteriser maps a netlist's ports by name. An input other than CLK and D must be tied to VDD or VSS on the command line (`--tie sg13g2_dfrbp_1:RESET_B=VDD`), and an output other than Q is left open, as Q_N is here. A port counts as an output when it is a transistor's drain or source. The extracted kit cell has the ports Q Q_N CLK D RESET_B VDD VSS. Its run is a stage of its own (`lib-kit` in `build/ci_times.txt`) and took KITCPU CPU-s in RUNREF.
+`make lib` also extracts the kit's sg13g2_dfrbp_1 and runs it through the same characteriser at tt, so our cells are compared with it like for like. Its figures go to `build/char/sg13g2_dfrbp_1/tt.json` and never into our Liberty, which the Makefile writes from our cells' files, listed by name. The characteriser maps a netlist's ports by name. An input other than CLK and D must be tied to VDD or VSS on the command line (`--tie sg13g2_dfrbp_1:RESET_B=VDD`), and an output other than Q is left open, as Q_N is here. A port counts as an output when it is a transistor's drain or source. The extracted kit cell has the ports Q Q_N CLK D RESET_B VDD VSS. Its run is a stage of its own (`lib-kit` in `build/ci_times.txt`) and took 378 CPU-s in the clean-clone CI run at 459db38.
 
 `python3 -m cusp.characterise.compare cusp_tgpff_1 cusp_rppff_1 --kit sg13g2_dfrbp_1` prints the whole table below from those files, and `make lib` writes it to `build/char/compare.md`, so it can be pasted in again after the characteriser changes. Delays and slews are read at a CLK slew of 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both D and CLK. The clock energy is the supply energy of a rising CLK edge with D and Q at 0, and the leakage is the average over the eight CLK, D and Q states. Our cells' areas come from their LEF, the kit cell's from the kit's Liberty. The last column is read from the kit's Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the same points, with RESET_B high for the clock energy and leakage, and was not made by our characteriser. The two sg13g2_dfrbp_1 columns differ by up to 71 ps in setup and hold and 28 ps in CLK to Q, and we have not worked out how much of that comes from the kit's own criteria and how much from its netlist.
 
-The figures come from `build/char/compare.md` of RUNREF.
+The figures come from `build/char/compare.md` of the clean-clone CI run at 459db38.
 
 | figure | unit | cusp_tgpff_1 | cusp_rppff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbp_1, read from the kit's Liberty |
 |---|---|---:|---:|---:|---:|

@@ -6,10 +6,10 @@
 
 | design | hold buffers | setup WS (ns) | hold WS (ns) | core area (um²) | utilisation |
 |---|---|---|---|---|---|
-| cusp_block | 3 | 0.226 | 0.050 | 7264.9 | 35.8% |
+| cusp_block | 3 | 0.226 | 0.046 | 7264.9 | 35.8% |
 | cusp_block_ref | 0 | 0.227 | 0.191 | 7678.5 | 34.7% |
 
-These figures come from the `make block` stage of the CI run at dc08bbf, which took 167 CPU-s for `cusp_block` and 208 CPU-s for the reference. The three hold buffers sit on input-port paths (`serial_in`, `rst_n` and the first bit of the chain). Register to register, the pulsed flip-flops meet hold without buffers. In both designs, setup is limited by the output latches to `mix`.
+These figures come from the `make block` stage of the clean-clone CI run at 459db38, which took 230 CPU-s for `cusp_block` and 281 CPU-s for the reference. The hold bound and the fine step of that run's Liberty moved the hold slack from 0.050 ns (CI run at dc08bbf) to 0.046 ns. The three hold buffers sit on input-port paths (`serial_in`, `rst_n` and the first bit of the chain). Register to register, the pulsed flip-flops meet hold without buffers. In both designs, setup is limited by the output latches to `mix`.
 
 ## Routing trial
 
