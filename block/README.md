@@ -9,7 +9,7 @@
 | cusp_block | 3 | 0.226 | 0.046 | 7264.9 | 35.8% |
 | cusp_block_ref | 0 | 0.227 | 0.191 | 7678.5 | 34.7% |
 
-These figures come from the `make block` stage of the clean-clone CI run at 459db38, which took 230 CPU-s for `cusp_block` and 281 CPU-s for the reference. The hold bound and the fine step of that run's Liberty moved the hold slack from 0.050 ns (CI run at dc08bbf) to 0.046 ns. The three hold buffers sit on input-port paths (`serial_in`, `rst_n` and the first bit of the chain). Register to register, the pulsed flip-flops meet hold without buffers. In both designs, setup is limited by the output latches to `mix`.
+These figures come from the `make block` stage of the clean-clone CI run at 459db38, which took 230 CPU-s for `cusp_block` and 281 CPU-s for the reference. With the hold bound and the fine step in that run's Liberty, the hold slack went from 0.049 ns in the CI run at 4e9ebb3 to 0.046 ns, and nothing else in the flow had changed. The three hold buffers sit on input-port paths (`serial_in`, `rst_n` and the first bit of the chain). Register to register, the pulsed flip-flops meet hold without buffers. In both designs, setup is limited by the output latches to `mix`.
 
 ## Routing trial
 
