@@ -30,10 +30,14 @@ lef: cells
 	    $(PYTHON) -m cusp.views.lef build/gds/$$cell.gds --verilog cells/$$cell.v \
 	      -o build/lef/$$cell.lef || exit 2; done'
 
-# chains of the drawn flip-flops placed and routed with kit cells (block/README.md)
+# chains of the drawn flip-flops placed and routed with kit cells, and of the kit's
+# sg13g2_sdfbbp_1, whose own horizontal Metal2 wire is the kit's case of it (block/README.md)
+KIT_TRIAL := sg13g2_sdfbbp_1
+
 trial: lef
 	mkdir -p build/trial
-	$(STAGE) trial sh -c 'TRIAL_LEFS="$(CELLS:%=build/lef/%.lef)" TRIAL_MIXED=1 TRIAL_OUT=build/trial \
+	$(STAGE) trial sh -c 'TRIAL_LEFS="$(CELLS:%=build/lef/%.lef)" TRIAL_CELLS="$(CELLS) $(KIT_TRIAL)" \
+	  TRIAL_MIXED=1 TRIAL_OUT=build/trial \
 	  openroad -exit -no_init block/trial.tcl > build/trial/openroad.log 2>&1; status=$$?; \
 	  cat build/trial/report.txt || tail -20 build/trial/openroad.log; exit $$status'
 

@@ -13,7 +13,7 @@ These figures come from the `make block` stage of the clean-clone CI run at 459d
 
 ## Routing trial
 
-The trial checks that a block router can reach the pins of our cells. `chain.py` writes a shift chain for each flip-flop cell, with `sg13g2_buf_1` and `sg13g2_inv_1` alternating between the stages. The net `clk` drives every CLK pin, and any other signal input of a flip-flop (RESET_B on the kit's `sg13g2_dfrbpq_1`) gets a top-level port of its own. `trial.tcl` then places the chains on the IHP SG13G2 platform of OpenROAD, lays Metal1 followpin rails and runs global and detailed routing on one thread.
+The trial checks that a block router can reach the pins of our cells. `make trial` also chains the kit's sg13g2_sdfbbp_1, the kit's own case of horizontal Metal2 inside a cell (its LEF carries the wire as an obstruction, with Via1 and Metal2 on pin D), so the trial shows how the router treats such a cell beside ours. `chain.py` writes a shift chain for each flip-flop cell, with `sg13g2_buf_1` and `sg13g2_inv_1` alternating between the stages. The net `clk` drives every CLK pin, and any other signal input of a flip-flop (RESET_B on the kit's `sg13g2_dfrbpq_1`) gets a top-level port of its own. `trial.tcl` then places the chains on the IHP SG13G2 platform of OpenROAD, lays Metal1 followpin rails and runs global and detailed routing on one thread.
 
 The Metal2 tracks have a pitch of 0.42 um and the site is 0.48 um wide, so a cell at site k sits k × 0.06 um (mod 0.42 um) off the track grid. That gives seven phases, and pin access has to work at all of them. Each row holds seven flip-flops at site indices 0 to 6 modulo 7, and a chain of 14 stages fills one R0 row and one MX row. The phases are measured again from the database after legalisation, and the run fails if a cell type misses one in either orientation.
 
