@@ -290,6 +290,13 @@ def test_gate_at_minimum_length_draws(table):
     draw_all(table, pair(length=table.nm("Gat_a")), [("XP", "XN")])
 
 
+def test_gates_of_two_lengths_in_one_column_fail(table):
+    # one gate line serves both rows of a column, so the drawn lengths would not match
+    devices = [inverter("XP", "p", "A", "Y", 420, 260), inverter("XN", "n", "A", "Y", 420, 130)]
+    with pytest.raises(LayoutError, match="XP and XN share a gate column but differ in length"):
+        place(table, devices, [("XP", "XN")])
+
+
 def test_gate_one_step_short_fails(table):
     with pytest.raises(LayoutError, match="shorter than Gat.a"):
         place(table, pair(length=table.nm("Gat_a") - STEP), [("XP", "XN")])

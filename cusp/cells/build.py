@@ -36,7 +36,8 @@ def draw(name, schematic_dir=ROOT / "cells", rules=None):
     cell.draw_template()
     stack.draw_devices()
 
-    router = Router(stack, spec.PORTS, jumpers=getattr(spec, "JUMPERS", 0))
+    router = Router(stack, spec.PORTS, jumpers=getattr(spec, "JUMPERS", 0),
+                    metal2=getattr(spec, "METAL2", False))
     # the generator's own seed first, so a rebuild does not replay the failing ones
     first = getattr(spec, "SEED", None)
     router.route(seeds=((first,) if first else ()) + tuple(s for s in SEEDS if s != first))

@@ -14,6 +14,11 @@ A cell that cannot close on Metal1 alone may allow a few vertical Metal2
 jumpers. A jumper joins two levels of one column over the wires between, with
 a via1 pad at each end, and keeps two columns clear of every pin bar so the
 block router still reaches the pins from its Metal2 tracks.
+
+Where the shortage is horizontal, a cell may also allow horizontal Metal2
+wires on the same levels, joined to Metal1 by via1. They cost more than Metal1
+and keep clear of the pin bars and of the cell's sides, because every one of
+them takes vertical tracks from the block router.
 """
 
 import heapq
@@ -37,11 +42,23 @@ JUMP_COST = 12.0
 # columns kept free of jumpers at each cell edge
 JUMP_EDGE = 2
 
+# horizontal Metal2 nodes are (WIRE2, column, level), joined to Metal1 by VIA edges
+WIRE2 = "wire2"
+VIA = "via1"
+# a Metal2 step costs this many Metal1 steps, and each via as much again as VIA_COST
+WIRE2_STEP = 2.0
+VIA_COST = 6.0
+# clearances in x of a horizontal Metal2 wire, in nm: to each signal pin bar, so the
+# block router keeps a track to reach the pin, and to each side of the cell
+PIN_CLEARANCE = 600
+SIDE_CLEARANCE = 480
+
 
 class Router:
-    def __init__(self, stack, ports=(), jumpers=0):
+    def __init__(self, stack, ports=(), jumpers=0, metal2=False):
         self.stack = stack
         self.jumpers = jumpers
+        self.metal2 = bool(metal2)
         self.cell = stack.cell
         self.geometry = stack.geometry
         self.levels = self.geometry.levels
@@ -59,7 +76,10 @@ class Router:
         self.pads = {}           # poly node -> grid nodes where it can take a contact
         self.straps = {}         # poly node -> [(row, first, last, other poly node)]
         self.routes = {}         # net -> (nodes, edges, straps, pin bar)
+        self.faults = []         # Metal2 rules broken by the last refused route
+        self.wire2_off = False
         self._collect()
+        self._plan_metal2()
 
     # terminals
 
@@ -133,6 +153,25 @@ class Router:
         for k in band:
             self.fixed[(index, k)] = SUPPLY[row]
 
+    def _plan_metal2(self):
+        """Columns where a horizontal Metal2 wire keeps its side clearance, and its reach."""
+        rules = self.cell.rules
+        self.wire2_half = rules.nm("V1_a") // 2 + rules.nm("M2_c1")
+        self.wire2_width = max(rules.nm("M2_a"), rules.nm("V1_a") + 2 * rules.nm("M2_c"))
+        self.wire2_columns = set()
+        # Metal2 needs a wider pitch than the levels, so horizontal wires skip levels, and
+        # two pieces of one net never sit too close on neighbouring levels
+        step = -(-(self.wire2_width + rules.nm("M2_b")) // self.geometry.level_pitch)
+        self.wire2_levels = set(range(0, len(self.levels), step))
+        self._wire2_key_cache = {}
+        self._near_cache = {}
+        if not self.metal2:
+            return
+        for index, x in enumerate(self.xs):
+            if (x - self.wire2_half >= SIDE_CLEARANCE
+                    and x + self.wire2_half <= self.cell.width - SIDE_CLEARANCE):
+                self.wire2_columns.add(index)
+
     def _pad_levels(self, column, row, device):
         """Levels beyond a narrow device where its gate line can end in a contact pad."""
         g = self.geometry
@@ -199,6 +238,14 @@ class Router:
             for row, first, last, other in self.straps.get(node, ()):
                 yield other, (row, first, last)
             return
+        if node[0] == WIRE2:
+            _, index, level = node
+            for other in (index - 1, index + 1):
+                if other in self.wire2_columns:
+                    yield (WIRE2, other, level), None
+            if self._via_end((index, level), net):
+                yield (index, level), VIA
+            return
         index, level = node
         for other in ((index - 1, level), (index + 1, level),
                       (index, level - 1), (index, level + 1)):
@@ -213,6 +260,9 @@ class Router:
                 other = (index, other_level)
                 if abs(other_level - level) >= 2 and self._jump_end(other, net):
                     yield other, JUMP
+        if (index in self.wire2_columns and level in self.wire2_levels and not self.wire2_off
+                and self._via_end(node, net)):
+            yield (WIRE2, index, level), VIA
 
     def _jump_end(self, node, net):
         """A jumper can land here: away from the cell edges, with no supply metal beside it.
@@ -223,6 +273,11 @@ class Router:
         index, level = node
         if not JUMP_EDGE <= index < len(self.xs) - JUMP_EDGE:
             return False
+        return self._via_end(node, net)
+
+    def _via_end(self, node, net):
+        """A via1 pad fits here: no supply metal beside it and no contact of its own net."""
+        index, level = node
         for other in ((index - 1, level), node, (index + 1, level)):
             if other in self.fixed:
                 return False
@@ -235,8 +290,7 @@ class Router:
                 return False
         return True
 
-    @staticmethod
-    def _jump_keys(a, b):
+    def _jump_keys(self, a, b):
         """What a jumper takes from other nets: its Metal2 track and the room round its pads.
 
         A via1 pad is wider than a wire, so it blocks the nodes beside it on its level
@@ -244,10 +298,65 @@ class Router:
         """
         index = a[0]
         keys = [("m2", index), ("m2 space", index), ("m2 space", index + 1)]
-        for _, level in (a, b):
-            keys += [(index - 1, level), (index + 1, level),
-                     ("cap", (index, level - 1)), ("cap", (index, level + 1))]
+        for end in (a, b):
+            keys += self._via_keys(end)
+        if self.metal2:
+            low, high = sorted((a[1], b[1]))
+            for level in range(low, high + 1):
+                node = (WIRE2, index, level)
+                keys += [node] + self._wire2_keys(node)
         return keys
+
+    @staticmethod
+    def _via_keys(node):
+        """The Metal1 room a via1 pad takes from other nets."""
+        index, level = node
+        return [(index - 1, level), (index + 1, level),
+                ("cap", (index, level - 1)), ("cap", (index, level + 1))]
+
+    def _wire2_keys(self, node):
+        """Keys a horizontal Metal2 node shares with the Metal2 of other nets.
+
+        Metal2 needs more than the level pitch between wires, so a node meets each of
+        its eight neighbours through a key named by the pair.
+        """
+        keys = self._wire2_key_cache.get(node)
+        if keys is None:
+            _, index, level = node
+            keys = []
+            for column in (index - 1, index, index + 1):
+                for other_level in (level - 1, level, level + 1):
+                    if (column, other_level) != (index, level):
+                        pair = sorted(((index, level), (column, other_level)))
+                        keys.append(("m2 near",) + tuple(pair))
+            self._wire2_key_cache[node] = keys
+        return keys
+
+    # The pin clearance is one-sided: Metal2 must keep away from a bar, but two
+    # wires or two bars in one column do not conflict. A wire claims ("m2 keep",
+    # column) and pays for the ("bar", column) claims near it, and a bar the other
+    # way round, and _negotiate pairs the two kinds up when it looks for sharing.
+
+    def _keep_costs(self, index):
+        return [("bar", column) for column in self._near_bar(index)]
+
+    def _bar_costs(self, run):
+        near = {index for column, _ in run for index in self._near_bar(column)}
+        return [("m2 keep", index) for index in sorted(near)]
+
+    def _near_bar(self, column):
+        """Columns whose Metal2 would come within the pin clearance of a bar node here.
+
+        The relation is symmetric, so it also gives the bar columns near a wire column.
+        """
+        found = self._near_cache.get(column)
+        if found is None:
+            half = self.geometry.m1_width // 2
+            reach = PIN_CLEARANCE + half + self.wire2_half
+            found = [index for index in range(len(self.xs))
+                     if abs(self.xs[index] - self.xs[column]) < reach]
+            self._near_cache[column] = found
+        return found
 
     def _band(self, node, other):
         """The poly band a gate contact between these nodes takes, if it lies beyond a device."""
@@ -262,6 +371,10 @@ class Router:
     def _resources(self, route, net):
         nodes, edges, straps, bar = route
         used = {node for node in nodes if node[0] != POLY}
+        for node in nodes:
+            if node[0] == WIRE2:
+                used.update(self._wire2_keys(node))
+                used.add(("m2 keep", node[1]))
         # a pin bar grows to the height of a via pad on one side, where no other net's
         # contact may sit on the next level
         used.update(("cap", node) for node in self._contact_nodes(net, nodes, edges))
@@ -269,20 +382,28 @@ class Router:
             run, side = bar
             used.update(("cap", (index, level + side)) for index, level in run)
             used.update(("m2", index) for index in range(run[0][0] - 1, run[-1][0] + 2))
+            if self.metal2:
+                used.update(("bar", index) for index, _ in run)
         for edge in edges:
             a, b = tuple(edge)
             if POLY in (a[0], b[0]) and a[0] != b[0]:
                 band = self._band(a, b)
                 if band:
                     used.add(band)
+            elif _via(edge):
+                used.update(self._via_keys(_metal1_end(edge)))
             elif _jump(edge):
                 used.update(self._jump_keys(a, b))
         for row, first, last in straps:
             used.update(("band", row, index) for index in range(first, last + 1))
         return used
 
-    def _paths(self, sources, net, cost):
-        """Dijkstra from a set of nodes; returns distance and predecessor maps."""
+    def _paths(self, sources, net, cost, stop=()):
+        """Dijkstra from a set of nodes; returns distance and predecessor maps.
+
+        With stop, the search ends at the first of those nodes it settles, which is
+        the nearest one.
+        """
         distance = {node: 0.0 for node in sources}
         before = {}
         queue = [(0.0, _order(node), node) for node in sources]
@@ -291,9 +412,13 @@ class Router:
             d, _, node = heapq.heappop(queue)
             if d > distance.get(node, float("inf")):
                 continue
+            if node in stop:
+                break
             for other, strap in self._moves(node, net):
                 if other[0] == POLY:
                     step = d
+                elif other[0] == WIRE2:
+                    step = d + self._wire2_cost(other, cost)
                 else:
                     step = d + cost(other)
                 if POLY in (node[0], other[0]):
@@ -301,6 +426,8 @@ class Router:
                     step += 0.5 + (cost(band) - 1.0 if band else 0.0)
                 if strap == JUMP:
                     step += JUMP_COST + sum(cost(key) - 1.0 for key in self._jump_keys(node, other))
+                elif strap == VIA:
+                    step += self._wire2_cost(other if other[0] != WIRE2 else node, cost, VIA)
                 elif strap:
                     row, first, last = strap
                     step += 1.0 + sum(cost(("band", row, index)) - 1.0
@@ -311,6 +438,20 @@ class Router:
                     heapq.heappush(queue, (step, _order(other), other))
         return distance, before
 
+    def _wire2_cost(self, node, cost, via=None):
+        """Cost of a Metal2 node, or of a via1 over a Metal1 node, fixed while one net is routed."""
+        key = (node, via)
+        found = self._wire2_memo.get(key)
+        if found is None:
+            if via:
+                found = VIA_COST + sum(cost(other) - 1.0 for other in self._via_keys(node))
+            else:
+                found = WIRE2_STEP * cost(node) + sum(
+                    cost(other) - 1.0
+                    for other in self._wire2_keys(node) + self._keep_costs(node[1]))
+            self._wire2_memo[key] = found
+        return found
+
     @staticmethod
     def _trace(node, before, tree, edges, straps):
         while node not in tree:
@@ -319,20 +460,33 @@ class Router:
                 break
             previous, strap = before[node]
             edges.add(frozenset((node, previous)))
-            if strap and strap != JUMP:
+            if strap and strap not in (JUMP, VIA):
                 straps.add(strap)
             node = previous
 
     def _route_net(self, net, cost):
+        found = self._route_tree(net, cost)
+        if found is None and self.metal2:
+            # the net's own Metal2 may leave no room for its pin bar, so try once without
+            self.wire2_off = True
+            try:
+                found = self._route_tree(net, cost)
+            finally:
+                self.wire2_off = False
+        return found
+
+    def _route_tree(self, net, cost):
         # costs stay fixed while one net is routed
         cost = _memo(cost)
+        self._wire2_memo = {}
         groups = self.groups[net]
         first = min(groups[0], key=lambda node: 0.0 if node[0] == POLY else cost(node))
         tree, edges, straps = {first}, set(), set()
         waiting = [group for group in groups[1:] if not group & tree]
 
         while waiting:
-            distance, before = self._paths(tree, net, cost)
+            distance, before = self._paths(tree, net, cost,
+                                           stop={node for group in waiting for node in group})
             reached = [(distance[node], _order(node), node) for group in waiting
                        for node in group if node in distance]
             if not reached:
@@ -356,16 +510,22 @@ class Router:
     def _join_metal(self, tree, edges, straps, net, cost):
         """A net of gates alone still needs one contact, for its pin or its label."""
         distance, before = self._paths(tree, net, cost)
-        target = min((d, node) for node, d in distance.items() if node[0] != POLY)[1]
+        target = min((d, node) for node, d in distance.items() if _metal1(node))[1]
         self._trace(target, before, tree, edges, straps)
 
     def _has_bar(self, tree, edges):
-        for node in sorted(n for n in tree if n[0] != POLY):
+        for node in sorted(n for n in tree if _metal1(n)):
             index, level = node
             run = [(index + step, level) for step in range(PORT_NODES)]
             if all(frozenset((a, b)) in edges for a, b in zip(run, run[1:])):
-                return run
+                if not (self.metal2 and self._bar_meets_wire2(run, tree)):
+                    return run
         return []
+
+    def _bar_meets_wire2(self, run, tree):
+        """A bar here would sit within the pin clearance of its own net's Metal2."""
+        near = {index for column, _ in run for index in self._near_bar(column)}
+        return any(node[0] == WIRE2 and node[1] in near for node in tree)
 
     def _add_bar(self, tree, edges, straps, net, cost):
         """Join the cheapest straight run of PORT_NODES nodes, for pin access from above."""
@@ -376,12 +536,16 @@ class Router:
                 run = [(index + step, level) for step in range(PORT_NODES)]
                 if any(node not in distance for node in run):
                     continue
+                if self.metal2 and self._bar_meets_wire2(run, tree):
+                    continue
                 entry = min(run, key=lambda node: distance[node])
                 total = distance[entry] + sum(cost(node) for node in run
                                               if node != entry and node not in tree)
                 if self.jumpers:
                     total += sum(cost(("m2", column)) - 1.0
                                  for column in range(index - 1, index + PORT_NODES + 1))
+                if self.metal2:
+                    total += sum(cost(key) - 1.0 for key in self._bar_costs(run))
                 if best is None or total < best[0]:
                     best = (total, entry, run)
         if best is None:
@@ -404,9 +568,12 @@ class Router:
                 count = len(self.jumps())
                 if count <= self.jumpers:
                     self._fill_area()
-                    if self._jumps_legal():
+                    faults = self.metal2_faults()
+                    if self._jumps_legal() and not faults:
                         self.seed = seed
                         return self.routes
+                    if faults:
+                        self.faults = faults
                     refused += 1
                     continue
                 many = count if many is None else min(many, count)
@@ -414,15 +581,120 @@ class Router:
             names = sorted({net for owners in shared.values() for net in owners})
             if best is None or len(names) < len(best):
                 best = names
+                kept = sorted({net for key, owners in shared.items()
+                               if key[0] == "m2 keep" for net in owners})
+        if best is None and many is None and self.faults:
+            raise LayoutError(f"{self.cell.name}: every route that closed broke a Metal2 rule "
+                              f"({refused} of them), the last one: {self.faults[0]}")
         if best is None and many is None:
             raise LayoutError(f"{self.cell.name}: every route that closed put its Metal2 jumpers "
                               f"where they break a rule ({refused} of them)")
         if best is None:
             raise LayoutError(f"{self.cell.name}: every route needs {many} Metal2 jumpers, "
                               f"more than the {self.jumpers} allowed")
-        metal = "Metal1" if not self.jumpers else f"Metal1 and {self.jumpers} Metal2 jumpers"
+        metal = self._metal_name(f"{self.jumpers} Metal2 jumpers")
+        if kept:
+            raise LayoutError(f"{self.cell.name}: nets {', '.join(best)} cannot close on {metal}, "
+                              f"because among {', '.join(kept)} the Metal2 of one comes within "
+                              f"the pin clearance ({PIN_CLEARANCE / 1000:.2f} um) of the "
+                              "other's pin bar")
         raise LayoutError(f"{self.cell.name}: nets {', '.join(best)} cannot close on {metal} "
-                          f"without sharing a wire")
+                          "without sharing a wire")
+
+    def wire2(self, net):
+        """Horizontal Metal2 of a routed net, each piece grown to the minimum area."""
+        rules = self.cell.rules
+        nodes, edges = self.routes[net][:2]
+        half = self.wire2_width // 2
+        boxes = []
+        for edge in edges:
+            a, b = sorted(edge, key=_order)
+            if a[0] == WIRE2 and b[0] == WIRE2:
+                x0, y = self._point(a[1:])
+                x1, _ = self._point(b[1:])
+                boxes.append((min(x0, x1) - self.wire2_half, y - half,
+                              max(x0, x1) + self.wire2_half, y + half))
+        for edge in edges:
+            if _via(edge):
+                x, y = self._point(_metal1_end(edge))
+                boxes.append((x - self.wire2_half, y - half, x + self.wire2_half, y + half))
+        pieces = []
+        for x0, y0, x1, y1 in _merged(boxes):
+            short = rules.nm("M2_d") - (x1 - x0) * (y1 - y0)
+            if short > 0:
+                grow = -(-short // (y1 - y0) // 2 // 5) * 5 + 5
+                x0, x1 = x0 - grow, x1 + grow
+            pieces.append((x0, y0, x1, y1))
+        return pieces
+
+    def cuts(self, net):
+        """Via1 cuts under the horizontal Metal2 of a routed net."""
+        half = self.cell.rules.nm("V1_a") // 2
+        found = []
+        for edge in self.routes[net][1]:
+            if _via(edge):
+                x, y = self._point(_metal1_end(edge))
+                found.append((x - half, y - half, x + half, y + half))
+        return sorted(found)
+
+    def metal2_faults(self):
+        """Rules broken by the horizontal Metal2 of the routed nets, each named in a sentence."""
+        if not self.metal2:
+            return []
+        rules = self.cell.rules
+        half = self.geometry.m1_width // 2
+        faults = []
+        wires = {net: self.wire2(net) for net in sorted(self.routes)}
+        bars = {net: (self._point(bar[0][0])[0] - half, self._point(bar[0][-1])[0] + half)
+                for net, (_, _, _, bar) in sorted(self.routes.items()) if bar}
+        for net, pieces in wires.items():
+            for x0, _, x1, _ in pieces:
+                for side, gap in (("left", x0), ("right", self.cell.width - x1)):
+                    if gap < SIDE_CLEARANCE:
+                        faults.append(f"Metal2 of {net} is {gap / 1000:.3f} um from the cell's "
+                                      f"{side} side, under the side clearance of "
+                                      f"{SIDE_CLEARANCE / 1000:.2f} um")
+                for port, (left, right) in bars.items():
+                    gap = max(left - x1, x0 - right)
+                    if gap < PIN_CLEARANCE:
+                        faults.append(f"Metal2 of {net} is {gap / 1000:.3f} um in x from the pin "
+                                      f"bar of {port}, under the pin clearance of "
+                                      f"{PIN_CLEARANCE / 1000:.2f} um")
+        if not any(wires.values()):
+            return faults
+
+        # the drawn rules, over every net's Metal1, Metal2 and Via1
+        metal2 = _region([box for pieces in wires.values() for box in pieces]
+                         + [self._jump_wire(jump) for jump in self.jumps()])
+        cuts = _region([cut for net in self.routes for cut in self.cuts(net)]
+                       + [cut for jump in self.jumps() for cut in self._jump_cuts(jump)])
+        metal1 = _region([box for net in self.routes for box in self._boxes(net)])
+        if not metal2.space_check(rules.nm("M2_b")).is_empty():
+            faults.append(f"Metal2 space M2.b ({rules.um('M2_b')} um) is broken")
+        if not metal2.width_check(rules.nm("M2_a")).is_empty():
+            faults.append(f"Metal2 width M2.a ({rules.um('M2_a')} um) is broken")
+        if not cuts.space_check(rules.nm("V1_b")).is_empty():
+            faults.append(f"Via1 space V1.b ({rules.um('V1_b')} um) is broken")
+        if not metal1.space_check(self.geometry.m1_space).is_empty():
+            faults.append(f"Metal1 space M1.b ({rules.um('M1_b')} um) is broken "
+                          "beside a via1 pad")
+        return faults
+
+    def check_metal2(self):
+        faults = self.metal2_faults()
+        if faults:
+            raise LayoutError(f"{self.cell.name}: {faults[0]}")
+
+    def _jump_wire(self, jump):
+        _, index, low, high = jump
+        bottom, top = self._via_pad((index, low), "M2"), self._via_pad((index, high), "M2")
+        return bottom[0], bottom[1], bottom[2], top[3]
+
+    def _jump_cuts(self, jump):
+        _, index, low, high = jump
+        cut = self.cell.rules.nm("V1_a") // 2
+        return [(x - cut, y - cut, x + cut, y + cut)
+                for x, y in (self._point((index, level)) for level in (low, high))]
 
     def _jumps_legal(self):
         """What the shared keys cannot see, because a net never conflicts with itself.
@@ -440,6 +712,14 @@ class Router:
                 return False
         boxes = [box for net in self.routes for box in self._boxes(net)]
         return _region(boxes).space_check(self.geometry.m1_space).is_empty()
+
+    def _metal_name(self, jumpers):
+        layers = ["Metal1"]
+        if self.jumpers:
+            layers.append(jumpers)
+        if self.metal2:
+            layers.append("horizontal Metal2")
+        return " and ".join(layers)
 
     def jumps(self):
         """Metal2 jumpers of the routed nets, as (net, column, low level, high level)."""
@@ -472,18 +752,33 @@ class Router:
                     return (1.0 + history.get(key, 0.0)) * (1.0 + pressure * others)
                 found = self._route_net(net, cost)
                 if found is None:
-                    metal = "Metal1" if not self.jumpers else "Metal1 and Metal2 jumpers"
+                    metal = self._metal_name("Metal2 jumpers")
                     raise LayoutError(f"{self.cell.name}: net {net} cannot close on {metal}")
                 self.routes[net] = found
                 for key in self._resources(found, net):
                     usage.setdefault(key, set()).add(net)
-            shared = {key: owners for key, owners in usage.items() if len(owners) > 1}
+            shared = {key: owners for key, owners in usage.items()
+                      if len(owners) > 1 and key[0] not in ("bar", "m2 keep")}
+            shared.update(self._kept(usage))
             if not shared:
                 return shared
             for key, owners in shared.items():
                 history[key] = history.get(key, 0.0) + HISTORY * (len(owners) - 1)
             pressure *= GROWTH
         return shared
+
+    def _kept(self, usage):
+        """Metal2 columns within the pin clearance of another net's bar, with both nets."""
+        found = {}
+        for key, wires in usage.items():
+            if key[0] != "m2 keep" or not wires:
+                continue
+            bars = set()
+            for column in self._near_bar(key[1]):
+                bars |= usage.get(("bar", column), set())
+            if any(wire != bar for wire in wires for bar in bars):
+                found[key] = wires | bars
+        return found
 
     # finishing
 
@@ -502,10 +797,10 @@ class Router:
                     break
                 piece = small[0]
                 options = [(abs(self.levels[other[1]] - self.levels[node[1]]), other, node)
-                           for node in sorted(n for n in nodes if n[0] != POLY)
+                           for node in sorted(n for n in nodes if _metal1(n))
                            if piece.inside(db.Point(*self._point(node)))
                            for other, link in self._moves(node, net)
-                           if other[0] != POLY and link != JUMP and other not in nodes
+                           if _metal1(other) and link != JUMP and other not in nodes
                            and not owners.get(other, set()) - {net}]
                 if not options:
                     raise LayoutError(f"{self.cell.name}: Metal1 of {net} is below the "
@@ -528,7 +823,7 @@ class Router:
 
     def _contact_list(self, net, nodes, edges):
         found = []
-        for node in sorted(n for n in nodes if n[0] != POLY):
+        for node in sorted(n for n in nodes if _metal1(n)):
             if node in self.contact_nodes:
                 column, row = self.contact_nodes[node]
                 if column.nets[row] == net:
@@ -545,10 +840,11 @@ class Router:
         boxes = []
         for edge in edges:
             a, b = tuple(edge)
-            if a[0] == POLY or b[0] == POLY:
+            if a[0] == POLY or b[0] == POLY or (a[0] == WIRE2 and b[0] == WIRE2):
                 continue
-            if _jump(edge):
-                for end in (a, b):
+            if _via(edge) or _jump(edge):
+                ends = (a, b) if _jump(edge) else (_metal1_end(edge),)
+                for end in ends:
                     boxes.append(self._via_pad(end, "M1"))
                     # a pad beside a wire of its own net is joined to it, because the gap
                     # would be under the Metal1 space
@@ -556,10 +852,12 @@ class Router:
                         other = (end[0] + side, end[1])
                         if other in nodes:
                             boxes.append(self._wire(end, other))
+                            if _via(edge):
+                                boxes += self._notches(end, other, edges, bar)
                 continue
             boxes.append(self._wire(a, b))
         for node in nodes:
-            if node[0] != POLY:
+            if _metal1(node):
                 x, y = self._point(node)
                 boxes.append((x - half, y - half, x + half, y + half))
         for _, node in self._contacts(net):
@@ -571,6 +869,31 @@ class Router:
             grown = g.via_pad - half
             low, high = (y - half, y + grown) if side > 0 else (y - grown, y + half)
             boxes.append((x0 - half, low, x1 + half, high))
+        return boxes
+
+    def _notches(self, pad, other, edges, bar):
+        """Metal1 that fills the notch between a via1 pad and a turn of its own net beside it.
+
+        The pad is taller than a wire, so where the wire beside it turns up or down, or
+        grows into a pin bar, the step between them would face the turn closer than the
+        Metal1 space. Only that side is filled, where no other net can be.
+        """
+        half = self.geometry.m1_width // 2
+        x, y = self._point(pad)
+        pad_box = self._via_pad(pad, "M1")
+        near = self.xs[other[0]] + (half if other[0] < pad[0] else -half)
+        x0, x1 = sorted((near, pad_box[0] if other[0] < pad[0] else pad_box[2]))
+        grown = set()
+        if bar and other in bar[0]:
+            grown.add(bar[1])
+        for side in (-1, 1):
+            if frozenset((other, (other[0], other[1] + side))) in edges:
+                grown.add(side)
+        boxes = []
+        for side in sorted(grown):
+            low, high = (y + half, pad_box[3]) if side > 0 else (pad_box[1], y - half)
+            if x1 > x0:
+                boxes.append((x0, low, x1, high))
         return boxes
 
     def _wire(self, a, b):
@@ -630,15 +953,20 @@ class Router:
                 stack.gate_poly(column, pads.get(index, {}), reach.get(index, {}))
 
         # Metal2 jumpers
-        cut = self.cell.rules.nm("V1_a") // 2
-        for _, index, low, high in self.jumps():
-            ends = [(index, low), (index, high)]
-            for x, y in (self._point(end) for end in ends):
-                self.cell.box("Via1.drawing", x - cut, y - cut, x + cut, y + cut)
-            bottom, top = self._via_pad(ends[0], "M2"), self._via_pad(ends[1], "M2")
-            self.cell.box("Metal2.drawing", bottom[0], bottom[1], bottom[2], top[3])
+        for jump in self.jumps():
+            for cut in self._jump_cuts(jump):
+                self.cell.box("Via1.drawing", *cut)
+            self.cell.box("Metal2.drawing", *self._jump_wire(jump))
+
+        # horizontal Metal2
+        for net in sorted(self.routes):
+            for cut in self.cuts(net):
+                self.cell.box("Via1.drawing", *cut)
+            for box in self.wire2(net):
+                self.cell.box("Metal2.drawing", *box)
         self._check_gates()
         self.check()
+        self.check_metal2()
 
     def _check_gates(self):
         """Every gate line reaches a contact, through its own pads or its straps."""
@@ -704,17 +1032,36 @@ def _memo(function):
     return cached
 
 
+def _metal1(node):
+    return isinstance(node[0], int)
+
+
 def _jump(edge):
     """A Metal2 jumper: an edge between grid nodes that are not neighbours."""
     a, b = tuple(edge)
-    if POLY in (a[0], b[0]):
+    if not (_metal1(a) and _metal1(b)):
         return False
     return abs(a[0] - b[0]) + abs(a[1] - b[1]) > 1
 
 
+def _via(edge):
+    """A via1 between a Metal1 node and the horizontal Metal2 node over it."""
+    a, b = tuple(edge)
+    return (a[0] == WIRE2) != (b[0] == WIRE2) and POLY not in (a[0], b[0])
+
+
+def _metal1_end(edge):
+    a, b = tuple(edge)
+    return b if a[0] == WIRE2 else a
+
+
 def _order(node):
-    """Sort key shared by grid nodes and poly nodes."""
-    return (1, node[1], node[2]) if node[0] == POLY else (0, node[0], node[1])
+    """Sort key shared by grid, poly and Metal2 nodes."""
+    if node[0] == POLY:
+        return (1, node[1], node[2])
+    if node[0] == WIRE2:
+        return (2, node[1], node[2])
+    return (0, node[0], node[1])
 
 
 def _gap(a, b):

@@ -166,6 +166,10 @@ class Stack:
                 used.add(device.name)
                 if device.l < self.cell.rules.nm("Gat_a"):
                     raise LayoutError(f"{self.cell.name}: {device.name} is shorter than Gat.a")
+            placed = [device for device in pair.values() if device]
+            if len({device.l for device in placed}) > 1:
+                raise LayoutError(f"{self.cell.name}: {placed[0].name} and {placed[1].name} "
+                                  "share a gate column but differ in length")
             gates.append({row: device for row, device in pair.items() if device})
         missing = set(self.schematic.devices) - used
         if missing:
