@@ -3,7 +3,7 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS := cusp_tgpff_1 cusp_rppff_1
+CELLS := cusp_tgpff_1 cusp_rppff_1 cusp_cgpff_1
 # the kit's flip-flop, characterised beside ours at tt for the README's comparison
 KIT_FLOP := sg13g2_dfrbp_1
 STAGE := scripts/stage

@@ -14,7 +14,8 @@ from cusp.layout.row import LayoutError, RowCell
 from cusp.layout.stack import Stack
 
 ROOT = Path(__file__).resolve().parents[2]
-GENERATORS = {"cusp_tgpff_1": "cusp.cells.tgpff", "cusp_rppff_1": "cusp.cells.rppff"}
+GENERATORS = {"cusp_tgpff_1": "cusp.cells.tgpff", "cusp_rppff_1": "cusp.cells.rppff",
+              "cusp_cgpff_1": "cusp.cells.cgpff"}
 
 
 def draw(name, schematic_dir=ROOT / "cells", rules=None):
