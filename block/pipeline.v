@@ -4,7 +4,9 @@
 // 8-bit shift chain fed from serial_in. The result is registered and held in
 // latches that are open while clk is low, and the latches drive mix. PULSED = 1
 // builds the shift chain from cusp_rppff_1 and the delay stage from
-// cusp_tgpff_1, and PULSED = 0 builds both from sg13g2_dfrbp_1 instead.
+// cusp_tgpff_1 (low half) and cusp_cgpff_1 (high half), and PULSED = 0 builds
+// both from sg13g2_dfrbp_1 instead. The high count bits change rarely, which is
+// where the clock-gated cell saves its pulse.
 module shift_count #(
   parameter PULSED = 1
 ) (
@@ -32,8 +34,9 @@ module shift_count #(
   // shift chain and delay stage
   generate
     if (PULSED) begin : pulsed
-      pulsed_reg #(.WIDTH(8), .REPLICA(1)) shifter (.clk(clk), .d(chain_next), .q(chain));
-      pulsed_reg #(.WIDTH(8), .REPLICA(0)) delay (.clk(clk), .d(delayed_next), .q(delayed));
+      pulsed_reg #(.WIDTH(8), .KIND(1)) shifter (.clk(clk), .d(chain_next), .q(chain));
+      pulsed_reg #(.WIDTH(4), .KIND(0)) delay_low (.clk(clk), .d(delayed_next[3:0]), .q(delayed[3:0]));
+      pulsed_reg #(.WIDTH(4), .KIND(2)) delay_high (.clk(clk), .d(delayed_next[7:4]), .q(delayed[7:4]));
     end else begin : reference
       dfrbp_reg #(.WIDTH(8)) shifter (.clk(clk), .rst_n(1'b1), .d(chain_next), .q(chain));
       dfrbp_reg #(.WIDTH(8)) delay (.clk(clk), .rst_n(1'b1), .d(delayed_next), .q(delayed));
@@ -77,9 +80,10 @@ endmodule
 
 // register wrappers
 
+// KIND 0 is cusp_tgpff_1, 1 cusp_rppff_1 and 2 cusp_cgpff_1
 module pulsed_reg #(
   parameter WIDTH = 8,
-  parameter REPLICA = 0
+  parameter KIND = 0
 ) (
   input  wire             clk,
   input  wire [WIDTH-1:0] d,
@@ -88,7 +92,9 @@ module pulsed_reg #(
   genvar i;
   generate
     for (i = 0; i < WIDTH; i = i + 1) begin : slice
-      if (REPLICA) begin : cell
+      if (KIND == 2) begin : cell
+        cusp_cgpff_1 flop (.CLK(clk), .D(d[i]), .Q(q[i]));
+      end else if (KIND == 1) begin : cell
         cusp_rppff_1 flop (.CLK(clk), .D(d[i]), .Q(q[i]));
       end else begin : cell
         cusp_tgpff_1 flop (.CLK(clk), .D(d[i]), .Q(q[i]));

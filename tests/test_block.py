@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "block"
 CASES = ROOT / "tests" / "cases" / "block_report"
-CUSP_CELLS = ("cusp_tgpff_1", "cusp_rppff_1")
+CUSP_CELLS = ("cusp_tgpff_1", "cusp_rppff_1", "cusp_cgpff_1")
 KIT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dlhq_1")
 
 spec = importlib.util.spec_from_file_location("block_report", BLOCK / "report.py")
@@ -71,6 +71,11 @@ def test_block_holds_every_cell_type(designs):
     cells = designs["config.mk"]
     for name in CUSP_CELLS + KIT_CELLS:
         assert cells[name] >= 1, f"cusp_block has no {name}"
+
+
+def test_block_holds_four_clock_gated_flops(designs):
+    # the cell with horizontal Metal2 is placed at least four times
+    assert designs["config.mk"]["cusp_cgpff_1"] >= 4
 
 
 def test_reference_swaps_pulsed_cells_for_kit_flops(designs):

@@ -510,3 +510,37 @@ def test_compare_refuses_a_garbled_kit_liberty(tmp_path, capsys):
     broken.write_text("library (nokit) { cell (sg13g2_dfrbp_1) { area : ")
     assert compare.main([*COMPARED, *_char(tmp_path), "--kit-liberty", str(broken)]) == 2
     assert "cannot read the kit's Liberty" in capsys.readouterr().err
+
+
+# a late capture where Q must hold
+
+LATE = CASES / "ideal_late.spice"
+# the late timer runs on by itself once it has climbed 1% of VDD, which takes 2% of its 1.2 ns
+LATE_HOLD = 0.3e-9 - 0.02 * 1.2e-9
+
+
+@pytest.fixture
+def late(monkeypatch, tmp_path):
+    monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186,))
+    monkeypatch.setattr(flop, "SEARCH_STEP", 2e-12)
+    monkeypatch.setattr(flop, "FINE_STEP", 2e-12)
+    monkeypatch.setattr(flop, "ROOT", tmp_path)
+    return flop.Flop("ideal_late", LATE)
+
+
+@needs_ngspice
+def test_hold_with_q_held_waits_for_a_late_capture(late):
+    # D rising inside the window flips Q 1.2 ns later, so hold is nearly the window itself
+    table = flop.run_search(late, "tt", flop.Search("hold", "rise", 0))["table"]
+    assert LATE_HOLD - 2e-12 <= table[0][0] * 1e-9 <= LATE_HOLD + flop.COARSE_RESOLUTION + 2e-12
+
+
+@needs_ngspice
+def test_a_short_watch_misses_the_late_capture(late, monkeypatch):
+    # watched for 1 ns after D moves, Q looks held for every D edge in the window
+    monkeypatch.setattr(flop, "SETTLE_HELD", flop.SETTLE)
+    try:
+        hold = flop.run_search(late, "tt", flop.Search("hold", "rise", 0))["table"][0][0] * 1e-9
+    except flop.CharacteriseError:
+        return
+    assert hold < LATE_HOLD - 50e-12

@@ -27,12 +27,16 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert "not found" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("state, q_end, outcome", [
-    (0, 0.119, "held"), (0, 0.121, "between the rails"), (0, 1.081, "captured"), (0, 1.079, "between the rails"),
-    (1, 1.081, "held"), (1, 1.079, "between the rails"), (1, 0.119, "captured"), (1, 0.121, "between the rails"),
+@pytest.mark.parametrize("state, q_end, q_far, outcome", [
+    (0, 0.119, 0.119, "held"), (0, 0.121, 0.121, "between the rails"),
+    (0, 1.081, 1.2, "captured"), (0, 1.079, 1.2, "between the rails"),
+    (1, 1.081, 1.081, "held"), (1, 1.079, 1.079, "between the rails"),
+    (1, 0.119, 0.0, "captured"), (1, 0.121, 0.0, "between the rails"),
+    # back at its rail by the end, but it left the band on the way
+    (0, 0.0, 0.121, "between the rails"), (1, 1.2, 1.079, "between the rails"),
 ])
-def test_window_outcome_bands(state, q_end, outcome):
-    assert gating.Window(state, 20e-12, 0.0, q_end, None).outcome(1.2) == outcome
+def test_window_outcome_bands(state, q_end, q_far, outcome):
+    assert gating.Window(state, 20e-12, 0.0, q_end, q_far, None).outcome(1.2) == outcome
 
 
 def _values(high, low):
@@ -40,7 +44,7 @@ def _values(high, low):
     values = {"k0": 1.08, "gh0": 0.06, "gl0": 0.0, "qh0": high, "ql0": low,
               "k1": 1.14, "gh1": 0.012, "gl1": 0.0, "qh1": 1.2, "ql1": 1.17}
     for index in range(2, 2 + 2 * len(gating.DELAYS)):
-        values.update({f"p{index}": 1.2, f"qe{index}": 0.0, f"t{index}": 300e-12})
+        values.update({f"p{index}": 1.2, f"qe{index}": 0.0, f"qx{index}": 0.0, f"t{index}": 300e-12})
     return values
 
 

@@ -91,6 +91,9 @@ INIT_END = INIT_RISE + INIT_WIDTH + 2 * INIT_EDGE
 # first search edge found the window shut and no pulse fired.
 QUIET = LOW_TIME
 SETTLE = 1.0e-9
+# Where Q must hold, it is watched for longer: at ss a D change 250 ps after the
+# edge made cusp_cgpff_1 fire a full pulse late and flip Q 1.2 ns after D moved.
+SETTLE_HELD = 2.5e-9
 # runs that start from a stored state begin this long before their first edge
 LEAD = 20e-12
 
@@ -528,18 +531,19 @@ def _trial(search: Search, vdd: float, limit: bool, still: bool = False) -> list
     band = RAIL_BAND * vdd
     _, before, after = _levels(search, vdd)
     sign = "-" if search.kind == "setup" else "+"
+    settle = SETTLE_HELD if search.start == search.captured else SETTLE
     if still:
         lines = [f"let te_v = {_number(LEAD)} + rc_v / 2",
-                 f"let tstop = te_v + rc_v / 2 + {_number(SETTLE)}",
+                 f"let tstop = te_v + rc_v / 2 + {_number(settle)}",
                  f"alter @vd[pwl] = [ 0 {before:g} 1 {before:g} ]"]
     else:
         lines = [f"let te_v = {_number(LEAD)} + rc_v / 2",
                  f"let shift = {_number(LEAD)} + rd_v / 2 {'+' if sign == '-' else '-'} x - te_v",
                  "if shift gt 0", "let te_v = te_v + shift", "end",
                  f"let dc = te_v {sign} x",
-                 f"let tstop = te_v + rc_v / 2 + {_number(SETTLE)}",
-                 f"if dc + rd_v / 2 + {_number(SETTLE)} gt tstop",
-                 f"let tstop = dc + rd_v / 2 + {_number(SETTLE)}", "end",
+                 f"let tstop = te_v + rc_v / 2 + {_number(settle)}",
+                 f"if dc + rd_v / 2 + {_number(settle)} gt tstop",
+                 f"let tstop = dc + rd_v / 2 + {_number(settle)}", "end",
                  "let d1 = dc - rd_v / 2", "let d2 = dc + rd_v / 2",
                  f"alter @vd[pwl] = [ 0 {before:g} $&d1 {before:g} $&d2 {after:g} ]"]
     lines += ["let begin = te_v - rc_v / 2",

@@ -29,7 +29,6 @@ TOGGLE_GAP = 0.5e-9
 TOGGLES = 4
 # window: D changes this long after the measured edge
 DELAYS = (20e-12, 60e-12, 120e-12, 250e-12)
-SETTLE = 1.2e-9
 BAND = 0.10
 
 INNER = ("k", "gclk", "p")
@@ -49,10 +48,11 @@ class Window:
     delay: float        # D changes this long after the CLK edge, s
     pulse: float        # highest p after the edge, % of VDD
     q_end: float        # Q before CLK falls, V
+    q_far: float        # Q furthest from its earlier rail while CLK is high, V
     clock_to_q: float | None   # from the CLK edge to Q at half VDD, s, where Q moved
 
     def outcome(self, vdd: float) -> str:
-        if abs(self.q_end - self.state * vdd) <= BAND * vdd:
+        if abs(self.q_far - self.state * vdd) <= BAND * vdd:
             return "held"
         if abs(self.q_end - (1 - self.state) * vdd) <= BAND * vdd:
             return "captured"
@@ -102,8 +102,11 @@ def deck(cell, vdd: float) -> str:
                       f".meas tran ql{index} min v(q{index}) {span}"]
         else:
             sense = "fall" if state else "rise"
-            lines += [f".meas tran p{index} max v(x{index}.p) from={edge:.6g} to={edge + SETTLE:.6g}",
-                      f".meas tran qe{index} find v(q{index}) at={edge + SETTLE:.6g}",
+            # Q is watched for the whole high phase, because a runt pulse at ss can flip it a nanosecond late
+            span = f"from={edge:.6g} to={EDGE_AT + HIGH:.6g}"
+            lines += [f".meas tran p{index} max v(x{index}.p) {span}",
+                      f".meas tran qe{index} find v(q{index}) at={EDGE_AT + HIGH:.6g}",
+                      f".meas tran qx{index} {'min' if state else 'max'} v(q{index}) {span}",
                       f".meas tran t{index} trig v(clk) val={half:g} rise=1 td={EDGE_AT:.6g} "
                       f"targ v(q{index}) val={half:g} {sense}=1 td={EDGE_AT:.6g}"]
     return "\n".join(lines) + "\n"
@@ -132,7 +135,7 @@ def run(cell, corner: str, folder: Path | None = None) -> tuple[list[Keeper], li
     for offset, (state, delay) in enumerate(window_cases):
         index = 2 + offset
         windows.append(Window(state, delay, pulse=100 * take(f"p{index}") / vdd, q_end=take(f"qe{index}"),
-                              clock_to_q=values.get(f"t{index}")))
+                              q_far=take(f"qx{index}"), clock_to_q=values.get(f"t{index}")))
     return keepers, windows
 
 

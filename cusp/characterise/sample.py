@@ -122,11 +122,12 @@ def control(cell, seed: int) -> str:
     lines += ["echo \"captured = $&captured\"",
               f"let witness_a = @n.xdut.{witness}[delvto]", "echo \"witness_a = $&witness_a\""]
 
-    # pulse deck: one rising edge after D has moved, at the short step
-    rise = 1.0e-9
-    lines += [f"alter @vclk[pwl] = [ 0 0 {rise:.6g} 0 {rise + EDGE:.6g} {vdd:g} ]",
-              f"alter @vd[pwl] = [ 0 0 0.3n 0 {0.3e-9 + EDGE:.6g} {vdd:g} ]",
-              f"tran {SHORT_STEP:g} 2.5n 0 {SHORT_STEP:g}",
+    # pulse deck at the short step: an edge that sets Q to 0, then D rises and the measured edge fires
+    init, change, rise = 0.2e-9, 1.0e-9, 1.5e-9
+    lines += [f"alter @vclk[pwl] = [ 0 0 {init:.6g} 0 {init + EDGE:.6g} {vdd:g} {init + 0.5e-9:.6g} {vdd:g} "
+              f"{init + 0.5e-9 + EDGE:.6g} 0 {rise:.6g} 0 {rise + EDGE:.6g} {vdd:g} ]",
+              f"alter @vd[pwl] = [ 0 0 {change:.6g} 0 {change + EDGE:.6g} {vdd:g} ]",
+              f"tran {SHORT_STEP:g} {rise + 1.0e-9:.6g} 0 {SHORT_STEP:g}",
               f"meas tran pulse trig v(xdut.p) val={half:g} rise=1 td={rise:.6g} "
               f"targ v(xdut.p) val={half:g} fall=1 td={rise:.6g}"]
     # probe widths go into shell variables, which outlive the plot of this run

@@ -1,6 +1,6 @@
 # Routed block
 
-`pipeline.v` holds a shift-and-count pipeline that puts our flip-flops beside the kit's. An 8-bit counter in `sg13g2_dfrbp_1` is delayed one stage in `cusp_tgpff_1`, XORed with an 8-bit shift chain of `cusp_rppff_1` fed from `serial_in`, registered again in `sg13g2_dfrbp_1` and held in `sg13g2_dlhq_1` latches that are open while `clk` is low. Synthesis will not infer a pulsed flip-flop, so every register is instantiated by name. The pulsed cells have no reset, so their stages clear through the D logic. `cusp_block_ref` is the same RTL with `sg13g2_dfrbp_1` in place of every pulsed flip-flop.
+`pipeline.v` holds a shift-and-count pipeline that puts our flip-flops beside the kit's. An 8-bit counter in `sg13g2_dfrbp_1` is delayed one stage, its low half in `cusp_tgpff_1` and its high half, whose bits change rarely, in `cusp_cgpff_1`, XORed with an 8-bit shift chain of `cusp_rppff_1` fed from `serial_in`, registered again in `sg13g2_dfrbp_1` and held in `sg13g2_dlhq_1` latches that are open while `clk` is low. Synthesis will not infer a pulsed flip-flop, so every register is instantiated by name. The pulsed cells have no reset, so their stages clear through the D logic. `cusp_block_ref` is the same RTL with `sg13g2_dfrbp_1` in place of every pulsed flip-flop.
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform for both designs (`config.mk` and `config_ref.mk`, which share `common.mk`, and a 2 ns clock in `constraint.sdc`) into `build/block` and `build/block_ref`, on two threads, and `report.py` prints the figures below from the flow's own reports. The flow reads our LEF and GDS, and our tt Liberty as both `ADDITIONAL_LIBS` (for synthesis) and `ADDITIONAL_TYP_LIBS` (for timing). `DONT_BUFFER_PORTS = 1` keeps every port unbuffered, which the `vbn` port of the later `_bb` cells needs. Our cells are `DONT_USE`, so the resizer can't swap one for the other through their shared footprint. `signoff` checks DRC and LVS of `cusp_block` in its `routed` check.
 
