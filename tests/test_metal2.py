@@ -4,11 +4,13 @@ import klayout.db as db
 import pytest
 
 from cusp import rules
+from cusp.cells import build
 from cusp.layout import netlist
 from cusp.layout.route import PIN_CLEARANCE, SIDE_CLEARANCE, WIRE2, Router
 from cusp.layout.row import LayoutError, RowCell
 from cusp.layout.stack import Stack
 
+REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "metal2"
 ROWS = CASES / "rows.spice"
 CLEARANCE = CASES / "clearance.spice"
@@ -203,3 +205,32 @@ def test_metal2_check_sees_a_wire_too_close_to_its_own_pin_bar(table):
     router.routes["B"] = (nodes | set(bar[0]), edges, straps, bar)
     with pytest.raises(LayoutError, match="from the pin bar of B"):
         router.check_metal2()
+
+
+# The clock-gated cell
+
+def lef_rectangles(text, layer):
+    """RECT statements on one layer, by owner (a pin's name or OBS)."""
+    found = {}
+    owner = current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            owner = words[1]
+        elif words[:1] == ["OBS"]:
+            owner = "OBS"
+        elif words[:1] == ["LAYER"]:
+            current = words[1]
+        elif words[:1] == ["RECT"] and current == layer:
+            left, bottom, right, top = (round(float(value) * 1000) for value in words[1:5])
+            found.setdefault(owner, db.Region()).insert(db.Box(left, bottom, right, top))
+    return found
+
+
+def test_cgpff_lef_carries_its_metal2_as_obstruction():
+    cell = build.draw("cusp_cgpff_1")
+    drawn = cell.region("Metal2.drawing").merged()
+    assert not drawn.is_empty()
+    found = lef_rectangles((REPO / "lef" / "cusp_cgpff_1.lef").read_text(), "Metal2")
+    assert list(found) == ["OBS"]
+    assert (found["OBS"].merged() ^ drawn).is_empty()

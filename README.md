@@ -10,7 +10,7 @@ The decks answer three questions the kit's checks do not ask. Does every isolate
 |---|---|---|---|
 | cusp_tgpff_1 | TG pulsed latch, AND-type pulse generator | CLK D Q VDD VSS | drawn, characterised |
 | cusp_rppff_1 | replica-path pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
-| cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | schematic only |
+| cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | drawn |
 | cusp_tgpff_bb_1, cusp_rppff_bb_1, cusp_cgpff_bb_1 | body-biased variants | + VBN | not drawn |
 | cusp_isotap_1 | isolated p-well tap | VBN VDD VSS | not drawn |
 | cusp_tiehi_1, cusp_tielo_1 | tie cells | L_HI or L_LO, VDD VSS | not drawn |
@@ -22,7 +22,13 @@ All flip-flops are positive-edge D flip-flops to the outside. Each one buffers C
 
 `rules/sg13g2.toml` holds every rule value and GDS layer the generators use, each with the kit file it comes from. The loader in `cusp/rules.py` reads the values from the kit at run time and refuses to run when the kit disagrees with the table (`python3 -m cusp.rules` prints the comparison).
 
-A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pair. The placer in `cusp/layout/stack.py` takes device sizes and nets from the hand-written schematic in `cells/`, so a column list that does not fit the schematic fails before LVS. The router in `cusp/layout/route.py` keeps every net inside the cell on Metal1, as the kit's cells do, so a block router can cross the cell on vertical Metal2 and drop a via onto any pin. It works on a grid with one wire position per contact and gate column and seven horizontal levels between the rails, whose pitches come from the rule table, so wires of different nets are clean by construction. A supply contact sits on the outermost level of its row, and the diffusion of a narrow device grows out to it, so the other levels stay free for wires. A gate can also take its contact beyond a narrow device, and two gates of one net can be joined by a poly strap under the NMOS row or over the PMOS row. A net that cannot close on this grid stops the generator with its name before anything is written. A generator may allow a few vertical Metal2 jumpers (`JUMPERS` in its module). A jumper joins two levels of one column over the wires between them, with a via1 pad at each end, stays two columns from the cell edges and from every pin bar, and skips a column to the next jumper. The router takes Metal1 wherever it closes, because a jumper costs as much as twelve grid steps, and it refuses a route whose jumpers break one of these rules. A long gate is placed far enough from its contact columns that a supply diffusion grown out beside it keeps Gat.d (0.07 um) from the gate's end cap. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
+A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pair. The placer in `cusp/layout/stack.py` takes device sizes and nets from the hand-written schematic in `cells/`, so a column list that does not fit the schematic fails before LVS. The router in `cusp/layout/route.py` keeps the nets inside a cell on Metal1 wherever they close, as the kit's cells do, so a block router can cross the cell on vertical Metal2 and drop a via onto any pin. It works on a grid with one wire position per contact and gate column and seven horizontal levels between the rails, whose pitches come from the rule table, so wires of different nets are clean by construction. A supply contact sits on the outermost level of its row, and the diffusion of a narrow device grows out to it, so the other levels stay free for wires. A gate can also take its contact beyond a narrow device, and two gates of one net can be joined by a poly strap under the NMOS row or over the PMOS row. A net that cannot close on this grid stops the generator with its name before anything is written. A generator may allow a few vertical Metal2 jumpers (`JUMPERS` in its module). A jumper joins two levels of one column over the wires between them, with a via1 pad at each end, stays two columns from the cell edges and from every pin bar, and skips a column to the next jumper. The router takes Metal1 wherever it closes, because a jumper costs as much as twelve grid steps, and it refuses a route whose jumpers break one of these rules.
+
+Where the shortage is horizontal, a generator may allow horizontal Metal2 as well (`METAL2 = True` in its module). Metal2 needs 0.41 um from wire to wire and the levels are 0.39 um apart, so these wires run on every other level, and each end drops to Metal1 through a via1 with the same pads as a jumper. A Metal2 step costs as much as two Metal1 steps and each via six more, so Metal1 is still taken where it closes. Every horizontal Metal2 wire keeps at least 0.6 um in x from each signal pin bar and 0.48 um from the cell's sides, so the block router keeps a track to every pin. The router never offers Metal2 inside the side clearance, weighs each pin bar against the Metal2 of other nets near it while it negotiates, and checks the finished wires again. A route that breaks a clearance is refused with the clearance named.
+
+cusp_cgpff_1 is the only cell that needs it. Its 47 devices sit in 52 sites (24.96 um, 94.35 um²), with the K pull-down between the clock delay and the keeper, and the latch at the far end. dn, x and Q run back from the latch over the replica and the pulse generator, where Metal1 has one level too few, and six horizontal Metal2 wires (7.91 um² in all, for dn, x, Q, K and gclk) carry them. The cell is well above the 63.5 um² we aimed for. Its 26 NMOS devices alone need 26 gate columns in one row, which comes to at least 38 sites (69 um²) before any break between diffusion chains.
+
+A long gate is placed far enough from its contact columns that a supply diffusion grown out beside it keeps Gat.d (0.07 um) from the gate's end cap. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
 
 A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.replica`, one line of pair name, latch device and replica device each). The generator puts `REPLICA:<pair>:ref` on the latch device's gate and `REPLICA:<pair>:copy` on the replica's gate, as text on the kit's TEXT layer (63/0), and stops when a listed device is missing. Magic's SG13G2 tech reads that layer as comments, so the markers change neither extraction nor LVS.
 
