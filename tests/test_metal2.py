@@ -116,7 +116,8 @@ def test_drawn_metal2_keeps_its_clearances(drawn):
             assert max(left - wire.right, wire.left - right) >= PIN_CLEARANCE
 
 
-# Clearances, on hand-made routes
+# Hand-made routes
+
 
 def hand_route(router, first, last, level=2, bar=None):
     """B on Metal2 from column first to last with a via at each end, and A's pin bar."""
@@ -130,6 +131,18 @@ def hand_route(router, first, last, level=2, bar=None):
         router.routes["A"] = (set(run), {frozenset(pair) for pair in zip(run, run[1:])},
                               set(), (run, 1))
     return router
+
+
+def test_short_metal2_grows_to_the_minimum_area(table):
+    # two neighbouring columns give 0.63 um of wire, 0.126 um2, and their cuts too close
+    router = hand_route(place(table, CLEARANCE, "gap600", 14), 5, 6)
+    (wire,) = router.wire2("B")
+    height = wire[3] - wire[1]
+    area = (wire[2] - wire[0]) * height
+    assert table.nm("M2_d") <= area < table.nm("M2_d") + 2 * STEP * height
+    faults = router.metal2_faults()
+    assert any("Via1 space V1.b" in fault for fault in faults)
+    assert not any("Metal2" in fault for fault in faults)
 
 
 @pytest.mark.parametrize("name, gap", [("gap600", PIN_CLEARANCE), ("gap595", PIN_CLEARANCE - STEP)])

@@ -622,7 +622,8 @@ class Router:
         for x0, y0, x1, y1 in _merged(boxes):
             short = rules.nm("M2_d") - (x1 - x0) * (y1 - y0)
             if short > 0:
-                grow = -(-short // (y1 - y0) // 2 // 5) * 5 + 5
+                # the missing length, half at each end on the 5 nm grid
+                grow = -(-short // (y1 - y0) // 10) * 5
                 x0, x1 = x0 - grow, x1 + grow
             pieces.append((x0, y0, x1, y1))
         return pieces
