@@ -194,7 +194,7 @@ Once R12 and R13 were written into the plan, the changed parts were worked throu
 Review after the block
 ----------------------
 
-The plan was read again once the block was routed, and two more findings came from runs that used none of the project's code. Each one was checked and the plan fixed. Only the rows whose parts have landed are listed here so far.
+The plan was read again once the block was routed, and two more findings came from runs that used none of the project's code. Each one was checked and the plan fixed. R22 concerns the island trial, which is not built yet, and is not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +206,12 @@ The plan was read again once the block was routed, and two more findings came fr
      - Fix, or reason for none
      - Covered by
      - Exists
+   * - R19
+     - cusp_cgpff_1 (47 devices) does not close on Metal1 in one row. About 120 route attempts with up to 12 vertical Metal2 jumpers left 1 to 3 nets sharing wires, because its blocks form a ring (latch, pulse generator, keeper and replica, K pull-down, back to the latch) that needs 5 or 6 nets across its narrowest cut where 5 levels are free.
+     - serious
+     - Horizontal Metal2 is allowed in a cell's interior where Metal1 cannot close, at least 0.6 um in x from every signal pin bar and 0.48 um from the cell's sides, with double height as the fallback (CUSP architecture, section Layout generation). The router now offers it on every other level, dearer than Metal1. cusp_cgpff_1 closes in 52 sites with six Metal2 wires (7.91 um²).
+     - ``tests/test_metal2.py``: ``test_pin_clearance_at_the_limit`` and the two side clearance tests route just inside and 5 nm past each clearance, and ``test_route_with_metal2_by_a_pin_bar_is_refused`` expects the refusal to name the rule. The routing trial places cusp_cgpff_1 at all seven phases in both orientations and in the mixed chain, the block holds four instances for ``signoff``'s ``routed`` check (``test_block_holds_four_clock_gated_flops``), and the ``keeper_cut_layout`` fault must fail its LVS.
+     - yes
    * - R20
      - The Verilog models took the greatest entry of each constraint table, so cusp_tgpff_1 asked for a 4.18 ns clock width and 1.06 ns of setup and of hold. A simulator that enforces them flags every cycle of a clock faster than about 120 MHz, the paper's 500 MHz bench included.
      - serious
@@ -217,6 +223,18 @@ The plan was read again once the block was routed, and two more findings came fr
      - moderate
      - Both points are stated in the models and the README, the models are tested against their Liberty entries, and the 500 MHz stream is timed in OpenSTA (R20). The README says that a violation shows only in a simulator that enforces timing checks.
      - The tests of R20, and ``test_paper_stream_in_iverilog``, which runs the paper's stream through both models in Icarus and checks Q cycle by cycle. The notifier itself cannot be exercised on this machine.
+     - yes
+   * - R21
+     - A capture sample was budgeted at 3.7 CPU-s for every cell, but at about 0.23 CPU-s per device a sample of cusp_cgpff_1 with its pulse deck and three capture probes costs about 11.6 CPU-s, and the whole of CI comes to about 16,000 CPU-s.
+     - serious
+     - Capture samples are budgeted as device count times the measured rate, and one real sample of the extracted cusp_cgpff_1 is timed before the tolerance study is built.
+     - ``cusp/characterise/sample.py`` runs one sample (the paper's stream at 20 ps, one pulse and three capture probes at 5 ps) in one ngspice session, with the capture copy drawing the same mismatch as the cell (``tests/test_sample.py``). One sample of the extracted cusp_cgpff_1 took 9.4 CPU-s in a working-tree run (README, section Characterisation).
+     - in part: the sample is timed, but the sample plan and the CI budget are not yet fitted to it
+   * - R24
+     - The plan said the kit's cells draw no Metal2, but sg13g2_sdfbbp_1 draws a horizontal Metal2 wire from x = 8.635 to 13.32 um at y = 1.58 to 1.78 um, within the x range of its SET_B pin.
+     - minor
+     - The plan names it as the kit's own case of horizontal Metal2, and the routing trial places it beside our cells.
+     - ``make trial`` chains sg13g2_sdfbbp_1 beside our flip-flops at all seven phases in both orientations.
      - yes
    * - R25
      - Setup entries were 1.2 to 5.8 ps optimistic. With D at the Liberty setup edge of cusp_tgpff_1 (tt, 0.0186 ns slews, 1 fF, 2 ps step), CLK to Q was 222.3 ps against 210.5 ps, past the 5% push-out. The searches ran at a 15 ps step. At a 2.507 ns D slew, hold passes, fails and passes within 40 ps, and one entry sat 1.5 ps on the wrong side.

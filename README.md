@@ -10,7 +10,7 @@ The decks answer three questions the kit's checks do not ask. Does every isolate
 |---|---|---|---|
 | cusp_tgpff_1 | TG pulsed latch, AND-type pulse generator | CLK D Q VDD VSS | drawn, characterised |
 | cusp_rppff_1 | replica-path pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
-| cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | drawn |
+| cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
 | cusp_tgpff_bb_1, cusp_rppff_bb_1, cusp_cgpff_bb_1 | body-biased variants | + VBN | not drawn |
 | cusp_isotap_1 | isolated p-well tap | VBN VDD VSS | not drawn |
 | cusp_tiehi_1, cusp_tielo_1 | tie cells | L_HI or L_LO, VDD VSS | not drawn |
@@ -46,6 +46,8 @@ The passing end of the coarse bracket is then judged again at a 2 ps step, with 
 
 Note that the criteria are not monotonic everywhere. Where D ramps slowly it sits between the rails while the latch is open, and a hold can pass, fail and pass again within tens of ps. So at D slews of 0.5 ns and more, two coarse trials 15 and 40 ps above each coarse answer look for a failure there, and the first one found becomes the failing end of a new search upwards. A failure island that lies between or beyond these probes is not found, and such a point can still move by tens of ps when the trials change. At ff, setups at the slowest D slew moved by up to 80 ps against the tables before this search, to an edge that the fine step passes.
 
+A trial normally ends 1 ns after the last of its CLK and D edges. Where Q must hold its value (the clock-gated cell's second starting state), Q is watched for 2.5 ns instead. At ss, D rising 250 ps after the clock edge of cusp_cgpff_1 fired a full pulse late and Q flipped 1.2 ns after D moved, which a 1 ns watch does not see. `test_hold_with_q_held_waits_for_a_late_capture` holds this to an ideal cell that captures 1.2 ns late.
+
 `make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In the clean-clone CI run at 459db38 all 128 entries of the two drawn cells passed. The searches now take most of the `lib` stage, which took 2,132 CPU-s for the two drawn cells at three corners in that run, and `make judge` took 213 CPU-s, against 806 CPU-s before the fine step and the hold bound. The plan gives 2,000 CPU-s to all three central cells (design review of the CUSP plan, R14), so that line of the budget no longer holds once cusp_cgpff_1 is characterised with its two starting states.
 
 No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
@@ -54,25 +56,56 @@ Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q
 
 ### The kit's flip-flop
 
-`make lib` also extracts the kit's sg13g2_dfrbp_1 and runs it through the same characteriser at tt, so our cells are compared with it like for like. Its figures go to `build/char/sg13g2_dfrbp_1/tt.json` and never into our Liberty, which the Makefile writes from our cells' files, listed by name. The characteriser maps a netlist's ports by name. An input other than CLK and D must be tied to VDD or VSS on the command line (`--tie sg13g2_dfrbp_1:RESET_B=VDD`), and an output other than Q is left open, as Q_N is here. A port counts as an output when it is a transistor's drain or source. The extracted kit cell has the ports Q Q_N CLK D RESET_B VDD VSS. Its run is a stage of its own (`lib-kit` in `build/ci_times.txt`) and took 378 CPU-s in the clean-clone CI run at 459db38.
+`make lib` also extracts the kit's sg13g2_dfrbp_1 and runs it through the same characteriser at tt, so our cells are compared with it like for like. Its figures go to `build/char/sg13g2_dfrbp_1/tt.json` and never into our Liberty, which the Makefile writes from our cells' files, listed by name. The characteriser maps a netlist's ports by name. An input other than CLK and D must be tied to VDD or VSS on the command line (`--tie sg13g2_dfrbp_1:RESET_B=VDD`), and an output other than Q is left open, as Q_N is here. A port counts as an output when it is a transistor's drain or source. The extracted kit cell has the ports Q Q_N CLK D RESET_B VDD VSS. Its run is a stage of its own (`lib-kit` in `build/ci_times.txt`) and took KITCPU2 CPU-s in RUNREF2.
 
-`python3 -m cusp.characterise.compare cusp_tgpff_1 cusp_rppff_1 --kit sg13g2_dfrbp_1` prints the whole table below from those files, and `make lib` writes it to `build/char/compare.md`, so it can be pasted in again after the characteriser changes. Delays and slews are read at a CLK slew of 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both D and CLK. The clock energy is the supply energy of a rising CLK edge with D and Q at 0, and the leakage is the average over the eight CLK, D and Q states. Our cells' areas come from their LEF, the kit cell's from the kit's Liberty. The last column is read from the kit's Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the same points, with RESET_B high for the clock energy and leakage, and was not made by our characteriser. The two sg13g2_dfrbp_1 columns differ by up to 71 ps in setup and hold and 28 ps in CLK to Q, and we have not worked out how much of that comes from the kit's own criteria and how much from its netlist.
+`python3 -m cusp.characterise.compare cusp_tgpff_1 cusp_rppff_1 cusp_cgpff_1 --kit sg13g2_dfrbp_1` prints the whole table below from those files, and `make lib` writes it to `build/char/compare.md`, so it can be pasted in again after the characteriser changes. Delays and slews are read at a CLK slew of 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both D and CLK. The clock energy is the supply energy of a rising CLK edge with D and Q at 0, and the leakage is the average over the eight CLK, D and Q states. Our cells' areas come from their LEF, the kit cell's from the kit's Liberty. The last column is read from the kit's Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the same points, with RESET_B high for the clock energy and leakage, and was not made by our characteriser. The two sg13g2_dfrbp_1 columns differ by up to 71 ps in setup and hold and 28 ps in CLK to Q, and we have not worked out how much of that comes from the kit's own criteria and how much from its netlist.
 
-The figures come from `build/char/compare.md` of the clean-clone CI run at 459db38.
+The figures come from `build/char/compare.md` of RUNREF2. The clock energy of cusp_cgpff_1 is that of an edge on which D equals Q, so its pulse is gated off.
 
-| figure | unit | cusp_tgpff_1 | cusp_rppff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbp_1, read from the kit's Liberty |
-|---|---|---:|---:|---:|---:|
-| area | µm² | 48.99 | 50.80 | 52.62 | 52.62 |
-| CLK to Q, Q rising | ps | 319.6 | 361.5 | 258.8 | 286.6 |
-| CLK to Q, Q falling | ps | 291.9 | 361.2 | 247.8 | 261.6 |
-| Q rise slew | ps | 107.1 | 139.5 | 103.6 | 103.3 |
-| Q fall slew | ps | 110.4 | 133.9 | 79.1 | 79.0 |
-| setup, D rising | ps | -137.7 | -168.1 | 183.0 | 112.5 |
-| setup, D falling | ps | -91.4 | -124.9 | 157.8 | 114.9 |
-| hold, D rising | ps | 217.8 | 316.5 | -85.0 | -56.2 |
-| hold, D falling | ps | 216.0 | 258.4 | -85.3 | -31.8 |
-| clock energy per rising edge, D and Q at 0 | fJ | 26.84 | 34.14 | 8.14 | 10.45 |
-| leakage, average of the CLK, D, Q states | pW | 359.1 | 334.3 | 531.9 | 606.3 |
+CMPTABLE
+
+### cusp_cgpff_1 on its extracted netlist
+
+The design runs of the clock-gated cell are made on the netlist that `signoff extract` writes (`build/extracted/cusp_cgpff_1.spice`), with its wiring parasitics. The figures below come from working-tree runs on the netlist extracted from the layout of 3e37a4d, which later commits left unchanged.
+
+`python3 -m cusp.characterise.pulse build/extracted/cusp_cgpff_1.spice` runs the pulse bench, which measures the pulse at the transmission gate over a six-bit stream and the latch's own capture width from ideal pulses on a copy of the cell:
+
+| corner | CLK slew (ns) | pulse (ps) | capture width (ps) | margin (ps) | stream |
+|---|---:|---:|---:|---:|---|
+| tt | 0.0186 | 267.0 | 91.5 | 175.5 | 6 of 6 |
+| tt | 2.507 | 266.9 | 91.5 | 175.4 | 6 of 6 |
+| ss | 0.0186 | 435.8 | 152.4 | 283.4 | 3 of 6 |
+| ss | 2.507 | 441.7 | 152.4 | 289.3 | 6 of 6 |
+| ff | 0.0186 | 168.3 | 55.7 | 112.6 | 6 of 6 |
+| ff | 2.507 | 168.3 | 55.7 | 112.6 | 6 of 6 |
+
+The pulse is wide enough at every corner, but at ss with a sharp clock the stream reads Q before it has settled. The bench's period follows the clock slew (1.05 ns at 0.0186 ns) and it samples Q 0.76 ns after the clock edge, while CLK to Q at ss is 0.73 to 0.76 ns at 23 fF in our Liberty. The extracted cell is too slow for that stream, and the schematic was not (it read 6 of 6 there).
+
+`python3 -m cusp.characterise.gating build/extracted/cusp_cgpff_1.spice` runs two cases from one transient at each corner. In the keeper case, D equals Q at the clock edge, so no pulse is due, and once the window has shut D toggles against Q four times while CLK stays high. The lowest K stays within 3.4% of VDD, against the specification's 10%, and G_CLK and Q move by less than 1% and 2.6% of VDD:
+
+| corner | Q and D at the edge | lowest K below VDD (%) | G_CLK moves (%) | Q moves (%) |
+|---|---|---:|---:|---:|
+| tt | 0 | 1.64 | 0.76 | 2.45 |
+| tt | 1 | 1.87 | 0.77 | 2.41 |
+| ss | 0 | 2.64 | 0.75 | 2.34 |
+| ss | 1 | 3.38 | 0.74 | 2.30 |
+| ff | 0 | 1.25 | 0.83 | 2.58 |
+| ff | 1 | 1.38 | 0.85 | 2.37 |
+
+In the window case, D equals Q at the clock edge and then changes 20, 60, 120 or 250 ps later. A change inside the K window fires the pulse late and Q follows D, which is what the second starting state of the searches covers. Q is watched for the whole 3.5 ns high phase:
+
+| corner | Q before | D changes 20 ps after | 60 ps | 120 ps | 250 ps |
+|---|---|---|---|---|---|
+| tt | 0 | captured, 444 ps | captured, 464 ps | captured, 530 ps | held |
+| tt | 1 | captured, 518 ps | captured, 572 ps | held | held |
+| ss | 0 | captured, 719 ps | captured, 731 ps | captured, 773 ps | captured, 1453 ps |
+| ss | 1 | captured, 824 ps | captured, 864 ps | captured, 1011 ps | held |
+| ff | 0 | captured, 295 ps | captured, 323 ps | held | held |
+| ff | 1 | captured, 347 ps | held | held | held |
+
+The times are CLK to Q. The hold searched from the state D equal to Q lies past each captured case (253 ps at ss for D rising at 0.0186 ns, 158 ps at tt), and the hold in the Liberty is the greater one from the other state.
+
+`python3 -m cusp.characterise.sample build/extracted/cusp_cgpff_1.spice` runs one mismatch sample at tt from the kit's `mos_tt_mismatch` section in one ngspice session. The session runs the paper's 28-cycle stream at 500 MHz through kit buffers at a 20 ps step, then one pulse at 5 ps, then loads a copy of the cell whose p and pb are ports and tries three ideal pulses (the measured width and 0.7 and 0.5 of it) at 5 ps. Both circuits put the cell first, so its devices draw the same mismatch, and the session prints the delvto of one device from both to show it. For seed 1 the stream captured 28 of 28, the pulse was 262.7 ps and all three probes captured. The session took 9.4 CPU-s beside other runs, against the 11.6 CPU-s estimated in the design review of the CUSP plan (R21). cusp_tgpff_1 and cusp_rppff_1 took 6.6 and 5.4 CPU-s in the same way.
 
 `make block` places and routes a small pipeline of our flip-flops and the kit's through OpenROAD-flow-scripts, with a reference copy on the kit's flip-flop alone (`block/README.md`). signoff's `routed` check judges its DRC and LVS.
 
