@@ -26,7 +26,7 @@ A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pa
 
 Where the shortage is horizontal, a generator may allow horizontal Metal2 as well (`METAL2 = True` in its module). Metal2 needs 0.41 um from wire to wire and the levels are 0.39 um apart, so these wires run on every other level, and each end drops to Metal1 through a via1 with the same pads as a jumper. A Metal2 step costs as much as two Metal1 steps and each via six more, so Metal1 is still taken where it closes. Every horizontal Metal2 wire keeps at least 0.6 um in x from each signal pin bar and 0.48 um from the cell's sides, so the block router keeps a track to every pin. The router never offers Metal2 inside the side clearance, weighs each pin bar against the Metal2 of other nets near it while it negotiates, and checks the finished wires again. A route that breaks a clearance is refused with the clearance named.
 
-cusp_cgpff_1 is the only cell that needs it. Its 47 devices sit in 52 sites (24.96 um, 94.35 um²), with the K pull-down between the clock delay and the keeper, and the latch at the far end. dn, x and Q run back from the latch over the replica and the pulse generator, where Metal1 has one level too few, and six horizontal Metal2 wires (7.91 um² in all, for dn, x, Q, K and gclk) carry them. The cell is well above the 63.5 um² we aimed for. Its 26 NMOS devices alone need 26 gate columns in one row, which comes to at least 38 sites (69 um²) before any break between diffusion chains.
+cusp_cgpff_1 is the only cell that needs it. Its 47 devices sit in 52 sites (24.96 um, 94.35 um²), with the K pull-down between the clock delay and the keeper, and the latch at the far end. dn, x and Q run back from the latch over the replica and the pulse generator, where Metal1 has one level too few, and six horizontal Metal2 wires (7.91 um² in all, for dn, x, Q, K and gclk) carry them. The paper's cell has 40 devices (the clock-gated adaptive PTFF paper, Table 2). Ours has 47, including a two-inverter clock input stage, holds on K and r while CLK stays high, and a device that parts K from the data branches once the window has shut. The kit's sg13g2_sdfbbp_1 (48 devices) takes 63.50 um² with 1.24 um² of Metal2, and sg13g2_dfrbp_1 takes 52.62 um² with none, as read from the kit's GDS. The cell is well above the 63.5 um² we aimed for. Its 26 NMOS devices alone need 26 gate columns in one row, which comes to at least 38 sites (69 um²) before any break between diffusion chains.
 
 A long gate is placed far enough from its contact columns that a supply diffusion grown out beside it keeps Gat.d (0.07 um) from the gate's end cap. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
 
