@@ -13,17 +13,23 @@ CORNERS := tt ss ff
 BOTH_STATES := cusp_cgpff_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test cells lef trial lib judge block views signoff pending clean
+.PHONY: all check test cells decks lef trial lib judge block views signoff pending clean
 
-all: cells lef trial lib judge block signoff
+all: cells decks lef trial lib judge block signoff
 
-check: test cells lef trial lib judge block signoff
+check: test cells decks lef trial lib judge block signoff
 
 test:
 	$(STAGE) test $(PYTHON) -m pytest -q tests
 
 cells:
 	$(STAGE) cells $(PYTHON) -m cusp.cells.build $(CELLS) --out build/gds
+
+# QA decks on every drawn cell, with each cell's summary printed
+decks: cells
+	$(STAGE) decks sh -c 'status=0; for cell in $(CELLS); do \
+	    $(PYTHON) -m cusp.check build/gds/$$cell.gds --schematic cells/$$cell.spice \
+	      --out build/decks || status=$$(( status > $$? ? status : $$? )); done; exit $$status'
 
 lef: cells
 	mkdir -p build/lef

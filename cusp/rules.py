@@ -20,6 +20,8 @@ RULE_FIELDS = ({"source", "key", "deck", "deck_rule", "unit", "value"}
                | LEF_SITE_FIELDS | LEF_PIN_FIELDS)
 DIMENSIONS = ("width", "height")
 LAYER_FIELDS = {"value"}
+DERIVED_FIELDS = {"expression", "unit", "value"}
+EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([-+])|(\S))")
 # Area rules (unit "um2") come back from nm() in square database units.
 UNIT_SCALE = {"um": Decimal(1000), "um2": Decimal(1000000)}
 
@@ -386,12 +388,55 @@ def _layer_entry(kit, table, name, fields):
     return Entry("layer", name, "layer", tuple(value), (("lyp", kit.layer(name)),))
 
 
+def _evaluate(where, expression, rules):
+    """Sum and difference of kit rule values; a literal number is refused."""
+    total, sign, expect_name = Decimal(0), 1, True
+    for match in EXPRESSION_TOKEN.finditer(expression):
+        name, operator, other = match.groups()
+        if other is not None:
+            raise RuleError(f"{where}: {other!r} in the expression is not a rule name, + or -")
+        if name is not None:
+            if not expect_name:
+                raise RuleError(f"{where}: expected + or - before {name}")
+            entry = rules.get(name)
+            if entry is None:
+                raise RuleError(f"{where}: the expression names {name!r}, "
+                                "which is not a rule of the table")
+            total += sign * entry.kit
+            expect_name = False
+        elif operator is not None:
+            if expect_name:
+                raise RuleError(f"{where}: expected a rule name before {operator}")
+            sign = 1 if operator == "+" else -1
+            expect_name = True
+    if expect_name:
+        raise RuleError(f"{where}: the expression {expression!r} is incomplete")
+    return total
+
+
+def _derived_entry(table, name, fields, rules):
+    where = f"{table}: derived.{name}"
+    _check_fields(where, fields, DERIVED_FIELDS)
+    expression = fields.get("expression")
+    if not isinstance(expression, str):
+        raise RuleError(f"{where} needs an expression")
+    if not _number(fields.get("value")):
+        raise RuleError(f"{where} needs a numeric value")
+    unit = fields.get("unit", "um")
+    if unit != "um":
+        raise RuleError(f"{where} has unit {unit!r}, only \"um\" can be derived")
+    if name in rules:
+        raise RuleError(f"{where} has the name of a kit rule")
+    reading = (f"expr:{expression.replace(' ', '')}", _evaluate(where, expression, rules))
+    return Entry("rule", name, unit, Decimal(fields["value"]), (reading,))
+
+
 def compare(table=None, pdk_root=None, kit=None):
     """Every table entry with the kit's readings beside it, whether or not they agree."""
     table = Path(table) if table is not None else TABLE
     data = _read_table(table)
 
-    unknown = set(data) - {"kit", "rule", "layer"}
+    unknown = set(data) - {"kit", "rule", "derived", "layer"}
     if unknown:
         raise RuleError(f"{table}: unknown sections {sorted(unknown)}")
     fields = data.get("kit")
@@ -399,9 +444,10 @@ def compare(table=None, pdk_root=None, kit=None):
                                                for key in KIT_FIELDS):
         raise RuleError(f"{table}: [kit] needs the strings {', '.join(KIT_FIELDS)}")
     rules = data.get("rule", {})
+    derived = data.get("derived", {})
     layers = data.get("layer", {})
-    if not isinstance(rules, dict) or not isinstance(layers, dict):
-        raise RuleError(f"{table}: rule and layer must be tables of entries")
+    if not all(isinstance(part, dict) for part in (rules, derived, layers)):
+        raise RuleError(f"{table}: rule, derived and layer must be tables of entries")
     if "grid" not in rules:
         raise RuleError(f"{table}: no rule.grid entry")
 
@@ -416,6 +462,8 @@ def compare(table=None, pdk_root=None, kit=None):
     kit_files = Kit(kit_root, fields, table)
 
     entries = [_rule_entry(kit_files, table, name, entry) for name, entry in rules.items()]
+    by_name = {entry.name: entry for entry in entries}
+    entries += [_derived_entry(table, name, entry, by_name) for name, entry in derived.items()]
     entries += [_layer_entry(kit_files, table, name, entry) for name, entry in layers.items()]
     return entries
 

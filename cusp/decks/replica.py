@@ -1,0 +1,191 @@
+"""Replica deck: every listed pair is marked on its own two devices and drawn alike.
+
+The pair list beside the schematic names the latch device and its replica. We find
+both in the layout through the schematic match, check that the REPLICA texts sit on
+exactly those gates, and compare the two devices' W, L, fingers, gate direction and
+nearest GatPoly on each side within the rule table's window.
+"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from cusp.decks.devices import DeckError
+
+TEXT_LAYER = "TEXT.drawing"
+MARK = re.compile(r"^REPLICA:(.*)$")
+ROLES = ("ref", "copy")
+WORD = re.compile(r"^[A-Za-z0-9_]+$")
+
+
+@dataclass
+class Violation:
+    rule: str
+    message: str
+    boxes: list = field(default_factory=list)
+
+
+def pairs_path(schematic_path):
+    return Path(schematic_path).with_suffix(".replica")
+
+
+def read_pairs(path):
+    """(pair, reference device, copy device) from a pair list; DeckError if unreadable."""
+    path = Path(path)
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except FileNotFoundError:
+        raise DeckError(f"{path}: the pair list is missing") from None
+    except OSError as error:
+        raise DeckError(f"{path}: cannot read the pair list ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DeckError(f"{path}: the pair list is not UTF-8 text") from None
+
+    pairs, names, used = [], set(), set()
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#")[0].strip()
+        if not line:
+            continue
+        where = f"{path}:{number}"
+        words = line.split()
+        if len(words) != 3 or not all(WORD.match(word) for word in words):
+            raise DeckError(f"{where}: expected 'pair reference copy', found {line!r}")
+        name, reference, copy = words
+        if name in names:
+            raise DeckError(f"{where}: pair {name} is listed twice")
+        if reference == copy:
+            raise DeckError(f"{where}: {reference} cannot copy itself")
+        for device in (reference, copy):
+            if device in used:
+                raise DeckError(f"{where}: {device} is in two pairs")
+        names.add(name)
+        used.update((reference, copy))
+        pairs.append((name, reference, copy))
+    if not pairs:
+        raise DeckError(f"{path}: the pair list names no pairs")
+    return pairs
+
+
+def marks(layout, top, layer):
+    """Every REPLICA text in the cell as (pair, role, point, text)."""
+    found = []
+    index = layout.find_layer(*layer)
+    if index is None:
+        return found
+    shapes = top.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            string = shape.text_string
+            match = MARK.match(string)
+            if match:
+                point = shapes.trans() * shape.text_pos
+                words = match[1].split(":")
+                pair, role = (words[0], words[1]) if len(words) == 2 else (None, None)
+                found.append((pair, role, point, string))
+        shapes.next()
+    return found
+
+
+def _mark_box(point):
+    return db.Box(point.x - 50, point.y - 50, point.x + 50, point.y + 50)
+
+
+def _within(distance, window):
+    return distance if distance is not None and distance <= window else None
+
+
+def _side(distance):
+    return "none" if distance is None else f"{distance} nm"
+
+
+def check(extraction, matched, pairs, rules, neighbourhood):
+    """Violations of one cell. matched maps schematic device names to Mos."""
+    violations = []
+    window = rules.nm("replica_window")
+    layout, top = extraction.layout, extraction.top
+    everything = db.Box(top.bbox())
+    texts = marks(layout, top, rules.layer(TEXT_LAYER))
+
+    # which device's gate each text lies on
+    owners = {}
+    names = {mos.name: name for name, mos in matched.items()}
+    for number, (_, _, point, _) in enumerate(texts):
+        for mos in extraction.devices:
+            if mos.gate.contains(point):
+                owners[number] = names.get(mos.name, f"layout device {mos.name}")
+                break
+
+    listed = {name for name, _, _ in pairs}
+    for number, (pair, role, point, string) in enumerate(texts):
+        if pair not in listed or role not in ROLES:
+            violations.append(Violation(
+                "replica.marker", f"{string} names no listed pair and role", [_mark_box(point)]))
+
+    for name, reference, copy in pairs:
+        devices = {"ref": reference, "copy": copy}
+        found = {role: matched.get(device) for role, device in devices.items()}
+        for role, device in devices.items():
+            if found[role] is None:
+                violations.append(Violation(
+                    "replica.device", f"pair {name}: {device} is not found in the layout",
+                    [everything]))
+
+        # markers
+        placed = {role: [number for number, text in enumerate(texts)
+                         if text[0] == name and text[1] == role] for role in ROLES}
+        if not placed["ref"] and not placed["copy"]:
+            boxes = [mos.gate for mos in found.values() if mos] or [everything]
+            violations.append(Violation("replica.marker", f"pair {name} is not marked", boxes))
+        for role, device in devices.items():
+            numbers = placed[role]
+            gate = [found[role].gate] if found[role] else []
+            if not numbers and placed[ROLES[1 - ROLES.index(role)]]:
+                violations.append(Violation(
+                    "replica.marker", f"pair {name} has no {role} marker ({device})",
+                    gate or [everything]))
+            if len(numbers) > 1:
+                violations.append(Violation(
+                    "replica.marker",
+                    f"pair {name} has {len(numbers)} {role} markers, one is expected",
+                    [_mark_box(texts[number][2]) for number in numbers]))
+            for number in numbers:
+                owner = owners.get(number)
+                if owner != device:
+                    where = f"on {owner}" if owner else "on no gate"
+                    violations.append(Violation(
+                        "replica.marker",
+                        f"REPLICA:{name}:{role} is {where}, not on {device}",
+                        [_mark_box(texts[number][2])] + gate))
+
+        if None in found.values():
+            continue
+        first, second = found["ref"], found["copy"]
+        boxes = [first.gate, second.gate]
+        label = f"pair {name} ({reference}, {copy})"
+
+        # size and shape
+        for what, unit, key in (("W", " nm", "w"), ("L", " nm", "l"), ("fingers", "", "fingers")):
+            a, b = getattr(first, key), getattr(second, key)
+            if a != b:
+                violations.append(Violation(
+                    "replica.size", f"{label}: {what} {a}{unit} against {b}{unit}", boxes))
+        if first.vertical != second.vertical:
+            turn = {True: "vertical", False: "horizontal"}
+            violations.append(Violation(
+                "replica.orientation",
+                f"{label}: gate orientation {turn[first.vertical]} against "
+                f"{turn[second.vertical]}", boxes))
+
+        # poly neighbourhood
+        around = [tuple(_within(side, window) for side in neighbourhood(extraction, mos))
+                  for mos in (first, second)]
+        if around[0] != around[1]:
+            text = " against ".join(f"{_side(left)} left, {_side(right)} right"
+                                    for left, right in around)
+            violations.append(Violation(
+                "replica.neighbourhood",
+                f"{label}: nearest GatPoly within {window} nm is {text}", boxes))
+    return violations
