@@ -1,0 +1,134 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from cusp.cells import build
+from cusp.decks import devices
+from cusp.decks.devices import DeckError
+from cusp.layout import netlist
+
+REPO = Path(__file__).resolve().parents[1]
+CELLS = ("cusp_tgpff_1", "cusp_rppff_1", "cusp_cgpff_1")
+CASES = REPO / "tests" / "cases" / "devices"
+
+spec = importlib.util.spec_from_file_location("transistor", CASES / "transistor.py")
+transistor = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(transistor)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    paths = {}
+    for cell in CELLS:
+        paths[cell] = folder / f"{cell}.gds"
+        build.draw(cell).write(paths[cell])
+    return paths
+
+
+def schematic_path(cell):
+    return REPO / "cells" / f"{cell}.spice"
+
+
+# Drawn cells
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_schematic_device_is_matched_with_its_size(drawn, cell):
+    extraction = devices.extract(drawn[cell])
+    matched = devices.match(extraction, devices.read_schematic(schematic_path(cell)), cell)
+    expected = netlist.read(schematic_path(cell), cell).devices
+
+    assert set(matched) == set(expected)
+    for name, device in expected.items():
+        mos = matched[name]
+        assert (mos.w, mos.l) == (device.w, device.l), name
+        assert netlist.MODELS[mos.kind] == device.kind
+        assert mos.fingers == 1 and mos.vertical
+        assert mos.gate.width() == mos.l and mos.gate.height() == mos.w
+
+
+def test_replica_pair_is_two_devices_in_the_latch_and_the_replica(drawn):
+    cell = "cusp_rppff_1"
+    matched = devices.match(devices.extract(drawn[cell]),
+                            devices.read_schematic(schematic_path(cell)), cell)
+    assert matched["XN9"].name != matched["XN20"].name
+    assert matched["XN9"].nets["G"] == matched["XN20"].nets["G"]
+
+
+@pytest.mark.parametrize("step", (5, -5))
+def test_width_one_grid_step_off_does_not_compare(drawn, tmp_path, step):
+    cell = "cusp_rppff_1"
+    text = schematic_path(cell).read_text()
+    line = "XN9 dn p x VSS sg13_lv_nmos w=0.48u l=0.13u"
+    assert line in text
+    changed = tmp_path / f"{cell}.spice"
+    changed.write_text(text.replace(line, line.replace("w=0.48u", f"w={(480 + step) / 1000}u")))
+
+    with pytest.raises(DeckError, match="do not compare"):
+        devices.match(devices.extract(drawn[cell]), devices.read_schematic(changed), cell)
+
+
+# Drawn cases
+
+def test_two_fingers_are_one_device_of_their_summed_width(tmp_path):
+    path = transistor.build(tmp_path / "two.gds", width=480, fingers=2)
+    (mos,) = devices.extract(path).devices
+    assert (mos.kind, mos.w, mos.l, mos.fingers, mos.vertical) == ("sg13_lv_nmos", 960, 130, 2, True)
+    assert len(mos.finger_gates) == 2
+    assert mos.gate == mos.finger_gates[0] + mos.finger_gates[1]
+
+
+def test_turned_gate_is_not_vertical(tmp_path):
+    (upright,) = devices.extract(transistor.build(tmp_path / "upright.gds")).devices
+    (turned,) = devices.extract(transistor.build(tmp_path / "turned.gds", turned=True)).devices
+    assert upright.vertical and not turned.vertical
+    assert (turned.w, turned.l) == (upright.w, upright.l) == (480, 130)
+    assert (turned.gate.width(), turned.gate.height()) == (480, 130)
+
+
+# Unreadable input
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(DeckError, match="layout file is missing"):
+        devices.extract(tmp_path / "nothing.gds")
+
+
+def test_garbled_layout_fails(drawn, tmp_path):
+    truncated = tmp_path / "truncated.gds"
+    truncated.write_bytes(drawn["cusp_rppff_1"].read_bytes()[:3000])
+    with pytest.raises(DeckError, match="not readable GDS"):
+        devices.extract(truncated)
+
+    noise = tmp_path / "noise.gds"
+    noise.write_bytes(b"\x00\x01 not a stream {}\n" * 20)
+    with pytest.raises(DeckError, match="not readable GDS"):
+        devices.extract(noise)
+
+
+def test_missing_cell_fails(drawn):
+    with pytest.raises(DeckError, match="no cell nokit_cell"):
+        devices.extract(drawn["cusp_rppff_1"], "nokit_cell")
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(DeckError, match="schematic is missing"):
+        devices.read_schematic(tmp_path / "nothing.spice")
+
+
+def test_garbled_schematic_fails(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text(".subckt broken A B\nXN1 A B\n+ w=\n.ends\n")
+    with pytest.raises(DeckError, match="not readable SPICE"):
+        devices.read_schematic(broken)
+
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(DeckError, match="not SPICE text"):
+        devices.read_schematic(binary)
+
+
+def test_schematic_without_the_cell_does_not_compare(drawn):
+    schematic = devices.read_schematic(schematic_path("cusp_tgpff_1"))
+    with pytest.raises(DeckError, match="no subcircuit cusp_rppff_1"):
+        devices.match(devices.extract(drawn["cusp_rppff_1"]), schematic, "cusp_rppff_1")
