@@ -132,3 +132,65 @@ def test_schematic_without_the_cell_does_not_compare(drawn):
     schematic = devices.read_schematic(schematic_path("cusp_tgpff_1"))
     with pytest.raises(DeckError, match="no subcircuit cusp_rppff_1"):
         devices.match(devices.extract(drawn["cusp_rppff_1"]), schematic, "cusp_rppff_1")
+
+
+# Poly neighbourhood
+
+# Measured by hand on cusp_rppff_1 as its generator draws it at c331ed2, from a klayout.db listing of the
+# GatPoly and Activ boxes around the tg_p markers (REPLICA:tg_p:ref at 10800,2380 and
+# REPLICA:tg_p:copy at 1960,2380). Gates are poly over the PMOS Activ, y 2140 to 2620.
+#   XP9:  poly 10735..10865, poly on its left 10055..10185 (up to y 2470),
+#         poly on its right 12095..12225 (y 220..3160); its pad at y 1770..2070 is below the gate.
+#   XP20: poly 1895..2025, poly on its left 1215..1345, on its right 3255..3385 (y 220..3160);
+#         the pad at y 1770..2070 and the strap at y 3430..3560 are off the gate.
+HAND_GATES = {"XP9": (10735, 2140, 10865, 2620), "XP20": (1895, 2140, 2025, 2620)}
+HAND_NEIGHBOURHOOD = {"XP9": (10735 - 10185, 12095 - 10865), "XP20": (1895 - 1345, 3255 - 2025)}
+
+
+def test_neighbourhood_of_a_replica_pair_agrees_with_the_hand_figures(drawn):
+    cell = "cusp_rppff_1"
+    extraction = devices.extract(drawn[cell])
+    matched = devices.match(extraction, devices.read_schematic(schematic_path(cell)), cell)
+    for name in ("XP9", "XP20"):
+        gate = matched[name].gate
+        assert (gate.left, gate.bottom, gate.right, gate.top) == HAND_GATES[name]
+        assert devices.neighbourhood(extraction, matched[name]) == HAND_NEIGHBOURHOOD[name]
+
+
+def neighbourhood_of(path):
+    extraction = devices.extract(path)
+    (mos,) = extraction.devices
+    return devices.neighbourhood(extraction, mos)
+
+
+@pytest.mark.parametrize("left, right", ((300, 420), (420, 300)))
+def test_neighbourhood_keeps_its_sides(tmp_path, left, right):
+    path = transistor.build(tmp_path / "sides.gds", left=left, right=right)
+    assert neighbourhood_of(path) == (left, right)
+
+
+@pytest.mark.parametrize("turned", (False, True))
+def test_neighbourhood_sides_of_a_turned_gate(tmp_path, turned):
+    path = transistor.build(tmp_path / "turned.gds", turned=turned, left=300, right=420)
+    # R90 takes left to below and right to above
+    assert neighbourhood_of(path) == (300, 420)
+
+
+@pytest.mark.parametrize("order", ((300, 600), (600, 300)))
+def test_neighbourhood_takes_the_nearest_poly(tmp_path, order):
+    path = transistor.build(tmp_path / "two.gds", left=list(order), right=list(order))
+    assert neighbourhood_of(path) == (300, 300)
+
+
+def test_neighbourhood_reaches_five_micrometres_and_no_further(tmp_path):
+    inside = transistor.build(tmp_path / "inside.gds", left=5000, right=5000)
+    past = transistor.build(tmp_path / "past.gds", left=5005, right=5005)
+    assert neighbourhood_of(inside) == (5000, 5000)
+    assert neighbourhood_of(past) == (None, None)
+
+
+def test_neighbourhood_skips_the_device_own_fingers(tmp_path):
+    path = transistor.build(tmp_path / "fingers.gds", fingers=2, left=300, right=260)
+    assert neighbourhood_of(path) == (300, 260)
+    alone = transistor.build(tmp_path / "alone.gds", fingers=2)
+    assert neighbourhood_of(alone) == (None, None)

@@ -14,7 +14,10 @@ CONTACT = 160
 
 
 def build(path, width=480, fingers=1, turned=False, left=None, right=None, cell_name="transistor"):
-    """Write the case; left and right are the distances (nm) of a poly bar beside the outer gates."""
+    """Write the case; left and right give the distances (nm) of poly bars beside the outer gates.
+
+    Each is None, one distance or a list of them, drawn in the order given.
+    """
     table = rules.load()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -51,10 +54,11 @@ def build(path, width=480, fingers=1, turned=False, left=None, right=None, cell_
             fingers // 2 * 2 * pitch + (DIFFUSION + CONTACT) // 2 + 50, top_strap + 200)
 
     # neighbours
-    if left is not None:
-        box("GatPoly.drawing", gates[0] - left - LENGTH, -END_CAP, gates[0] - left, width + END_CAP)
-    if right is not None:
-        edge = gates[-1] + LENGTH + right
+    for distance in _listed(left):
+        box("GatPoly.drawing", gates[0] - distance - LENGTH, -END_CAP, gates[0] - distance,
+            width + END_CAP)
+    for distance in _listed(right):
+        edge = gates[-1] + LENGTH + distance
         box("GatPoly.drawing", edge, -END_CAP, edge + LENGTH, width + END_CAP)
 
     turn = db.Trans(db.Trans.R90) if turned else db.Trans()
@@ -69,14 +73,20 @@ def build(path, width=480, fingers=1, turned=False, left=None, right=None, cell_
     return path
 
 
+def _listed(distances):
+    if distances is None:
+        return []
+    return [distances] if isinstance(distances, int) else list(distances)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out")
     parser.add_argument("--width", type=int, default=480)
     parser.add_argument("--fingers", type=int, default=1)
     parser.add_argument("--turned", action="store_true")
-    parser.add_argument("--left", type=int)
-    parser.add_argument("--right", type=int)
+    parser.add_argument("--left", type=int, nargs="*")
+    parser.add_argument("--right", type=int, nargs="*")
     arguments = parser.parse_args(argv)
     build(arguments.out, arguments.width, arguments.fingers, arguments.turned,
           arguments.left, arguments.right)
