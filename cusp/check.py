@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 
 from cusp import rules as rule_table
 from cusp.decks import devices, replica
@@ -49,6 +50,7 @@ def run_replica(gds, schematic_path, pairs_path, cell, rules, result):
 
     extraction = devices.extract(gds, cell)
     schematic = devices.read_schematic(schematic_path, cell)
+    replica.pair_by_nets(extraction.netlist, schematic)
     matched = devices.match(extraction, schematic, cell)
     found = replica.check(extraction, matched, pairs, rules, devices.neighbourhood)
     result.violations += found
@@ -66,7 +68,7 @@ def _readable(path, what):
 
 
 def report(result, gds, top_name, dbu):
-    database = db.ReportDatabase("cusp.check")
+    database = rdb.ReportDatabase("cusp.check")
     database.generator = "python3 -m cusp.check"
     database.original_file = str(gds)
     database.top_cell_name = top_name

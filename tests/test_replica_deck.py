@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from cusp import check
@@ -91,7 +91,7 @@ def test_markers_are_written(tmp_path):
     gds, schematic, _ = replica_case.write("copy_turned", tmp_path / "case")
     status, text = run(tmp_path, gds, "--schematic", schematic)
     assert status == 1
-    database = db.ReportDatabase("check")
+    database = rdb.ReportDatabase("check")
     database.load(str(tmp_path / "out" / "case.lyrdb"))
     items = list(database.each_item())
     assert len(items) == len(violations(text)) >= 1
@@ -157,7 +157,12 @@ def cells(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("cell", ["cusp_rppff_1", "cusp_cgpff_1"])
+@pytest.mark.parametrize("cell", [
+    "cusp_rppff_1",
+    pytest.param("cusp_cgpff_1", marks=pytest.mark.xfail(
+        strict=True, reason="pair tg_p: XP9 has XP11 0.55 um to its left, "
+                            "XP20 has no GatPoly within the window")),
+])
 def test_replica_cells_pass(cells, tmp_path, cell):
     status = check.main([str(cells / f"{cell}.gds"), "--schematic", str(REPO / "cells" / f"{cell}.spice"),
                          "--out", str(tmp_path)])

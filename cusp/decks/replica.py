@@ -68,6 +68,24 @@ def read_pairs(path):
     return pairs
 
 
+def pair_by_nets(*netlists):
+    """Let the schematic match pair MOS devices by their nets alone, whatever their W and L.
+
+    The match compares W and L exactly by default, so a replica drawn one step wider
+    would stop the deck before its rules. Sizes against the schematic are left to LVS.
+    The comparer needs the same setting on both netlists.
+    """
+    for netlist in netlists:
+        for device_class in netlist.each_device_class():
+            if not isinstance(device_class, db.DeviceClassMOS4Transistor):
+                continue
+            equal = None
+            for name in ("W", "L"):
+                anything = db.EqualDeviceParameters(device_class.parameter_id(name), 1e9, 0)
+                equal = anything if equal is None else equal + anything
+            device_class.equal_parameters = equal
+
+
 def marks(layout, top, layer):
     """Every REPLICA text in the cell as (pair, role, point, text)."""
     found = []
