@@ -65,8 +65,8 @@ These tables follow each finding of the reviews of the CUSP plan to the test or 
      - One 5 nm step on a 0.48 um island device is a 1.04% change, which LVS already catches. The replica_wider fault would then show nothing that the replica deck adds.
      - minor
      - The fault widens a replica of at least 0.5 um in a plain cell, where LVS tolerates the step.
-     - The replica_wider fault, which must pass LVS and fail the replica deck.
-     - not yet
+     - The replica deck case wide_copy_step_wider, a 1.0 um pair whose replica is drawn 1.005 um while the schematic keeps 1.0 um, which the deck fails (``tests/test_replica_deck.py``). The replica_wider fault widens XN20 of cusp_rppff_1, because no replica of the plain cells is 0.5 um wide or more. At 0.48 um the step is 1.04%, and ``signoff``'s lvs failed the patched copy as well, so the fault does not show the point of this row.
+     - case only
    * - R10
      - The 0.48 um limit on island device width was said to follow from the cited rules. With a band above the row it could reach 0.94 um.
      - moderate
@@ -114,8 +114,8 @@ A second reading of the plan raised four cases. None of the parts they concern i
    * - S4
      - The replica deck compares only the pairs that carry REPLICA texts, so a pair whose texts are missing or misspelt is skipped, and a cell with no texts at all passes.
      - Each schematic lists its expected replica pairs by device name, and the deck fails a listed pair that is unmarked, marked once, marked twice or marked on another device.
-     - ``unbuilt:deck:replica``
-     - not built
+     - None left. The replica deck cases unmarked, ref_marked_only, copy_marked_only, ref_marked_twice, copy_on_another_device, ref_off_gate and misspelt_pair (``tests/test_replica_deck.py``).
+     - built
 
 Review after the first cell
 ---------------------------

@@ -34,7 +34,7 @@ def repository(start):
 
 def run():
     view = pya.LayoutView.current()
-    if view is None or view.active_cellview_index() &lt; 0:
+    if view is None or view.active_cellview_index &lt; 0:
         pya.MessageBox.warning("CUSP check", "Open a cell first.", pya.MessageBox.Ok)
         return
     cellview = view.active_cellview()
@@ -64,7 +64,7 @@ def run():
         database = pya.ReportDatabase("cusp.check")
         database.load(str(folder / f"{cell}.lyrdb"))
         index = view.add_rdb(database)
-        view.show_rdb(index, view.active_cellview_index())
+        view.show_rdb(index, view.active_cellview_index)
     pya.MessageBox.info("CUSP check", result.stdout.strip(), pya.MessageBox.Ok)
 
 

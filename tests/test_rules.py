@@ -19,6 +19,7 @@ CASES = Path(__file__).parent / "cases" / "rules"
 TABLE_DATA = tomllib.loads(TABLE.read_text(encoding="utf-8"), parse_float=Decimal)
 KIT_FIELDS = TABLE_DATA["kit"]
 RULES = TABLE_DATA["rule"]
+DERIVED = TABLE_DATA.get("derived", {})
 LAYERS = TABLE_DATA["layer"]
 
 REQUIRED_RULES = """
@@ -422,7 +423,7 @@ def test_cli_agrees_on_real_table():
     result = run_cli()
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == len(RULES) + len(LAYERS)
+    assert len(lines) == len(RULES) + len(DERIVED) + len(LAYERS)
     assert lines[0].split() == ["grid", "0.005", "0.005", "json:grid"]
     assert "differs" not in result.stdout
 
@@ -441,3 +442,43 @@ def test_cli_exits_2_on_nokit():
     result = run_cli("--kit", "nokit")
     assert result.returncode == 2
     assert "nokit" in result.stderr
+
+
+# Our own values, as sums of kit rules
+
+def test_replica_window_is_a_sum_of_kit_rules():
+    table = rules.load()
+    assert DERIVED["replica_window"]["expression"] == "Cnt_f + Cnt_a + Cnt_f + Gat_b"
+    assert table.nm("replica_window") == (2 * table.nm("Cnt_f") + table.nm("Cnt_a")
+                                          + table.nm("Gat_b")) == 560
+
+
+def test_derived_value_one_step_off_fails(tmp_path):
+    text = edit_entry(TABLE.read_text(encoding="utf-8"), "[derived.replica_window]",
+                      "value", "0.565")
+    with pytest.raises(rules.RuleError, match="rule replica_window:"):
+        rules.load(table=write_table(tmp_path, text))
+
+
+def test_derived_value_follows_the_kit(tmp_path):
+    pdk_root, kit = kit_copy(tmp_path)
+    json_path = kit / KIT_FIELDS["json"]
+    text = json_path.read_text(encoding="utf-8")
+    json_path.write_text(text.replace('"Gat_b": 0.18,', '"Gat_b": 0.185,'), encoding="utf-8")
+    entries = {entry.name: entry for entry in rules.compare(pdk_root=pdk_root)}
+    assert entries["replica_window"].kit == Decimal("0.565")
+    assert not entries["replica_window"].agrees
+
+
+@pytest.mark.parametrize("expression, expected", [
+    ("Cnt_f + 0.11", "'0'"),
+    ("2 * Cnt_f", "'2'"),
+    ("Cnt_f + Cnt_zz", "Cnt_zz"),
+    ("Cnt_f +", "incomplete"),
+    ("Cnt_f Cnt_a", "expected + or -"),
+])
+def test_derived_expression_holds_kit_rules_only(tmp_path, expression, expected):
+    text = edit_entry(TABLE.read_text(encoding="utf-8"), "[derived.replica_window]",
+                      "expression", f'"{expression}"')
+    with pytest.raises(rules.RuleError, match=re.escape(expected)):
+        rules.load(table=write_table(tmp_path, text))

@@ -111,6 +111,58 @@ The times are CLK to Q. The hold searched from the state D equal to Q lies past 
 
 The routing trial in `block/` checks that a block router really reaches the pins. It places chains of each drawn flip-flop with kit buffers and inverters at all seven offsets of the cell against the Metal2 tracks, in both row orientations, and routes them with OpenROAD on the ihp-sg13g2 platform (`block/README.md`).
 
+## QA decks
+
+The decks read a drawn cell's GDS beside its hand-written schematic. Devices are recognised on the kit's own LVS layer derivations (`cusp/decks/devices.py`) and paired with their schematic devices by nets, so a rule can name a device as the schematic does. The replica deck is the first one.
+
+### Replica deck
+
+A replica-path cell lists its pairs in `cells/CELL.replica`, one line of pair name, latch device and replica device each, and the generator marks the latch gate `REPLICA:<pair>:ref` and the replica gate `REPLICA:<pair>:copy`. For every listed pair the deck checks:
+
+| rule | a pair fails when |
+|---|---|
+| replica.marker | it carries no REPLICA text, only one of its two, a role twice, or a text that is not on the gate of the device the list names. A REPLICA text that names no listed pair or role (a misspelt one) fails too. |
+| replica.device | a listed device is not found in the layout |
+| replica.size | W, L or the finger count differ, so one 5 nm grid step fails |
+| replica.orientation | one gate runs along x and the other along y |
+| replica.neighbourhood | the distance to the nearest GatPoly on either side of the gate differs, where poly farther than the window counts as none |
+
+The window is `replica_window` in the rule table, Cnt.f + Cnt.a + Cnt.f + Gat.b (0.56 um). In our rows the gate across a shared contact sits 0.44 to 0.55 um away and so is inside it, while a gate past a diffusion break is 0.95 um or more away and is not. For example, XN9 and its replica XN20 of cusp_rppff_1 each have a gate 0.55 um away on both sides.
+
+The pairing ignores W and L, so a replica drawn wider than its schematic still reaches replica.size instead of stopping the match. Sizes against the schematic are left to LVS, whose 1% tolerance passes one grid step on any device of 0.5 um or more. The deck compares the two devices of a pair with each other and fails that step.
+
+### Running it
+
+```
+python3 -m cusp.check build/gds/cusp_rppff_1.gds --schematic cells/cusp_rppff_1.spice
+```
+
+runs every deck that applies to the cell and writes a KLayout marker database and a text summary, by default `build/decks/CELL.lyrdb` and `build/decks/CELL.txt` (`--out`, `--lyrdb` and `--summary` move them). The pair list is taken from beside the schematic unless `--pairs` names one. A cell without a pair list has nothing for the replica deck, and the summary says so.
+
+| exit | meaning |
+|---|---|
+| 0 | clean, or no deck applies |
+| 1 | violations, each a marker with its box and message |
+| 2 | an input could not be read: a missing or garbled GDS, schematic or pair list, a pair list without pairs, or a layout that does not compare with its schematic. Nothing is written, so earlier results stay as they were. |
+
+`make decks` runs the command on every drawn cell and prints each summary, and `make` and `make check` run it right after `cells`. On the cells of this branch it prints:
+
+```
+cusp_tgpff_1: clean (0.04 CPU-s)
+  replica: no pair list beside the schematic (cusp_tgpff_1.replica), nothing to check
+cusp_rppff_1: clean (0.16 CPU-s)
+  replica: 4 pairs from cusp_rppff_1.replica, 0 violations
+cusp_cgpff_1: 1 violations (0.21 CPU-s)
+  replica: 4 pairs from cusp_cgpff_1.replica, 1 violations
+  replica.neighbourhood: pair tg_p (XP9, XP20): nearest GatPoly within 560 nm is 550 nm left, none right against none left, none right
+```
+
+In cusp_cgpff_1 the latch's XP9 has XP11 0.55 um to its left, while its replica XP20 follows a pass column and has no gate within the window. The cell must be placed again before the deck passes it.
+
+The macro `klayout/cusp_check.lym` runs the same command on the cell open in KLayout and loads the markers into the marker browser. It writes the layout as shown to a temporary GDS first, so unsaved edits are checked, and finds the checkout from `CUSP_ROOT` or from the folders above the open file. Start KLayout with `klayout -j klayout build/gds/cusp_rppff_1.gds` and pick the macro at the end of the Tools menu, or run it at start-up with `-r klayout/cusp_check.lym`. It was tried with `-z -r` and an offscreen display, where it loaded the markers into the view. The menu entry has not been tried in a desktop session.
+
+The cases are generator scripts in `tests/cases/replica/`, run by `tests/test_replica_deck.py`. Each limit has a case on both sides, W, L and finger count one step apart on either device, a turned gate, neighbours one step inside, on and past the window, and a 1.0 um pair whose replica is drawn 1.005 um while its schematic says 1.0 um. The faults replica_wider and replica_rotated in `signoff/cusp.toml` patch the generator of cusp_rppff_1 and must make the command fail.
+
 ## Tools
 
 | tool | used for |
@@ -132,7 +184,7 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell and its LEF into `build/`, runs the routing trial, characterises the drawn flip-flops and the kit's sg13g2_dfrbp_1, judges every tt setup and hold entry again at 2 ps, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
+| `make` | builds every cell and its LEF into `build/`, runs the QA decks on every drawn cell, runs the routing trial, characterises the drawn flip-flops and the kit's sg13g2_dfrbp_1, judges every tt setup and hold entry again at 2 ps, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
 | `make check` | runs the tests, then everything `make` does; this is what `.ci/run` calls after installing pytest and the klayout module |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `cells/`. Each stage writes its wall time, its CPU seconds (user and system time of every process it ran), its exit status and `nproc` to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.
