@@ -55,7 +55,7 @@ def run_replica(gds, schematic_path, pairs_path, cell, rules, result):
     found = replica.check(extraction, matched, pairs, rules, devices.neighbourhood)
     result.violations += found
     result.notes.append(f"replica: {len(pairs)} pairs from {Path(pairs_path).name}, "
-                        f"{len(found)} violations")
+                        f"{len(found)} violation{'' if len(found) == 1 else 's'}")
     return extraction
 
 
@@ -88,8 +88,9 @@ def report(result, gds, top_name, dbu):
 
 
 def summary(result, seconds):
-    lines = [f"{result.cell}: " + ("clean" if not result.violations
-                                   else f"{len(result.violations)} violations")
+    count = len(result.violations)
+    lines = [f"{result.cell}: " + ("clean" if not count else
+                                   f"{count} violation{'s' if count > 1 else ''}")
              + f" ({seconds:.2f} CPU-s)"]
     lines += [f"  {note}" for note in result.notes]
     lines += [f"  {violation.rule}: {violation.message}" for violation in result.violations]

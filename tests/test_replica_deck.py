@@ -140,6 +140,16 @@ def test_empty_pair_list_exits_2(tmp_path):
                        "--out", str(tmp_path / "out")]) == 2
 
 
+@pytest.mark.parametrize("text", ["tg_n XN1 XN9\n", "tg_n XN9 XN2\n"])
+def test_pair_outside_the_schematic_exits_2(tmp_path, capsys, text):
+    gds, schematic, pairs = replica_case.write("matched", tmp_path / "case")
+    pairs.write_text(text)
+    assert check.main([str(gds), "--schematic", str(schematic),
+                       "--out", str(tmp_path / "out")]) == 2
+    assert "XN9" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
 def test_pair_list_reader_refuses_repeats(tmp_path):
     path = tmp_path / "case.replica"
     for text in ("a XN1 XN2\na XN3 XN4\n", "a XN1 XN2\nb XN2 XN3\n", "a XN1 XN1\n"):

@@ -1,10 +1,4 @@
-"""Replica deck: every listed pair is marked on its own two devices and drawn alike.
-
-The pair list beside the schematic names the latch device and its replica. We find
-both in the layout through the schematic match, check that the REPLICA texts sit on
-exactly those gates, and compare the two devices' W, L, fingers, gate direction and
-nearest GatPoly on each side within the rule table's window.
-"""
+"""Replica deck: each listed pair is marked on its own two gates and drawn alike."""
 
 import re
 from dataclasses import dataclass, field
@@ -124,7 +118,6 @@ def check(extraction, matched, pairs, rules, neighbourhood):
     violations = []
     window = rules.nm("replica_window")
     layout, top = extraction.layout, extraction.top
-    everything = db.Box(top.bbox())
     texts = marks(layout, top, rules.layer(TEXT_LAYER))
 
     # which device's gate each text lies on
@@ -136,6 +129,14 @@ def check(extraction, matched, pairs, rules, neighbourhood):
                 owners[number] = names.get(mos.name, f"layout device {mos.name}")
                 break
 
+    for name, reference, copy in pairs:
+        for device in (reference, copy):
+            if device not in matched:
+                raise DeckError(f"pair {name}: the schematic has no device {device}")
+        if matched[reference].kind != matched[copy].kind:
+            raise DeckError(f"pair {name}: {reference} is a {matched[reference].kind}, "
+                            f"{copy} a {matched[copy].kind}")
+
     listed = {name for name, _, _ in pairs}
     for number, (pair, role, point, string) in enumerate(texts):
         if pair not in listed or role not in ROLES:
@@ -144,26 +145,20 @@ def check(extraction, matched, pairs, rules, neighbourhood):
 
     for name, reference, copy in pairs:
         devices = {"ref": reference, "copy": copy}
-        found = {role: matched.get(device) for role, device in devices.items()}
-        for role, device in devices.items():
-            if found[role] is None:
-                violations.append(Violation(
-                    "replica.device", f"pair {name}: {device} is not found in the layout",
-                    [everything]))
+        found = {role: matched[device] for role, device in devices.items()}
 
         # markers
         placed = {role: [number for number, text in enumerate(texts)
                          if text[0] == name and text[1] == role] for role in ROLES}
         if not placed["ref"] and not placed["copy"]:
-            boxes = [mos.gate for mos in found.values() if mos] or [everything]
-            violations.append(Violation("replica.marker", f"pair {name} is not marked", boxes))
+            violations.append(Violation("replica.marker", f"pair {name} is not marked",
+                                        [mos.gate for mos in found.values()]))
         for role, device in devices.items():
             numbers = placed[role]
-            gate = [found[role].gate] if found[role] else []
+            gate = [found[role].gate]
             if not numbers and placed[ROLES[1 - ROLES.index(role)]]:
                 violations.append(Violation(
-                    "replica.marker", f"pair {name} has no {role} marker ({device})",
-                    gate or [everything]))
+                    "replica.marker", f"pair {name} has no {role} marker ({device})", gate))
             if len(numbers) > 1:
                 violations.append(Violation(
                     "replica.marker",
@@ -178,8 +173,6 @@ def check(extraction, matched, pairs, rules, neighbourhood):
                         f"REPLICA:{name}:{role} is {where}, not on {device}",
                         [_mark_box(texts[number][2])] + gate))
 
-        if None in found.values():
-            continue
         first, second = found["ref"], found["copy"]
         boxes = [first.gate, second.gate]
         label = f"pair {name} ({reference}, {copy})"

@@ -1,8 +1,4 @@
-"""Small replica deck cases: a row of NMOS with REPLICA texts, its schematic and pair list.
-
-python3 tests/cases/replica/replica_case.py CASE FOLDER writes FOLDER/case.gds,
-FOLDER/case.spice and FOLDER/case.replica.
-"""
+"""Replica deck cases: python3 tests/cases/replica/replica_case.py CASE FOLDER."""
 
 import argparse
 import sys

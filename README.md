@@ -117,12 +117,11 @@ The decks read a drawn cell's GDS beside its hand-written schematic. Devices are
 
 ### Replica deck
 
-A replica-path cell lists its pairs in `cells/CELL.replica`, one line of pair name, latch device and replica device each, and the generator marks the latch gate `REPLICA:<pair>:ref` and the replica gate `REPLICA:<pair>:copy`. For every listed pair the deck checks:
+The deck takes the pairs listed in `cells/CELL.replica` and the REPLICA texts the generator puts on their gates (see Layout generation). For every listed pair it checks:
 
 | rule | a pair fails when |
 |---|---|
 | replica.marker | it carries no REPLICA text, only one of its two, a role twice, or a text that is not on the gate of the device the list names. A REPLICA text that names no listed pair or role (a misspelt one) fails too. |
-| replica.device | a listed device is not found in the layout |
 | replica.size | W, L or the finger count differ, so one 5 nm grid step fails |
 | replica.orientation | one gate runs along x and the other along y |
 | replica.neighbourhood | the distance to the nearest GatPoly on either side of the gate differs, where poly farther than the window counts as none |
@@ -143,7 +142,7 @@ runs every deck that applies to the cell and writes a KLayout marker database an
 |---|---|
 | 0 | clean, or no deck applies |
 | 1 | violations, each a marker with its box and message |
-| 2 | an input could not be read: a missing or garbled GDS, schematic or pair list, a pair list without pairs, or a layout that does not compare with its schematic. Nothing is written, so earlier results stay as they were. |
+| 2 | an input could not be read: a missing or garbled GDS, schematic or pair list, a pair list without pairs or with a device the schematic lacks, or a layout that does not compare with its schematic. Nothing is written, so earlier results stay as they were. |
 
 `make decks` runs the command on every drawn cell and prints each summary, and `make` and `make check` run it right after `cells`. On the cells of this branch it prints:
 
@@ -152,8 +151,8 @@ cusp_tgpff_1: clean (0.04 CPU-s)
   replica: no pair list beside the schematic (cusp_tgpff_1.replica), nothing to check
 cusp_rppff_1: clean (0.16 CPU-s)
   replica: 4 pairs from cusp_rppff_1.replica, 0 violations
-cusp_cgpff_1: 1 violations (0.21 CPU-s)
-  replica: 4 pairs from cusp_cgpff_1.replica, 1 violations
+cusp_cgpff_1: 1 violation (0.21 CPU-s)
+  replica: 4 pairs from cusp_cgpff_1.replica, 1 violation
   replica.neighbourhood: pair tg_p (XP9, XP20): nearest GatPoly within 560 nm is 550 nm left, none right against none left, none right
 ```
 
