@@ -27,7 +27,7 @@ def top_cell(gds, cell):
     try:
         layout.read(str(gds))
     except RuntimeError as error:
-        raise DeckError(f"{gds}: cannot read the GDS ({error})") from None
+        raise DeckError(f"{gds}: cannot read the GDS ({str(error).splitlines()[0]})") from None
     if cell is not None:
         if not layout.has_cell(cell):
             raise DeckError(f"{gds}: no cell {cell}")

@@ -65,9 +65,10 @@ def read_pairs(path):
 def pair_by_nets(*netlists):
     """Let the schematic match pair MOS devices by their nets alone, whatever their W and L.
 
-    The match compares W and L exactly by default, so a replica drawn one step wider
+    The match otherwise holds W and L to the schematic, so a replica drawn one step wider
     would stop the deck before its rules. Sizes against the schematic are left to LVS.
-    The comparer needs the same setting on both netlists.
+    KLayout's comparer needs the same setting on both netlists (it stopped with an
+    internal error when only the layout had it).
     """
     for netlist in netlists:
         for device_class in netlist.each_device_class():

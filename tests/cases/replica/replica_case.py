@@ -11,10 +11,11 @@ CELL = "case"
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 METAL1, METAL1_TEXT, TEXT = (8, 0), (8, 25), (63, 0)
 
-# from the rule table: Cnt.a, Cnt.b, Cnt.c, Cnt.f, Gat.c
-CONTACT, CONTACT_SPACE, CONTACT_IN_ACTIV, CONTACT_TO_GATE, ENDCAP = 160, 180, 70, 110, 180
+# kit values of Cnt.a, Cnt.b, Cnt.c, Cnt.f, Gat.b and Gat.c (held to the rule table by the tests)
+CONTACT, CONTACT_SPACE, CONTACT_IN_ACTIV, CONTACT_TO_GATE = 160, 180, 70, 110
+POLY_SPACE, ENDCAP = 180, 180
 GRID = 5
-WINDOW = CONTACT_TO_GATE + CONTACT + CONTACT_TO_GATE + 180
+WINDOW = CONTACT_TO_GATE + CONTACT + CONTACT_TO_GATE + POLY_SPACE
 SPACING = 8000
 PAIRS = "tg_n XN1 XN2\n"
 
