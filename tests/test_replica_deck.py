@@ -73,10 +73,15 @@ def test_case(tmp_path, name):
         assert found and all(line.startswith(rule) for line in found), text
 
 
-def test_window_is_the_rule_table_sum():
+def test_case_values_are_the_rule_table_values():
     from cusp import rules
     table = rules.load()
     assert table.nm("replica_window") == replica_case.WINDOW == 560
+    assert [table.nm(name) for name in ("Cnt_a", "Cnt_b", "Cnt_c", "Cnt_f", "Gat_b", "Gat_c",
+                                        "grid")] == [
+        replica_case.CONTACT, replica_case.CONTACT_SPACE, replica_case.CONTACT_IN_ACTIV,
+        replica_case.CONTACT_TO_GATE, replica_case.POLY_SPACE, replica_case.ENDCAP,
+        replica_case.GRID]
 
 
 def test_wide_step_is_inside_lvs_tolerance(tmp_path):
