@@ -16,6 +16,7 @@ LAYER_DEFINITIONS = "layers_definitions.lvs"
 
 MOS_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TERMINALS = ("S", "G", "D", "B")
+MEMBERS = "members"
 # 5 um, the reach of neighbourhood()
 NEIGHBOURHOOD_REACH = 5000
 
@@ -385,10 +386,15 @@ def extract(gds, cell=None, pdk_root=None):
         raise DeckError(f"{gds}: cell {top.name} gave no circuit")
     netlist.make_top_level_pins()
     netlist.purge()
-    groups = _recognise(l2n, circuit, layout, regions)
-    netlist.combine_devices()
-    netlist.purge_nets()
-    devices = _combined_devices(circuit, groups)
+
+    # purge drops the circuit of a cell without devices (a filler)
+    circuit = netlist.circuit_by_name(top.name)
+    devices = []
+    if circuit is not None:
+        groups = _recognise(l2n, circuit, layout, regions)
+        netlist.combine_devices()
+        netlist.purge_nets()
+        devices = _combined_devices(circuit, groups)
     return Extraction(Path(gds), layout, top, l2n, netlist, devices, regions)
 
 
@@ -400,6 +406,11 @@ class MosReader(db.NetlistSpiceReaderDelegate):
     W is the total width times m, and the finger count ng times m is kept as parameter NF.
     """
 
+    def start(self, netlist):
+        # A case-insensitive netlist does not find lower-case class names by name, so the
+        # classes are kept here, which also holds their Python objects for the whole read.
+        self.classes = {}
+
     def wants_subcircuit(self, name):
         return name.lower() in MOS_KINDS
 
@@ -410,13 +421,13 @@ class MosReader(db.NetlistSpiceReaderDelegate):
         if len(nets) != 4:
             self.error(f"{element}{name}: {kind} needs four nets (D G S B), found {len(nets)}")
 
-        netlist = circuit.netlist()
-        device_class = netlist.device_class_by_name(kind)
+        device_class = self.classes.get(kind)
         if device_class is None:
             device_class = db.DeviceClassMOS4Transistor()
             device_class.name = kind
             device_class.add_parameter(db.DeviceParameterDefinition("NF", "fingers", 1.0, False))
-            netlist.add(device_class)
+            circuit.netlist().add(device_class)
+            self.classes[kind] = device_class
 
         device = circuit.create_device(device_class, f"{element}{name}")
         for terminal, net in zip(("D", "G", "S", "B"), nets):
@@ -449,24 +460,43 @@ def read_schematic(path, cell=None):
             raise DeckError(f"{path}: schematic has no subcircuit {cell}")
     elif not any(any(True for _ in circuit.each_device()) for circuit in circuits):
         raise DeckError(f"{path}: schematic holds no devices")
+    for circuit in circuits:
+        _fold_parallel(circuit)
     return netlist
 
 
-def schematic_devices(netlist, cell):
-    """(kind, W nm, L nm, fingers) of every schematic device after parallel devices are combined."""
-    circuit = netlist.circuit_by_name(cell)
+def _fold_parallel(circuit):
+    """Fold parallel MOS devices into the first of them, summing W and fingers.
+
+    This is what combine_devices does to the layout, done by hand because combine_devices
+    failed now and then with an internal error on a netlist copied with dup(). The folded
+    names are kept in the MEMBERS property of the device that stays.
+    """
     groups = {}
     for device in circuit.each_device():
-        groups.setdefault(_parallel_key(device), []).append(device)
-    result = Counter()
-    for key, members in groups.items():
-        kind = key[0]
-        if kind not in MOS_KINDS:
-            result[(kind, None, None, len(members))] += 1
+        if device.device_class().name.lower() in MOS_KINDS:
+            groups.setdefault(_parallel_key(device), []).append(device)
+    for members in groups.values():
+        first = members[0]
+        first.set_property(MEMBERS, " ".join(device.name for device in members))
+        if len(members) == 1:
             continue
-        width = sum(round(device.parameter("W") * 1000) for device in members)
-        fingers = sum(round(device.parameter("NF")) for device in members)
-        result[(kind, width, key[1], fingers)] += 1
+        first.set_parameter("W", sum(device.parameter("W") for device in members))
+        first.set_parameter("NF", sum(device.parameter("NF") for device in members))
+        for device in members[1:]:
+            circuit.remove_device(device)
+
+
+def schematic_devices(netlist, cell):
+    """(kind, W nm, L nm, fingers) of every device of a schematic cell; None for other kinds."""
+    result = Counter()
+    for device in netlist.circuit_by_name(cell).each_device():
+        kind = device.device_class().name.lower()
+        if kind in MOS_KINDS:
+            result[(kind, round(device.parameter("W") * 1000), round(device.parameter("L") * 1000),
+                    round(device.parameter("NF")))] += 1
+        else:
+            result[(kind, None, None, None)] += 1
     return result
 
 
@@ -477,21 +507,10 @@ def device_multiset(extraction):
 # Comparison
 
 def match(extraction, schematic, cell):
-    schematic = schematic.dup()
-    circuit = schematic.circuit_by_name(cell)
-    if circuit is None:
+    if schematic.circuit_by_name(cell) is None:
         raise DeckError(f"schematic has no subcircuit {cell}")
     if extraction.circuit is None:
         raise DeckError(f"{extraction.path}: no extracted circuit {extraction.top.name}")
-
-    # Parallel schematic devices fold into one as the layout's fingers do, and every name is kept.
-    members = {}
-    for device in circuit.each_device():
-        members.setdefault(_parallel_key(device), []).append(device.name)
-    schematic.make_top_level_pins()
-    schematic.purge()
-    schematic.combine_devices()
-    schematic.purge_nets()
 
     comparer = db.NetlistComparer()
     cross = db.NetlistCrossReference()
@@ -516,7 +535,8 @@ def match(extraction, schematic, cell):
         mos = by_name.get(layout_device.expanded_name())
         if mos is None:
             continue
-        for name in members.get(_parallel_key(schematic_device), [schematic_device.name]):
+        names = schematic_device.property(MEMBERS) or schematic_device.name
+        for name in names.split():
             result[name] = mos
 
     if unmatched or pair.status() not in (db.NetlistCrossReference.Match,
