@@ -13,17 +13,24 @@ CORNERS := tt ss ff
 BOTH_STATES := cusp_cgpff_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test cells lef trial lib judge block views signoff pending clean
+.PHONY: all check test cells kitcells lef trial lib judge block views signoff pending clean
 
-all: cells lef trial lib judge block signoff
+all: cells kitcells lef trial lib judge block signoff
 
-check: test cells lef trial lib judge block signoff
+check: test cells kitcells lef trial lib judge block signoff
 
 test:
 	$(STAGE) test $(PYTHON) -m pytest -q tests
 
 cells:
 	$(STAGE) cells $(PYTHON) -m cusp.cells.build $(CELLS) --out build/gds
+
+# device recognition over every cell of the kit's sg13g2_stdcell, held to the kit's CDL;
+# the antenna cell's two diodes are not MOS devices, so it is the one expected mismatch
+KIT_UNMATCHED := sg13g2_antennanp
+
+kitcells:
+	$(STAGE) kitcells $(PYTHON) -m cusp.decks.kitcells --known $(KIT_UNMATCHED) -o build/decks/kitcells.txt
 
 lef: cells
 	mkdir -p build/lef

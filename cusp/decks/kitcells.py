@@ -1,0 +1,153 @@
+"""Device recognition over every cell of the kit's sg13g2_stdcell layouts, against the kit's CDL."""
+
+import argparse
+import sys
+import time
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+
+from cusp.decks import devices
+from cusp.decks.devices import DeckError
+
+GDS = Path("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+CDL = Path("libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
+REPORT = Path("build/decks/kitcells.txt")
+
+
+def _format(entry):
+    kind, width, length, fingers = entry
+    if width is None:
+        return kind
+    return f"{kind} W={width} L={length} nf={fingers}"
+
+
+def _listing(counter):
+    return ", ".join(f"{count} x {_format(entry)}" if count > 1 else _format(entry)
+                     for entry, count in sorted(counter.items(), key=lambda item: repr(item[0])))
+
+
+def cause(layout, schematic):
+    """Why two device multisets differ, in a line; None when they agree."""
+    if layout == schematic:
+        return None
+
+    unknown = Counter({entry: count for entry, count in schematic.items()
+                       if entry[0] not in devices.MOS_KINDS})
+    if unknown:
+        return f"device kind the recognition does not extract: {_listing(unknown)}"
+
+    def totals(counter):
+        summed = Counter()
+        for (kind, width, length, _), count in counter.items():
+            summed[(kind, length)] += width * count
+        return summed
+
+    if totals(layout) == totals(schematic):
+        return (f"fingers merged differently: layout has {_listing(layout - schematic)}, "
+                f"CDL has {_listing(schematic - layout)}")
+    return (f"devices differ: layout only {_listing(layout - schematic) or 'nothing'}, "
+            f"CDL only {_listing(schematic - layout) or 'nothing'}")
+
+
+def compare_cells(gds, cdl, cells=None):
+    """(cell, cause or None, layout device count) for every cell of the layout and the CDL.
+
+    A cell matches when its devices agree in kind, W, L and fingers and, where it has any,
+    its extracted netlist compares with the CDL's.
+    """
+    layout = devices._read_layout(gds)
+    layout_cells = sorted(cell.name for cell in layout.each_cell())
+    schematic = devices.read_schematic(cdl)
+    schematic_cells = {circuit.name.lower() for circuit in schematic.each_circuit()}
+
+    names = sorted(set(layout_cells) | {name for name in schematic_cells
+                                        if cells is None or name in cells})
+    if cells is not None:
+        missing = sorted(set(cells) - set(names))
+        if missing:
+            raise DeckError(f"{gds}: no cell {', '.join(missing)} in the layout or the CDL")
+        names = [name for name in names if name in cells]
+
+    results = []
+    for name in names:
+        if name.lower() not in schematic_cells:
+            results.append((name, "no subcircuit of this name in the CDL", None))
+            continue
+        if layout.cell(name) is None:
+            results.append((name, "no layout of this name in the GDS", None))
+            continue
+        try:
+            extraction = devices.extract(gds, name)
+        except DeckError as error:
+            results.append((name, f"layout not extracted ({error})", None))
+            continue
+        found = devices.device_multiset(extraction)
+        expected = devices.schematic_devices(schematic, name)
+        why = cause(found, expected)
+        if why is None and found:
+            try:
+                devices.match(extraction, schematic, name)
+            except DeckError as error:
+                why = f"devices agree but the netlists do not compare ({error})"
+        results.append((name, why, sum(found.values())))
+    return results
+
+
+def report(results, gds, cdl, seconds, known=()):
+    matched = [name for name, why, _ in results if why is None]
+    lines = [f"Kit cells: {len(matched)} of {len(results)} match the CDL in kind, W, L and fingers, "
+             "and as netlists where they have devices",
+             f"layout {gds}",
+             f"netlist {cdl}",
+             f"CPU time {seconds:.1f} s", ""]
+    mismatched = [(name, why) for name, why, _ in results if why is not None]
+    if mismatched:
+        lines.append("Mismatches:")
+        lines += [f"  {name}: {why}" + (" (known)" if name in known else "")
+                  for name, why in mismatched]
+        lines.append("")
+    unexpected = sorted(name for name in known if name in matched)
+    if unexpected:
+        lines.append(f"Known mismatches that now match: {', '.join(unexpected)}")
+        lines.append("")
+    lines.append("Matched:")
+    lines += [f"  {name} ({count} devices)" for name, why, count in results if why is None]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cusp.decks.kitcells", description=__doc__)
+    parser.add_argument("cells", nargs="*", help="only these cells (default every cell)")
+    parser.add_argument("--gds", type=Path, help="layout (default the kit's sg13g2_stdcell GDS)")
+    parser.add_argument("--cdl", type=Path, help="netlist (default the kit's sg13g2_stdcell CDL)")
+    parser.add_argument("-o", "--out", type=Path, default=REPORT)
+    parser.add_argument("--known", nargs="*", default=[], metavar="CELL",
+                        help="cells expected to mismatch; the run fails if one of them matches")
+    arguments = parser.parse_args(argv)
+
+    start = time.process_time()
+    try:
+        root = devices.kit_root() if arguments.gds is None or arguments.cdl is None else None
+        gds = arguments.gds or root / GDS
+        cdl = arguments.cdl or root / CDL
+        if not Path(cdl).is_file():
+            raise DeckError(f"{cdl}: CDL netlist is missing")
+        results = compare_cells(gds, cdl, arguments.cells or None)
+    except DeckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    known = set(arguments.known)
+    text = report(results, gds, cdl, time.process_time() - start, known)
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(text)
+    print(text.split("\nMatched:")[0].rstrip())
+    mismatched = {name for name, why, _ in results if why is not None}
+    compared = {name for name, _, _ in results}
+    return 0 if mismatched == known & compared else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
