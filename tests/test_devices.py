@@ -194,3 +194,22 @@ def test_neighbourhood_skips_the_device_own_fingers(tmp_path):
     assert neighbourhood_of(path) == (300, 260)
     alone = transistor.build(tmp_path / "alone.gds", fingers=2)
     assert neighbourhood_of(alone) == (None, None)
+
+
+
+ONE_DEVICE = "XA d g S b sg13_lv_nmos w=0.96u l=0.13u ng=2 m=1\n"
+TWO_DEVICES = ("XA d g S b sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1\n"
+               "XB S g d b sg13_lv_nmos w=0.48u l=0.13u ng=1 m=1\n")
+
+
+@pytest.mark.parametrize("lines, names", ((ONE_DEVICE, {"XA"}), (TWO_DEVICES, {"XA", "XB"})))
+def test_fingers_match_one_device_or_two_in_parallel(tmp_path, lines, names):
+    layout = transistor.build(tmp_path / "two.gds", fingers=2)
+    schematic = tmp_path / "transistor.spice"
+    schematic.write_text(f"* two fingers\n.subckt transistor S\n{lines}.ends\n")
+
+    extraction = devices.extract(layout)
+    matched = devices.match(extraction, devices.read_schematic(schematic), "transistor")
+    (mos,) = extraction.devices
+    assert set(matched) == names
+    assert all(found is mos for found in matched.values()) and mos.fingers == 2

@@ -70,7 +70,7 @@ class Mos:
     fingers: int
     vertical: bool
     gate: db.Box
-    nets: dict
+    nets: dict = field(hash=False)
     finger_gates: tuple = field(default=(), compare=False)
 
 
