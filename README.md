@@ -132,7 +132,8 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell and its LEF into `build/`, runs the routing trial, characterises the drawn flip-flops and the kit's sg13g2_dfrbp_1, judges every tt setup and hold entry again at 2 ps, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
+| `make` | builds every cell and its LEF into `build/`, holds the device recognition to the kit's standard cells, runs the routing trial, characterises the drawn flip-flops and the kit's sg13g2_dfrbp_1, judges every tt setup and hold entry again at 2 ps, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
 | `make check` | runs the tests, then everything `make` does; this is what `.ci/run` calls after installing pytest and the klayout module |
+| `make kitcells` | runs the device recognition of the QA decks over every cell of the kit's sg13g2_stdcell and writes `build/decks/kitcells.txt` (Device recognition, section The kit's own layouts) |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `cells/`. Each stage writes its wall time, its CPU seconds (user and system time of every process it ran), its exit status and `nproc` to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.
