@@ -141,7 +141,7 @@ def kit_layers(pdk_root=None):
 
 # Layout
 
-def _read_layout(gds):
+def read_layout(gds):
     gds = Path(gds)
     if not gds.is_file():
         raise DeckError(f"{gds}: layout file is missing")
@@ -370,7 +370,7 @@ def _combined_devices(circuit, groups):
 
 def extract(gds, cell=None, pdk_root=None):
     layers = kit_layers(pdk_root)
-    layout = _read_layout(gds)
+    layout = read_layout(gds)
     top = _top_cell(layout, gds, cell)
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))

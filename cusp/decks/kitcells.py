@@ -6,8 +6,6 @@ import time
 from collections import Counter
 from pathlib import Path
 
-import klayout.db as db
-
 from cusp.decks import devices
 from cusp.decks.devices import DeckError
 
@@ -57,7 +55,7 @@ def compare_cells(gds, cdl, cells=None):
     A cell matches when its devices agree in kind, W, L and fingers and, where it has any,
     its extracted netlist compares with the CDL's.
     """
-    layout = devices._read_layout(gds)
+    layout = devices.read_layout(gds)
     layout_cells = sorted(cell.name for cell in layout.each_cell())
     schematic = devices.read_schematic(cdl)
     schematic_cells = {circuit.name.lower() for circuit in schematic.each_circuit()}
