@@ -13,11 +13,11 @@ CORNERS := tt ss ff
 BOTH_STATES := cusp_cgpff_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test cells decks lef trial lib judge block views signoff pending clean
+.PHONY: all check test cells decks kitcells lef trial lib judge block views signoff pending clean
 
-all: cells decks lef trial lib judge block signoff
+all: cells decks kitcells lef trial lib judge block signoff
 
-check: test cells decks lef trial lib judge block signoff
+check: test cells decks kitcells lef trial lib judge block signoff
 
 test:
 	$(STAGE) test $(PYTHON) -m pytest -q tests
@@ -30,6 +30,13 @@ decks: cells
 	$(STAGE) decks sh -c 'status=0; for cell in $(CELLS); do \
 	    $(PYTHON) -m cusp.check build/gds/$$cell.gds --schematic cells/$$cell.spice \
 	      --out build/decks || status=$$(( status > $$? ? status : $$? )); done; exit $$status'
+
+# device recognition over every cell of the kit's sg13g2_stdcell, held to the kit's CDL;
+# the antenna cell's two diodes are not MOS devices, so it is the one expected mismatch
+KIT_UNMATCHED := sg13g2_antennanp
+
+kitcells:
+	$(STAGE) kitcells $(PYTHON) -m cusp.decks.kitcells --known $(KIT_UNMATCHED) -o build/decks/kitcells.txt
 
 lef: cells
 	mkdir -p build/lef
