@@ -113,7 +113,7 @@ The routing trial in `block/` checks that a block router really reaches the pins
 
 ## QA decks
 
-The decks read a drawn cell's GDS beside its hand-written schematic. Devices are recognised on the kit's own LVS layer derivations and paired with their schematic devices (Device recognition, in `doc/`), so a rule can name a device as the schematic does. The replica deck is the first one.
+The decks read a drawn cell's GDS beside its hand-written schematic. Devices are recognised on the kit's own LVS layer derivations and paired with their schematic devices (see Device recognition), so a rule can name a device as the schematic does. The replica deck is the first one.
 
 ### Replica deck
 
