@@ -228,7 +228,7 @@ The plan was read again once the block was routed, and two more findings came fr
      - A capture sample was budgeted at 3.7 CPU-s for every cell, but at about 0.23 CPU-s per device a sample of cusp_cgpff_1 with its pulse deck and three capture probes costs about 11.6 CPU-s, and the whole of CI comes to about 16,000 CPU-s.
      - serious
      - Capture samples are budgeted as device count times the measured rate, and one real sample of the extracted cusp_cgpff_1 is timed before the tolerance study is built.
-     - ``cusp/characterise/sample.py`` runs one sample (the paper's stream at 20 ps, one pulse and three capture probes at 5 ps) in one ngspice session, with the capture copy drawing the same mismatch as the cell (``tests/test_sample.py``). One sample of the extracted cusp_cgpff_1 took 9.4 CPU-s in a working-tree run (README, section Characterisation).
+     - ``cusp/characterise/sample.py`` runs one sample (the paper's stream at 20 ps, one pulse and three capture probes at 5 ps) in one ngspice session, with the capture copy drawing the same mismatch as the cell (``tests/test_sample.py``). One sample of the extracted cusp_cgpff_1 took 10.2 CPU-s in a working-tree run (README, section Characterisation).
      - in part: the sample is timed, but the sample plan and the CI budget are not yet fitted to it
    * - R24
      - The plan said the kit's cells draw no Metal2, but sg13g2_sdfbbp_1 draws a horizontal Metal2 wire from x = 8.635 to 13.32 um at y = 1.58 to 1.78 um, within the x range of its SET_B pin.

@@ -544,3 +544,13 @@ def test_a_short_watch_misses_the_late_capture(late, monkeypatch):
     except flop.CharacteriseError:
         return
     assert hold < LATE_HOLD - 50e-12
+
+
+def test_ground_inside_a_netlist_is_no_node(tmp_path):
+    # Magic writes a floating net as a resistor to ground
+    text = IDEAL.read_text().replace(".ends", "Rfloat0 spare 0 1e15\n.ends")
+    path = tmp_path / "ideal_pff.spice"
+    path.write_text(text)
+    nodes = flop.Flop("ideal_pff", path).nodes()
+    assert "x1.spare" in nodes
+    assert "x1.0" not in nodes

@@ -657,3 +657,17 @@ def test_build_rejects_undecodable_schematic(tmp_path, out_dir):
     assert result.returncode == 2
     assert "Traceback" not in result.stderr
     assert_untouched(out_dir)
+
+
+def test_dummy_poly_gives_a_replica_its_reference_neighbours(tmp_path):
+    # XP20 follows a pass column, XP9 has XP11 on its left, so one unconnected line stands left of XP20
+    from cusp.cells import build
+    from cusp.decks import devices
+
+    path = tmp_path / "cusp_cgpff_1.gds"
+    build.draw("cusp_cgpff_1").write(str(path))
+    extraction = devices.extract(path)
+    schematic = devices.read_schematic(build.ROOT / "cells" / "cusp_cgpff_1.spice")
+    matched = devices.match(extraction, schematic, "cusp_cgpff_1")
+    assert devices.neighbourhood(extraction, matched["XP20"]) == devices.neighbourhood(extraction, matched["XP9"])
+    assert devices.neighbourhood(extraction, matched["XP9"])[0] is not None

@@ -172,12 +172,7 @@ def cells(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("cell", [
-    "cusp_rppff_1",
-    pytest.param("cusp_cgpff_1", marks=pytest.mark.xfail(
-        strict=True, reason="pair tg_p: XP9 has XP11 0.55 um to its left, "
-                            "XP20 has no GatPoly within the window")),
-])
+@pytest.mark.parametrize("cell", ["cusp_rppff_1", "cusp_cgpff_1"])
 def test_replica_cells_pass(cells, tmp_path, cell):
     status = check.main([str(cells / f"{cell}.gds"), "--schematic", str(REPO / "cells" / f"{cell}.spice"),
                          "--out", str(tmp_path)])

@@ -18,6 +18,36 @@ GENERATORS = {"cusp_tgpff_1": "cusp.cells.tgpff", "cusp_rppff_1": "cusp.cells.rp
               "cusp_cgpff_1": "cusp.cells.cgpff"}
 
 
+def _gate_column(stack, name):
+    for index, column in enumerate(stack.columns):
+        for row, device in column.devices.items():
+            if device.name == name:
+                return index, row, device
+    raise LayoutError(f"{stack.cell.name}: no device {name} to match poly around")
+
+
+def dummy_poly(stack, copy, ref):
+    """Unconnected GatPoly beside `copy` wherever `ref` has a gate next to it and `copy` has none.
+
+    A line stands at the neighbour's offset with its length, over the copy's
+    diffusion height and a gate end cap beyond it on each side, so the copy sees
+    the poly that its reference sees.
+    """
+    copy_index, row, device = _gate_column(stack, copy)
+    ref_index, ref_row, _ = _gate_column(stack, ref)
+    low, high = stack.geometry.activ_span(row, device.w)
+    low, high = low - stack.geometry.endcap, high + stack.geometry.endcap
+    for side in (-2, 2):
+        ref_side, copy_side = ref_index + side, copy_index + side
+        if not 0 <= ref_side < len(stack.columns) or ref_row not in stack.columns[ref_side].devices:
+            continue
+        if 0 <= copy_side < len(stack.columns) and row in stack.columns[copy_side].devices:
+            continue
+        length = stack.columns[ref_side].devices[ref_row].l
+        x = stack.columns[copy_index].x + stack.columns[ref_side].x - stack.columns[ref_index].x
+        stack.cell.box("GatPoly.drawing", x - length // 2, low, x + length - length // 2, high)
+
+
 def draw(name, schematic_dir=ROOT / "cells", rules=None):
     spec = importlib.import_module(GENERATORS[name])
     schematic_path = Path(schematic_dir) / f"{name}.spice"
@@ -43,6 +73,8 @@ def draw(name, schematic_dir=ROOT / "cells", rules=None):
     first = getattr(spec, "SEED", None)
     router.route(seeds=((first,) if first else ()) + tuple(s for s in SEEDS if s != first))
     router.draw()
+    for copy, ref in getattr(spec, "DUMMY_POLY", ()):
+        dummy_poly(stack, copy, ref)
     replica.mark(stack, pairs)
 
     for port in spec.PORTS:

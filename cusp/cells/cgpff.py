@@ -10,6 +10,10 @@ SEED = 22
 # where Metal1 has one level too few
 METAL2 = True
 
+# XP9 has XP11 on its left, while its replica XP20 follows a pass column, so a
+# dummy poly line stands there to give the replica the latch's poly neighbourhood
+DUMMY_POLY = (("XP20", "XP9"),)
+
 COLUMNS = [
     # clock input stage and window delay
     ("XP0", "XN0"), ("XP1", "XN1"), (None, None),

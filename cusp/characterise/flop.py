@@ -133,7 +133,8 @@ class Flop:
         cell = read_cell(self.netlist, self.name, inner=(), other_ports=True)
         ports = {port.lower() for port in cell.ports}
         opened = [node for node in check_netlist(self.netlist, self.name, self.ties) if node.startswith(OPEN)]
-        return ["q", *opened] + [f"x1.{net}" for net in sorted(cell.nets() - ports)]
+        # ground is global, not a node of the cell; Magic ties floating poly to it
+        return ["q", *opened] + [f"x1.{net}" for net in sorted(cell.nets() - ports - {"0", "gnd"})]
 
 
 def check_netlist(path: Path, name: str, ties: dict[str, str] | None = None) -> list[str]:

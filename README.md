@@ -26,7 +26,7 @@ A cell generator in `cusp/cells/` lists the gate columns of one diffusion row pa
 
 Where the shortage is horizontal, a generator may allow horizontal Metal2 as well (`METAL2 = True` in its module). Metal2 needs 0.41 um from wire to wire and the levels are 0.39 um apart, so these wires run on every other level, and each end drops to Metal1 through a via1 with the same pads as a jumper. A Metal2 step costs as much as two Metal1 steps and each via six more, so Metal1 is still taken where it closes. Every horizontal Metal2 wire keeps at least 0.6 um in x from each signal pin bar and 0.48 um from the cell's sides, so the block router keeps a track to every pin. The router never offers Metal2 inside the side clearance, weighs each pin bar against the Metal2 of other nets near it while it negotiates, and checks the finished wires again. A route that breaks a clearance is refused with the clearance named.
 
-cusp_cgpff_1 is the only cell that needs it. Its 47 devices sit in 52 sites (24.96 um, 94.35 um²), with the K pull-down between the clock delay and the keeper, and the latch at the far end. dn, x and Q run back from the latch over the replica and the pulse generator, where Metal1 has one level too few, and six horizontal Metal2 wires (7.91 um² in all, for dn, x, Q, K and gclk) carry them. The paper's cell has 40 devices (the clock-gated adaptive PTFF paper, Table 2). Ours has 47, including a two-inverter clock input stage, holds on K and r while CLK stays high, and a device that parts K from the data branches once the window has shut. The kit's sg13g2_sdfbbp_1 (48 devices) takes 63.50 um² with 1.24 um² of Metal2, and sg13g2_dfrbp_1 takes 52.62 um² with none, as read from the kit's GDS. The cell is well above the 63.5 um² we aimed for. Its 26 NMOS devices alone need 26 gate columns in one row, which comes to at least 38 sites (69 um²) before any break between diffusion chains.
+cusp_cgpff_1 is the only cell that needs it. Its 47 devices sit in 52 sites (24.96 um, 94.35 um²), with the K pull-down between the clock delay and the keeper, and the latch at the far end. dn, x and Q run back from the latch over the replica and the pulse generator, where Metal1 has one level too few, and six horizontal Metal2 wires (7.91 um² in all, for dn, x, Q, K and gclk) carry them. The paper's cell has 40 devices (the clock-gated adaptive PTFF paper, Table 2). Ours has 47, including a two-inverter clock input stage, holds on K and r while CLK stays high, and a device that parts K from the data branches once the window has shut. The kit's sg13g2_sdfbbp_1 (48 devices) takes 63.50 um² with 1.24 um² of Metal2, and sg13g2_dfrbp_1 takes 52.62 um² with none, as read from the kit's GDS. XP9 of the latch has XP11 0.55 um to its left, while its replica XP20 follows a pass column, so the generator draws an unconnected GatPoly line at XP11's offset beside XP20 (`DUMMY_POLY` in its module), over XP20's diffusion height and one end cap beyond it, and the replica deck sees the same poly on both. Magic extracts the line as a floating net with about 0.1 fF to its neighbours. The cell is well above the 63.5 um² we aimed for. Its 26 NMOS devices alone need 26 gate columns in one row, which comes to at least 38 sites (69 um²) before any break between diffusion chains.
 
 A long gate is placed far enough from its contact columns that a supply diffusion grown out beside it keeps Gat.d (0.07 um) from the gate's end cap. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
 
@@ -66,16 +66,16 @@ CMPTABLE
 
 ### cusp_cgpff_1 on its extracted netlist
 
-The design runs of the clock-gated cell are made on the netlist that `signoff extract` writes (`build/extracted/cusp_cgpff_1.spice`), with its wiring parasitics. The figures below come from working-tree runs on the netlist extracted from the layout of 3e37a4d, which later commits left unchanged.
+The design runs of the clock-gated cell are made on the netlist that `signoff extract` writes (`build/extracted/cusp_cgpff_1.spice`), with its wiring parasitics. The figures below come from working-tree runs on the netlist extracted from the layout committed with this section, dummy poly line included.
 
 `python3 -m cusp.characterise.pulse build/extracted/cusp_cgpff_1.spice` runs the pulse bench, which measures the pulse at the transmission gate over a six-bit stream and the latch's own capture width from ideal pulses on a copy of the cell:
 
 | corner | CLK slew (ns) | pulse (ps) | capture width (ps) | margin (ps) | stream |
 |---|---:|---:|---:|---:|---|
-| tt | 0.0186 | 267.0 | 91.5 | 175.5 | 6 of 6 |
-| tt | 2.507 | 266.9 | 91.5 | 175.4 | 6 of 6 |
-| ss | 0.0186 | 435.8 | 152.4 | 283.4 | 3 of 6 |
-| ss | 2.507 | 441.7 | 152.4 | 289.3 | 6 of 6 |
+| tt | 0.0186 | 267.1 | 91.5 | 175.6 | 6 of 6 |
+| tt | 2.507 | 267.0 | 91.5 | 175.5 | 6 of 6 |
+| ss | 0.0186 | 435.9 | 152.4 | 283.5 | 3 of 6 |
+| ss | 2.507 | 441.8 | 152.4 | 289.4 | 6 of 6 |
 | ff | 0.0186 | 168.3 | 55.7 | 112.6 | 6 of 6 |
 | ff | 2.507 | 168.3 | 55.7 | 112.6 | 6 of 6 |
 
@@ -98,14 +98,14 @@ In the window case, D equals Q at the clock edge and then changes 20, 60, 120 or
 |---|---|---|---|---|---|
 | tt | 0 | captured, 444 ps | captured, 464 ps | captured, 530 ps | held |
 | tt | 1 | captured, 518 ps | captured, 572 ps | held | held |
-| ss | 0 | captured, 719 ps | captured, 731 ps | captured, 773 ps | captured, 1453 ps |
-| ss | 1 | captured, 824 ps | captured, 864 ps | captured, 1011 ps | held |
+| ss | 0 | captured, 719 ps | captured, 731 ps | captured, 773 ps | captured, 1456 ps |
+| ss | 1 | captured, 824 ps | captured, 864 ps | captured, 1012 ps | held |
 | ff | 0 | captured, 295 ps | captured, 323 ps | held | held |
 | ff | 1 | captured, 347 ps | held | held | held |
 
 The times are CLK to Q. The hold searched from the state D equal to Q lies past each captured case (253 ps at ss for D rising at 0.0186 ns, 158 ps at tt), and the hold in the Liberty is the greater one from the other state.
 
-`python3 -m cusp.characterise.sample build/extracted/cusp_cgpff_1.spice` runs one mismatch sample at tt from the kit's `mos_tt_mismatch` section in one ngspice session. The session runs the paper's 28-cycle stream at 500 MHz through kit buffers at a 20 ps step, then one pulse at 5 ps, then loads a copy of the cell whose p and pb are ports and tries three ideal pulses (the measured width and 0.7 and 0.5 of it) at 5 ps. Both circuits put the cell first, so its devices draw the same mismatch, and the session prints the delvto of one device from both to show it. For seed 1 the stream captured 28 of 28, the pulse was 262.7 ps and all three probes captured. The session took 9.4 CPU-s beside other runs, against the 11.6 CPU-s estimated in the design review of the CUSP plan (R21). cusp_tgpff_1 and cusp_rppff_1 took 6.6 and 5.4 CPU-s in the same way.
+`python3 -m cusp.characterise.sample build/extracted/cusp_cgpff_1.spice` runs one mismatch sample at tt from the kit's `mos_tt_mismatch` section in one ngspice session. The session runs the paper's 28-cycle stream at 500 MHz through kit buffers at a 20 ps step, then one pulse at 5 ps, then loads a copy of the cell whose p and pb are ports and tries three ideal pulses (the measured width and 0.7 and 0.5 of it) at 5 ps. Both circuits put the cell first, so its devices draw the same mismatch, and the session prints the delvto of one device from both to show it. For seed 1 the stream captured 28 of 28, the pulse was 256.8 ps and all three probes captured. The session took 10.2 CPU-s beside other runs, against the 11.6 CPU-s estimated in the design review of the CUSP plan (R21). cusp_tgpff_1 and cusp_rppff_1 took 6.6 and 5.4 CPU-s in the same way.
 
 `make block` places and routes a small pipeline of our flip-flops and the kit's through OpenROAD-flow-scripts, with a reference copy on the kit's flip-flop alone (`block/README.md`). signoff's `routed` check judges its DRC and LVS.
 
