@@ -48,7 +48,7 @@ Note that the criteria are not monotonic everywhere. Where D ramps slowly it sit
 
 A trial normally ends 1 ns after the last of its CLK and D edges. Where Q must hold its value (the clock-gated cell's second starting state), Q is watched for 2.5 ns instead. At ss, D rising 250 ps after the clock edge of cusp_cgpff_1 fired a full pulse late and Q flipped 1.2 ns after D moved, which a 1 ns watch does not see. `test_hold_with_q_held_waits_for_a_late_capture` holds this to an ideal cell that captures 1.2 ns late.
 
-`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In the clean-clone CI run at 459db38 all 128 entries of the two drawn cells passed. The searches now take most of the `lib` stage, which took 2,132 CPU-s for the two drawn cells at three corners in that run, and `make judge` took 213 CPU-s, against 806 CPU-s before the fine step and the hold bound. The plan gives 2,000 CPU-s to all three central cells (design review of the CUSP plan, R14), so that line of the budget no longer holds once cusp_cgpff_1 is characterised with its two starting states.
+`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In the clean-clone CI run at f605be0 all 256 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in that run, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage is 2.8 times over that line of the budget.
 
 No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
 
@@ -56,13 +56,25 @@ Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q
 
 ### The kit's flip-flop
 
-`make lib` also extracts the kit's sg13g2_dfrbp_1 and runs it through the same characteriser at tt, so our cells are compared with it like for like. Its figures go to `build/char/sg13g2_dfrbp_1/tt.json` and never into our Liberty, which the Makefile writes from our cells' files, listed by name. The characteriser maps a netlist's ports by name. An input other than CLK and D must be tied to VDD or VSS on the command line (`--tie sg13g2_dfrbp_1:RESET_B=VDD`), and an output other than Q is left open, as Q_N is here. A port counts as an output when it is a transistor's drain or source. The extracted kit cell has the ports Q Q_N CLK D RESET_B VDD VSS. Its run is a stage of its own (`lib-kit` in `build/ci_times.txt`) and took KITCPU2 CPU-s in RUNREF2.
+`make lib` also extracts the kit's sg13g2_dfrbp_1 and runs it through the same characteriser at tt, so our cells are compared with it like for like. Its figures go to `build/char/sg13g2_dfrbp_1/tt.json` and never into our Liberty, which the Makefile writes from our cells' files, listed by name. The characteriser maps a netlist's ports by name. An input other than CLK and D must be tied to VDD or VSS on the command line (`--tie sg13g2_dfrbp_1:RESET_B=VDD`), and an output other than Q is left open, as Q_N is here. A port counts as an output when it is a transistor's drain or source. The extracted kit cell has the ports Q Q_N CLK D RESET_B VDD VSS. Its run is a stage of its own (`lib-kit` in `build/ci_times.txt`) and took 370 CPU-s in the clean-clone CI run at f605be0.
 
 `python3 -m cusp.characterise.compare cusp_tgpff_1 cusp_rppff_1 cusp_cgpff_1 --kit sg13g2_dfrbp_1` prints the whole table below from those files, and `make lib` writes it to `build/char/compare.md`, so it can be pasted in again after the characteriser changes. Delays and slews are read at a CLK slew of 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both D and CLK. The clock energy is the supply energy of a rising CLK edge with D and Q at 0, and the leakage is the average over the eight CLK, D and Q states. Our cells' areas come from their LEF, the kit cell's from the kit's Liberty. The last column is read from the kit's Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the same points, with RESET_B high for the clock energy and leakage, and was not made by our characteriser. The two sg13g2_dfrbp_1 columns differ by up to 71 ps in setup and hold and 28 ps in CLK to Q, and we have not worked out how much of that comes from the kit's own criteria and how much from its netlist.
 
-The figures come from `build/char/compare.md` of RUNREF2. The clock energy of cusp_cgpff_1 is that of an edge on which D equals Q, so its pulse is gated off.
+The figures come from `build/char/compare.md` of the clean-clone CI run at f605be0. The clock energy of cusp_cgpff_1 is that of an edge on which D equals Q, so its pulse is gated off.
 
-CMPTABLE
+| figure | unit | cusp_tgpff_1 | cusp_rppff_1 | cusp_cgpff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbp_1, read from the kit's Liberty |
+|---|---|---:|---:|---:|---:|---:|
+| area | µm² | 48.99 | 50.80 | 94.35 | 52.62 | 52.62 |
+| CLK to Q, Q rising | ps | 319.6 | 361.5 | 479.3 | 258.8 | 286.6 |
+| CLK to Q, Q falling | ps | 291.9 | 361.2 | 502.2 | 247.8 | 261.6 |
+| Q rise slew | ps | 107.1 | 139.5 | 132.1 | 103.6 | 103.3 |
+| Q fall slew | ps | 110.4 | 133.9 | 161.3 | 79.1 | 79.0 |
+| setup, D rising | ps | -135.1 | -164.9 | -52.3 | 187.3 | 112.5 |
+| setup, D falling | ps | -85.6 | -123.2 | 21.4 | 160.6 | 114.9 |
+| hold, D rising | ps | 218.7 | 317.6 | 440.0 | 18.3 | -56.2 |
+| hold, D falling | ps | 216.4 | 258.7 | 380.0 | -13.3 | -31.8 |
+| clock energy per rising edge, D and Q at 0 | fJ | 26.84 | 34.14 | 15.40 | 8.14 | 10.45 |
+| leakage, average of the CLK, D, Q states | pW | 359.1 | 334.3 | 604.5 | 531.9 | 606.3 |
 
 ### cusp_cgpff_1 on its extracted netlist
 

@@ -6,10 +6,10 @@
 
 | design | hold buffers | setup WS (ns) | hold WS (ns) | core area (um²) | utilisation |
 |---|---|---|---|---|---|
-| cusp_block | 3 | 0.226 | 0.046 | 7264.9 | 35.8% |
+| cusp_block | 6 | 0.224 | 0.036 | 7887.2 | 36.0% |
 | cusp_block_ref | 0 | 0.227 | 0.191 | 7678.5 | 34.7% |
 
-These figures come from the `make block` stage of the clean-clone CI run at 459db38, which took 230 CPU-s for `cusp_block` and 281 CPU-s for the reference. With the hold bound and the fine step in that run's Liberty, the hold slack went from 0.049 ns in the CI run at 4e9ebb3 to 0.046 ns, and nothing else in the flow had changed. The three hold buffers sit on input-port paths (`serial_in`, `rst_n` and the first bit of the chain). Register to register, the pulsed flip-flops meet hold without buffers. In both designs, setup is limited by the output latches to `mix`.
+These figures come from the `make block` stage of the clean-clone CI run at f605be0, which took 281 CPU-s for `cusp_block` and 282 CPU-s for the reference. The block now holds four cusp_cgpff_1 in place of four cusp_tgpff_1, and its core grew from 7264.9 um² (clean-clone CI run at 459db38) to 7887.2 um². Two of the six hold buffers sit on input-port paths (`serial_in` and `rst_n`). The other four sit on the paths from the counter into the D inputs of the four cusp_cgpff_1, whose hold at tt is 0.44 ns at the sharpest slews. In both designs, setup is limited by the output latches to `mix`.
 
 ## Routing trial
 
