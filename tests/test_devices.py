@@ -136,7 +136,7 @@ def test_schematic_without_the_cell_does_not_compare(drawn):
 
 # Poly neighbourhood
 
-# Measured by hand on cusp_rppff_1 as its generator draws it at c331ed2, from a klayout.db listing of the
+# Read off cusp_rppff_1 as its generator draws it at c331ed2, from a klayout.db listing of the
 # GatPoly and Activ boxes around the tg_p markers (REPLICA:tg_p:ref at 10800,2380 and
 # REPLICA:tg_p:copy at 1960,2380). Gates are poly over the PMOS Activ, y 2140 to 2620.
 #   XP9:  poly 10735..10865, poly on its left 10055..10185 (up to y 2470),

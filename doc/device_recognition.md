@@ -41,7 +41,7 @@ Missing or unreadable input raises `DeckError` with the file and the reason, for
 
 `neighbourhood()` gives the distance from a device's gate to the nearest other GatPoly on each side, across the gate: left and right of a vertical gate, below and above a turned one. Only poly level with the gate's own width counts, so a gate contact pad above the Activ is not a neighbour. The fingers of the device itself are not neighbours either. A side with no poly within 5 um gives None.
 
-As an example, the tg_p pair of cusp_rppff_1 was measured by hand from the layout's boxes. XP9 has its gate at x 10735 to 10865 over Activ at y 2140 to 2620, with poly ending at x 10185 on its left and starting at x 12095 on its right, which gives 550 nm and 1230 nm. Its replica XP20 gives the same two figures, and `test_neighbourhood_of_a_replica_pair_agrees_with_the_hand_figures` holds the function to them.
+As an example, the distances of the tg_p pair of cusp_rppff_1 were read off a listing of the layout's GatPoly and Activ boxes and worked out from their coordinates. XP9 has its gate at x 10735 to 10865 over Activ at y 2140 to 2620, with poly ending at x 10185 on its left and starting at x 12095 on its right, which gives 550 nm and 1230 nm. Its replica XP20 gives the same two figures, and `test_neighbourhood_of_a_replica_pair_agrees_with_the_hand_figures` holds the function to them.
 
 The other pairs of cusp_rppff_1 as drawn at c331ed2, from `neighbourhood()`:
 
