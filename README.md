@@ -42,13 +42,13 @@ The push-out bound on hold matters where D ramps slowly. A 2.507 ns D ramp whose
 
 Each constraint table is searched in one ngspice session, first at a 10 ps time step and then at 2 ps. The coarse search closes a bracket of a failing and a passing D edge at most 3 ps apart. The first point starts with D at the clock edge, and every later one starts from a prediction from the coarse answers already found: inside the grid the plane through three found neighbours, along an edge the line through the two points before. From there the search steps outwards until it has one edge of each kind, and then narrows the bracket. Besides pass or fail, each trial gives a margin, the least over its criteria of the logarithm of the limit over the CLK to Q push-out or over the distance from the rail. The next trial goes where that margin, drawn as a line between the two ends, crosses zero, and to the middle where this has not halved the bracket over two trials. The margin only places trials, so a point is still decided by the criteria above. Each run moves the clock and data edges with `alter`, which needs no `reset` of the circuit.
 
-The passing end of the coarse bracket is then judged again at a 2 ps step, with CLK to Q references of its own taken at 2 ps. The first fine trial goes above the coarse answer by the largest correction seen so far in the table, at most 4 ps, so most points need only this one trial. Where it fails, the trial steps up by 2, 4, 8 ps and so on until one passes, and the last failure and that pass are closed to 1 ps at 2 ps. Every entry therefore passes its own criteria in a run at a 2 ps step at the entry itself, and lies above every failure found. An entry can sit up to 7 ps later than the edge itself (the 3 ps bracket and the 4 ps guard), which errs on the safe side. In that run the fine step moved entries up by at most 7 ps at tt, 4 ps at ss and 16 ps at ff. In working-tree runs at a 15 ps coarse step the corrections at ff reached 56 ps, and at 5 ps a table of cusp_tgpff_1 took more CPU time than at 10 ps.
+The passing end of the coarse bracket is then judged again at a 2 ps step, with CLK to Q references of its own taken at 2 ps. The first fine trial goes above the coarse answer by the largest correction seen so far in the table, at most 4 ps, so most points need only this one trial. Where it fails, the trial steps up by 2, 4, 8 ps and so on until one passes, and the last failure and that pass are closed to 1 ps at 2 ps. Every entry therefore passes its own criteria in a run at a 2 ps step at the entry itself, and lies above every failure found. An entry can sit up to 7 ps later than the edge itself (the 3 ps bracket and the 4 ps guard), which errs on the safe side. In the clean-clone CI run at 459db38 the fine step moved the entries of cusp_tgpff_1 and cusp_rppff_1 up by at most 7 ps at tt, 4 ps at ss and 16 ps at ff. In working-tree runs at a 15 ps coarse step the corrections at ff reached 56 ps, and at 5 ps a table of cusp_tgpff_1 took more CPU time than at 10 ps.
 
 Note that the criteria are not monotonic everywhere. Where D ramps slowly it sits between the rails while the latch is open, and a hold can pass, fail and pass again within tens of ps. So at D slews of 0.5 ns and more, two coarse trials 15 and 40 ps above each coarse answer look for a failure there, and the first one found becomes the failing end of a new search upwards. A failure island that lies between or beyond these probes is not found, and such a point can still move by tens of ps when the trials change. At ff, setups at the slowest D slew moved by up to 80 ps against the tables before this search, to an edge that the fine step passes.
 
 A trial normally ends 1 ns after the last of its CLK and D edges. Where Q must hold its value (the clock-gated cell's second starting state), Q is watched for 2.5 ns instead. At ss, D rising 250 ps after the clock edge of cusp_cgpff_1 fired a full pulse late and Q flipped 1.2 ns after D moved, which a 1 ns watch does not see. `test_hold_with_q_held_waits_for_a_late_capture` holds this to an ideal cell that captures 1.2 ns late.
 
-`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In the clean-clone CI run at f605be0 all 256 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in that run, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage is 2.8 times over that line of the budget.
+`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In the clean-clone CI run at f605be0 all 256 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in the clean-clone CI run at 459db38, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage is 2.8 times over that line of the budget.
 
 No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
 
