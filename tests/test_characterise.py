@@ -349,13 +349,18 @@ def _saff_hold(push_out):
     return SA_WINDOW * (1 + math.exp(-push_out * _saff_delay() / SA_REGEN)) / 2
 
 
+def _one_point(monkeypatch, tmp_path, name, netlist, step):
+    """An ideal cell searched at the sharpest slews alone, at one step for coarse and fine."""
+    monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186,))
+    monkeypatch.setattr(flop, "SEARCH_STEP", step)
+    monkeypatch.setattr(flop, "FINE_STEP", step)
+    monkeypatch.setattr(flop, "ROOT", tmp_path)
+    return flop.Flop(name, netlist)
+
+
 @pytest.fixture
 def saff(monkeypatch, tmp_path):
-    monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186,))
-    monkeypatch.setattr(flop, "SEARCH_STEP", 1e-12)
-    monkeypatch.setattr(flop, "FINE_STEP", 1e-12)
-    monkeypatch.setattr(flop, "ROOT", tmp_path)
-    return flop.Flop("ideal_saff", SAFF)
+    return _one_point(monkeypatch, tmp_path, "ideal_saff", SAFF, 1e-12)
 
 
 @needs_ngspice
@@ -521,11 +526,7 @@ LATE_HOLD = 0.3e-9 - 0.02 * 1.2e-9
 
 @pytest.fixture
 def late(monkeypatch, tmp_path):
-    monkeypatch.setattr(flop, "CONSTRAINT_SLEWS", (0.0186,))
-    monkeypatch.setattr(flop, "SEARCH_STEP", 2e-12)
-    monkeypatch.setattr(flop, "FINE_STEP", 2e-12)
-    monkeypatch.setattr(flop, "ROOT", tmp_path)
-    return flop.Flop("ideal_late", LATE)
+    return _one_point(monkeypatch, tmp_path, "ideal_late", LATE, 2e-12)
 
 
 @needs_ngspice

@@ -7,11 +7,11 @@ from pathlib import Path
 import klayout.db as db
 
 from cusp.decks.devices import DeckError
+from cusp.layout.replica import PairListError, parse, pairs_path
 
 TEXT_LAYER = "TEXT.drawing"
 MARK = re.compile(r"^REPLICA:(.*)$")
 ROLES = ("ref", "copy")
-WORD = re.compile(r"^[A-Za-z0-9_]+$")
 
 
 @dataclass
@@ -19,10 +19,6 @@ class Violation:
     rule: str
     message: str
     boxes: list = field(default_factory=list)
-
-
-def pairs_path(schematic_path):
-    return Path(schematic_path).with_suffix(".replica")
 
 
 def read_pairs(path):
@@ -37,26 +33,10 @@ def read_pairs(path):
     except UnicodeDecodeError:
         raise DeckError(f"{path}: the pair list is not UTF-8 text") from None
 
-    pairs, names, used = [], set(), set()
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#")[0].strip()
-        if not line:
-            continue
-        where = f"{path}:{number}"
-        words = line.split()
-        if len(words) != 3 or not all(WORD.match(word) for word in words):
-            raise DeckError(f"{where}: expected 'pair reference copy', found {line!r}")
-        name, reference, copy = words
-        if name in names:
-            raise DeckError(f"{where}: pair {name} is listed twice")
-        if reference == copy:
-            raise DeckError(f"{where}: {reference} cannot copy itself")
-        for device in (reference, copy):
-            if device in used:
-                raise DeckError(f"{where}: {device} is in two pairs")
-        names.add(name)
-        used.update((reference, copy))
-        pairs.append((name, reference, copy))
+    try:
+        pairs = parse(text, path)
+    except PairListError as error:
+        raise DeckError(str(error)) from None
     if not pairs:
         raise DeckError(f"{path}: the pair list names no pairs")
     return pairs
