@@ -15,7 +15,7 @@ from cusp.layout.stack import Stack
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATORS = {"cusp_tgpff_1": "cusp.cells.tgpff", "cusp_rppff_1": "cusp.cells.rppff",
-              "cusp_cgpff_1": "cusp.cells.cgpff"}
+              "cusp_cgpff_1": "cusp.cells.cgpff", "cusp_isotap_1": "cusp.cells.isotap"}
 
 
 def _gate_column(stack, name):
@@ -50,6 +50,8 @@ def dummy_poly(stack, copy, ref):
 
 def draw(name, schematic_dir=ROOT / "cells", rules=None):
     spec = importlib.import_module(GENERATORS[name])
+    if hasattr(spec, "draw"):
+        return spec.draw(name, rules or rule_table.load())
     schematic_path = Path(schematic_dir) / f"{name}.spice"
     schematic = netlist.read(schematic_path, name)
     pairs = replica.read(replica.pairs_path(schematic_path), schematic)

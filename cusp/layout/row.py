@@ -13,12 +13,13 @@ class LayoutError(Exception):
 
 
 class RowCell:
-    def __init__(self, name, sites, rules=None):
+    def __init__(self, name, sites, rules=None, rows=1):
         if sites < 1:
             raise LayoutError(f"{name}: a cell needs at least one site")
         self.rules = rules or rule_table.load()
         self.site = self.rules.nm("site_width")
-        self.height = self.rules.nm("site_height")
+        self.site_height = self.rules.nm("site_height")
+        self.height = rows * self.site_height
         self.rail = self.rules.nm("rail_width")
         self.name = name
         self.width = sites * self.site

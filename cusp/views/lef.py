@@ -304,12 +304,13 @@ def cell_lef(gds_path, verilog_path, cell_name=None):
     nets = {}
     for name, placed in sorted(pins.items()):
         roots = {geometry.find(item) for _, item in placed}
-        if len(roots) > 1:
+        # the rails of a double-height cell are joined by the block's power grid
+        if len(roots) > 1 and name not in SUPPLIES:
             raise LefError(f"labels {name} sit on metal that is not connected")
-        root = roots.pop()
-        if root in nets:
-            raise LefError(f"pins {nets[root]} and {name} are shorted")
-        nets[root] = name
+        for root in roots:
+            if root in nets:
+                raise LefError(f"pins {nets[root]} and {name} are shorted")
+            nets[root] = name
 
     for name in SUPPLIES:
         if name not in pins:
@@ -335,19 +336,24 @@ def cell_lef(gds_path, verilog_path, cell_name=None):
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
-        lines.append("    PORT")
-        root = geometry.find(placed[0][1])
-        for metal in METALS:
-            if metal not in {layer for layer, _ in placed}:
-                continue
-            items = [
-                item for item in range(len(geometry.polygons))
-                if geometry.layer_of[item] == metal and geometry.find(item) == root
-            ]
-            used.update(items)
-            lines.append(f"      LAYER {metal} ;")
-            lines += [f"        {statement}" for statement in geometry.statements(items)]
-        lines += ["    END", f"  END {name}"]
+        roots = sorted({geometry.find(item) for _, item in placed},
+                       key=lambda root: geometry.polygons[root].bbox().bottom)
+        for root in roots:
+            lines.append("    PORT")
+            for metal in METALS:
+                if metal not in {layer for layer, _ in placed}:
+                    continue
+                items = [
+                    item for item in range(len(geometry.polygons))
+                    if geometry.layer_of[item] == metal and geometry.find(item) == root
+                ]
+                if not items:
+                    continue
+                used.update(items)
+                lines.append(f"      LAYER {metal} ;")
+                lines += [f"        {statement}" for statement in geometry.statements(items)]
+            lines.append("    END")
+        lines.append(f"  END {name}")
 
     obstructions = [item for item in range(len(geometry.polygons)) if item not in used]
     if obstructions:
