@@ -398,6 +398,23 @@ def extract(gds, cell=None, pdk_root=None):
     return Extraction(Path(gds), layout, top, l2n, netlist, devices, regions)
 
 
+def connectivity(extraction, pdk_root=None):
+    """LayoutToNetlist of the cell's conductors alone, with no devices and nothing purged.
+
+    The extraction's own netlist drops nets that reach no device (a tap's net in a cell
+    without transistors, or the rails), so the decks that follow labels and wells probe
+    this one instead. Returns the LayoutToNetlist, its derived regions and its text layers.
+    """
+    layers = kit_layers(pdk_root)
+    layout, top = extraction.layout, extraction.top
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.name = top.name
+    regions, labels = _derive(l2n, layout, top, layers)
+    _connect(l2n, regions, labels)
+    l2n.extract_netlist()
+    return l2n, regions, labels
+
+
 # Schematic
 
 class MosReader(db.NetlistSpiceReaderDelegate):
@@ -506,12 +523,37 @@ def device_multiset(extraction):
 
 # Comparison
 
-def match(extraction, schematic, cell):
+def match(extraction, schematic, cell, bulk=True):
+    """Schematic device name to Mos, from a comparison of the two netlists.
+
+    With bulk=False the B terminals are left out of the comparison, and put back afterwards,
+    so a bulk on the wrong net still pairs its device.
+    """
     if schematic.circuit_by_name(cell) is None:
         raise DeckError(f"schematic has no subcircuit {cell}")
     if extraction.circuit is None:
         raise DeckError(f"{extraction.path}: no extracted circuit {extraction.top.name}")
 
+    bulks = [] if bulk else _lift_bulks(extraction.netlist) + _lift_bulks(schematic)
+    try:
+        return _compare(extraction, schematic, cell)
+    finally:
+        for device, net in bulks:
+            device.connect_terminal("B", net)
+
+
+def _lift_bulks(netlist):
+    lifted = []
+    for circuit in netlist.each_circuit():
+        for device in circuit.each_device():
+            net = device.net_for_terminal("B")
+            if device.device_class().name.lower() in MOS_KINDS and net is not None:
+                lifted.append((device, net))
+                device.disconnect_terminal("B")
+    return lifted
+
+
+def _compare(extraction, schematic, cell):
     comparer = db.NetlistComparer()
     cross = db.NetlistCrossReference()
     comparer.compare(extraction.netlist, schematic, cross)
