@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from cusp import rules as rule_table
-from cusp.decks import devices, replica
+from cusp.decks import bias, devices, isolation, replica, wells
 from cusp.decks.devices import DeckError
 from cusp.files import write_atomic
 
@@ -38,24 +38,66 @@ def top_cell(gds, cell):
     return tops[0]
 
 
-def run_replica(gds, schematic_path, pairs_path, cell, rules, result):
+def _count(number, word):
+    return f"{number} {word}{'' if number == 1 else 's'}"
+
+
+def pair_devices(extraction, schematic, cell):
+    """Schematic device names to Mos, paired on source, gate and drain nets alone.
+
+    Sizes are left to LVS, and bulks to the bias deck, so a replica drawn one step wider
+    or a bulk on the wrong net still pairs its device. A cell without devices on either
+    side pairs nothing.
+    """
+    drawn = extraction.circuit is not None
+    meant = any(True for _ in schematic.circuit_by_name(cell).each_device())
+    if not drawn and not meant:
+        return {}
+    replica.pair_by_nets(extraction.netlist, schematic)
+    return devices.match(extraction, schematic, cell, bulk=False)
+
+
+def run_decks(gds, schematic_path, pairs_path, cell, rules, result):
+    pairs = None
     if pairs_path is None:
         found = replica.pairs_path(schematic_path)
-        if not found.exists():
+        if found.exists():
+            pairs_path = found
+        else:
             result.notes.append(f"replica: no pair list beside the schematic ({found.name}), "
                                 "nothing to check")
-            return None
-        pairs_path = found
-    pairs = replica.read_pairs(pairs_path)
+    if pairs_path is not None:
+        pairs = replica.read_pairs(pairs_path)
 
     extraction = devices.extract(gds, cell)
     schematic = devices.read_schematic(schematic_path, cell)
-    replica.pair_by_nets(extraction.netlist, schematic)
-    matched = devices.match(extraction, schematic, cell)
-    found = replica.check(extraction, matched, pairs, rules, devices.neighbourhood)
+    matched = pair_devices(extraction, schematic, cell)
+
+    if pairs is not None:
+        found = replica.check(extraction, matched, pairs, rules, devices.neighbourhood)
+        result.violations += found
+        result.notes.append(f"replica: {len(pairs)} pairs from {Path(pairs_path).name}, "
+                            f"{_count(len(found), 'violation')}")
+
+    survey = wells.survey(extraction, schematic, cell, matched)
+    found = isolation.check(survey, rules)
     result.violations += found
-    result.notes.append(f"replica: {len(pairs)} pairs from {Path(pairs_path).name}, "
-                        f"{len(found)} violation{'' if len(found) == 1 else 's'}")
+    if survey.wells or survey.isolated:
+        result.notes.append(f"isolation: {_count(len(survey.wells), 'isolated p-well')}, "
+                            f"{_count(len(survey.isolated), 'isolated device')}, "
+                            f"{_count(len(found), 'violation')}")
+    else:
+        result.notes.append("isolation: no isolated p-well or isolated device, nothing to check")
+
+    found = bias.check(survey, rules)
+    result.violations += found
+    if survey.ports:
+        result.notes.append(f"bias: {_count(len(survey.ports), 'bias port')} "
+                            f"({', '.join(survey.ports)}), {_count(len(found), 'violation')}")
+    elif survey.wells:
+        result.notes.append(f"bias: no bias port, {_count(len(found), 'violation')}")
+    else:
+        result.notes.append("bias: no bias port, nothing to check")
     return extraction
 
 
@@ -121,8 +163,8 @@ def main(argv=None):
         name = top_cell(arguments.gds, arguments.cell)
         devices.read_schematic(arguments.schematic, name)
         result = Result(name)
-        extraction = run_replica(arguments.gds, arguments.schematic, arguments.pairs,
-                                 name, rules, result)
+        extraction = run_decks(arguments.gds, arguments.schematic, arguments.pairs,
+                               name, rules, result)
     except (DeckError, rule_table.RuleError) as error:
         print(f"check: error: {error}", file=sys.stderr)
         return 2
