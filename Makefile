@@ -31,8 +31,9 @@ decks: cells
 	    $(PYTHON) -m cusp.check build/gds/$$cell.gds --schematic cells/$$cell.spice \
 	      --out build/decks || status=$$(( status > $$? ? status : $$? )); done; exit $$status'
 
-# device recognition over every cell of the kit's sg13g2_stdcell, held to the kit's CDL;
-# the antenna cell's two diodes are not MOS devices, so it is the one expected mismatch
+# device recognition over every cell of the kit's sg13g2_stdcell, held to the kit's CDL, and the
+# isolation and bias decks on each; the antenna cell's two diodes are not MOS devices, so it is
+# the one expected mismatch
 KIT_UNMATCHED := sg13g2_antennanp
 
 kitcells:
