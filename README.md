@@ -125,7 +125,7 @@ The routing trial in `block/` checks that a block router really reaches the pins
 
 ## QA decks
 
-The decks read a drawn cell's GDS beside its hand-written schematic. Devices are recognised on the kit's own LVS layer derivations and paired with their schematic devices (see Device recognition), so a rule can name a device as the schematic does. The replica deck is the first one.
+The decks read a drawn cell's GDS beside its hand-written schematic. Devices are recognised on the kit's own LVS layer derivations and paired with their schematic devices on their source, gate and drain nets (see Device recognition), so a rule can name a device as the schematic does. The replica deck compares each replica with the latch device it copies, and the isolation and bias decks check the isolated p-wells of the body-biased cells and their bias nets.
 
 ### Replica deck
 
@@ -142,6 +142,23 @@ The window is `replica_window` in the rule table, Cnt.f + Cnt.a + Cnt.f + Gat.b 
 
 The pairing ignores W and L, so a replica drawn wider than its schematic still reaches replica.size instead of stopping the match. Sizes against the schematic are left to LVS, whose 1% tolerance passes one grid step on any device of 0.5 um or more. The deck compares the two devices of a pair with each other and fails that step.
 
+### Isolation and bias decks
+
+An isolated p-well is a hole in NWell over nBuLay, and the decks take every schematic NMOS whose bulk is not VSS to belong in one. A bias port is a schematic pin other than VDD and VSS that is the bulk of such an NMOS, or whose layout net reaches an isolated p-well through a tap. The limits come from the rule table by name, and each message gives the least value measured (Isolation and bias decks).
+
+| rule | fails when |
+|---|---|
+| isolation.ring | an isolated NMOS is not in an isolated p-well, or the NWell and nBuLay ring around a well is open or narrower than nmosi.d (0.62 um) |
+| isolation.enclosure | nBuLay encloses isolated Activ by less than nmosi.b (1.24 um) |
+| isolation.space | NWell comes closer to isolated Activ than nmosi.c (0.39 um) |
+| isolation.tap | a well holds no P+ tap contacted to Metal1 |
+| isolation.pin | a bias pin is missing, or is on Metal1 that touches a rail or comes closer to one than M1.b (0.18 um) |
+| bias.port | a tapped well's net carries no bias port or more than one |
+| bias.devices | the devices on a bias net are not the ones whose schematic bulk is that port |
+| bias.short | a bias net also carries VDD, VSS or another bias port |
+
+The cases in `tests/cases/isolation/` put each limit at its value and one 5 nm step past it on either side, and add open rings, missing taps, misplaced pins and shorted bias nets. In the test run at e355901 all 33 gave their expected rules. In a run of the same cases through the kit's maximal DRC deck at that commit, the kit agreed on nmosi.b, nmosi.c and nmosi.d, but it passed a ring with a one-step gap in its NWell.
+
 ### Running it
 
 ```
@@ -156,19 +173,24 @@ runs every deck that applies to the cell and writes a KLayout marker database an
 | 1 | violations, each a marker with its box and message |
 | 2 | an input could not be read: a missing or garbled GDS, schematic or pair list, a pair list without pairs or with a device the schematic lacks, or a layout that does not compare with its schematic. Nothing is written, so earlier results stay as they were. |
 
-`make decks` runs the command on every drawn cell and prints each summary, and `make` and `make check` run it right after `cells`. On the cells of this branch it prints:
+`make decks` runs the command on every drawn cell and prints each summary, and `make` and `make check` run it right after `cells`. In a working-tree run at e355901 it printed:
 
 ```
-cusp_tgpff_1: clean (0.04 CPU-s)
+cusp_tgpff_1: clean (0.10 CPU-s)
   replica: no pair list beside the schematic (cusp_tgpff_1.replica), nothing to check
-cusp_rppff_1: clean (0.16 CPU-s)
+  isolation: no isolated p-well or isolated device, nothing to check
+  bias: no bias port, nothing to check
+cusp_rppff_1: clean (0.09 CPU-s)
   replica: 4 pairs from cusp_rppff_1.replica, 0 violations
-cusp_cgpff_1: 1 violation (0.21 CPU-s)
-  replica: 4 pairs from cusp_cgpff_1.replica, 1 violation
-  replica.neighbourhood: pair tg_p (XP9, XP20): nearest GatPoly within 560 nm is 550 nm left, none right against none left, none right
+  isolation: no isolated p-well or isolated device, nothing to check
+  bias: no bias port, nothing to check
+cusp_cgpff_1: clean (0.12 CPU-s)
+  replica: 4 pairs from cusp_cgpff_1.replica, 0 violations
+  isolation: no isolated p-well or isolated device, nothing to check
+  bias: no bias port, nothing to check
 ```
 
-In cusp_cgpff_1 the latch's XP9 has XP11 0.55 um to its left, while its replica XP20 follows a pass column and has no gate within the window. The cell must be placed again before the deck passes it.
+None of the three cells has an isolated p-well yet, so the isolation and bias decks have nothing to check on them.
 
 The macro `klayout/cusp_check.lym` runs the same command on the cell open in KLayout and loads the markers into the marker browser. It writes the layout as shown to a temporary GDS first, so unsaved edits are checked, and finds the checkout from `CUSP_ROOT` or from the folders above the open file. Start KLayout with `klayout -j klayout build/gds/cusp_rppff_1.gds` and pick the macro at the end of the Tools menu, or run it at start-up with `-r klayout/cusp_check.lym`. It was tried with `-z -r` and an offscreen display, where it loaded the markers into the view. The menu entry has not been tried in a desktop session.
 
@@ -197,6 +219,6 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 |---|---|
 | `make` | builds every cell and its LEF into `build/`, runs the QA decks on every drawn cell, holds the device recognition to the kit's standard cells, runs the routing trial, characterises the drawn flip-flops and the kit's sg13g2_dfrbp_1, judges every tt setup and hold entry again at 2 ps, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
 | `make check` | runs the tests, then everything `make` does; this is what `.ci/run` calls after installing pytest and the klayout module |
-| `make kitcells` | runs the device recognition of the QA decks over every cell of the kit's sg13g2_stdcell and writes `build/decks/kitcells.txt` (Device recognition, section The kit's own layouts) |
+| `make kitcells` | runs the device recognition and the isolation and bias decks over every cell of the kit's sg13g2_stdcell and writes `build/decks/kitcells.txt` (Device recognition, section The kit's own layouts) |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `cells/`. Each stage writes its wall time, its CPU seconds (user and system time of every process it ran), its exit status and `nproc` to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.

@@ -33,7 +33,9 @@ Parallel fingers are combined as the kit's LVS does (it simplifies both netlists
 | `nets` | S, G, D and B to net names of the extracted netlist |
 | `finger_gates` | the box of each finger |
 
-`read_schematic()` turns X and M lines of the four MOS models into MOS4 devices, with W as w times m and the finger count as ng times m, as the kit's LVS reader does. Parallel schematic devices are folded into the first of them, and `match()` gives every folded name the same layout device. `match()` fails when the netlists do not compare. W and L are compared exactly, so a schematic width one 5 nm step off fails in either direction.
+`read_schematic()` turns X and M lines of the four MOS models into MOS4 devices, with W as w times m and the finger count as ng times m, as the kit's LVS reader does. Parallel schematic devices are folded into the first of them, and `match()` gives every folded name the same layout device. `match()` fails when the netlists do not compare. W and L are compared exactly, so a schematic width one 5 nm step off fails in either direction. With `bulk=False` it leaves the B terminals out of the comparison and connects them again afterwards. cusp.check pairs devices in that way, with W and L left out as well (see Isolation and bias decks).
+
+`connectivity()` runs a second LayoutToNetlist over the conductors of an extracted cell, with no devices and nothing purged, for the decks that follow labels and wells.
 
 Missing or unreadable input raises `DeckError` with the file and the reason, for example `cusp_rppff_1.gds: layout is not readable GDS (Unexpected end-of-file ...)`.
 
@@ -66,4 +68,4 @@ In the working-tree run of `make kitcells` at 123e646, 83 of the 84 cells matche
 | sg13g2_fill_1, _2, _4, _8 | no devices in the layout or the CDL |
 | sg13g2_antennanp | mismatch: its CDL holds the antenna diodes dantenna and dpantenna, which the MOS recognition does not extract |
 
-sg13g2_antennanp is given to the Makefile as the known mismatch. The stage took 7.2 CPU-s (17 s wall time on a shared machine), so it runs in `make check`.
+sg13g2_antennanp is given to the Makefile as the known mismatch. The same run now puts every cell through the isolation and bias decks as well, and a cell they flag fails it (see Isolation and bias decks, section The kit's own layouts). The stage took 7.2 CPU-s (17 s wall time on a shared machine), so it runs in `make check`.
