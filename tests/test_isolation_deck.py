@@ -51,12 +51,11 @@ EXPECTED = {
     "bias_on_bias": (1, {"bias.port", "bias.short"}, "VBN is joined to VBP"),
 }
 
-RULES = ("isolation.", "bias.", "replica.")
+PREFIXES = ("  isolation.", "  bias.", "  replica.")
 
 
 def violations(text):
-    return [line.strip() for line in text.splitlines() if line.startswith(tuple(f"  {rule}"
-                                                                                 for rule in RULES))]
+    return [line.strip() for line in text.splitlines() if line.startswith(PREFIXES)]
 
 
 def run(tmp_path, name):

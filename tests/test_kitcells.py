@@ -21,7 +21,8 @@ def kit():
 
 def test_kit_cells_match_their_cdl(kit):
     results = kitcells.compare_cells(*kit, MATCHING)
-    assert [(name, why) for name, why, _, _ in results] == [(name, None) for name in sorted(MATCHING)]
+    assert [(name, why) for name, why, _, _ in results] == [(name, None)
+                                                             for name in sorted(MATCHING)]
     counts = {name: count for name, _, count, _ in results}
     assert counts["sg13g2_inv_1"] == 2
     assert all(decks == ([], 0, 0) for _, _, _, decks in results)

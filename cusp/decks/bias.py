@@ -1,4 +1,4 @@
-"""Bias deck: each isolated p-well is on exactly one bias port, which biases exactly the schematic's devices."""
+"""Bias deck: each isolated p-well is on one bias port, which biases the schematic's devices."""
 
 from cusp.decks.replica import Violation
 from cusp.decks.wells import SUPPLIES, marker

@@ -1,4 +1,4 @@
-"""Isolation deck: isolated NMOS sit in closed, tapped isolated p-wells, with their bias pins off the rails."""
+"""Isolation deck: isolated NMOS in closed, tapped isolated p-wells, bias pins off the rails."""
 
 import klayout.db as db
 

@@ -1,4 +1,4 @@
-"""Device recognition, and the isolation and bias decks, over every cell of the kit's sg13g2_stdcell layouts."""
+"""Device recognition and the isolation and bias decks over the kit's sg13g2_stdcell layouts."""
 
 import argparse
 import sys
@@ -62,7 +62,7 @@ def run_decks(extraction, schematic, name, matched, rules):
 
 
 def compare_cells(gds, cdl, cells=None, rules=None):
-    """(cell, cause or None, layout device count, deck result) for every cell of the layout and the CDL.
+    """(cell, cause or None, device count, deck result) for every cell of the layout and CDL.
 
     A cell matches when its devices agree in kind, W, L and fingers and, where it has any,
     its extracted netlist compares with the CDL's. The deck result is the isolation and

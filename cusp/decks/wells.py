@@ -1,4 +1,4 @@
-"""Isolated p-wells, bias ports and the nets that join them, as the isolation and bias decks see them."""
+"""Isolated p-wells, bias ports and the nets that join them, for the isolation and bias decks."""
 
 from dataclasses import dataclass, field
 

@@ -180,7 +180,8 @@ def _island(drawing, spec, left, nwell, nbulay):
     pin = db.Point(tap, middle)
     if spec.tap:
         drawing.box(ACTIV, activ_left, BAND_BOTTOM, activ_left + TAP, BAND_TOP)
-        drawing.box(PSD, activ_left - 100, BAND_BOTTOM - 100, activ_left + TAP + 100, BAND_TOP + 100)
+        drawing.box(PSD, activ_left - 100, BAND_BOTTOM - 100,
+                    activ_left + TAP + 100, BAND_TOP + 100)
         drawing.contact(tap, middle)
     if spec.pin == "metal2":
         if spec.tap:
