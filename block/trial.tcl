@@ -11,6 +11,7 @@ set block_dir [file dirname [file normalize [info script]]]
 set out [setting TRIAL_OUT build/trial]
 set lefs [setting TRIAL_LEFS ""]
 set cells [setting TRIAL_CELLS ""]
+set taps [setting TRIAL_TAPS ""]
 set stages [setting TRIAL_STAGES 14]
 set mixed [setting TRIAL_MIXED 0]
 set iterations [setting TRIAL_ITER 10]
@@ -39,8 +40,11 @@ array set result {
 }
 
 proc write_report {status} {
-  global result out cells stages access_points
+  global result out cells taps stages access_points
   set lines [list "cells: [expr {$cells eq "" ? "none" : $cells}] ($stages stages per chain)"]
+  if {$taps ne ""} {
+    lappend lines "double-height taps on net vbn: $taps (each phase, R0 and MX)"
+  }
   lappend lines "pin access ($access_points points per pin): $result(pin_access)"
   foreach line $result(access_errors) {
     lappend lines "  $line"
@@ -168,7 +172,10 @@ set site_height [expr {[$site getHeight] / 1000.0}]
 
 # netlist
 set command [list $python $block_dir/chain.py --out $out --stages $stages \
-  --site-width $site_width --lef $kit_lef]
+  --site-width $site_width --site-height $site_height --lef $kit_lef]
+foreach tap $taps {
+  lappend command --tap $tap
+}
 foreach lef $lefs {
   lappend command --lef $lef
 }
@@ -183,8 +190,8 @@ step "link" [list link_design trial]
 
 # floorplan
 set placements {}
-proc place_at {instance row site} {
-  lappend ::placements [list $instance $row $site]
+proc place_at {instance row site {orient ""}} {
+  lappend ::placements [list $instance $row $site $orient]
 }
 source $out/place.tcl
 
@@ -208,10 +215,13 @@ if {[llength $rows] != $trial_core_rows} {
 proc place_all {} {
   global placements rows site_width
   foreach placement $placements {
-    lassign $placement instance row_index site_index
+    lassign $placement instance row_index site_index orient
     set row [lindex $rows $row_index]
     lassign [$row getOrigin] x y
-    place_inst -name $instance -status PLACED -orientation [$row getOrient] \
+    if {$orient eq ""} {
+      set orient [$row getOrient]
+    }
+    place_inst -name $instance -status PLACED -orientation $orient \
       -location [list [expr {$x / 1000.0 + $site_index * $site_width}] [expr {$y / 1000.0}]]
   }
 }
@@ -238,6 +248,7 @@ for {set phase 0} {$phase < $track_pitch / $phase_step} {incr phase} {
   lappend every $phase
 }
 
+set cells [concat $cells $taps]
 foreach cell $cells {
   set reached($cell,R0) {}
   set reached($cell,MX) {}
@@ -251,11 +262,20 @@ foreach instance [$block getInsts] {
   set orient [string map {MY R0 R180 MX} [$instance getOrient]]
   lappend reached($cell,$orient) [expr {(($x - $track_origin) % $track_pitch) / $phase_step}]
 }
+# A double-height tap starts only on an MX row, where the placer turns it to
+# the row's orientation, so its phases are counted over both orientations.
 foreach cell $cells {
   set line [format %-18s $cell]
+  set groups [expr {$cell in $taps ? {{R0 MX}} : {R0 MX}}]
   foreach orient {R0 MX} {
     set phases [lsort -integer -unique $reached($cell,$orient)]
     append line [format "  %s: %-14s" $orient [expr {$phases eq "" ? "-" : $phases}]]
+  }
+  foreach group $groups {
+    set phases {}
+    foreach orient $group {
+      lappend phases {*}$reached($cell,$orient)
+    }
     set missing {}
     foreach phase $every {
       if {$phase ni $phases} {
@@ -263,7 +283,7 @@ foreach cell $cells {
       }
     }
     if {$missing ne ""} {
-      lappend result(errors) "$cell misses phase $missing in $orient rows"
+      lappend result(errors) "$cell misses phase $missing in [join $group " or "] rows"
     }
   }
   lappend result(phases) [string trimright $line]

@@ -22,6 +22,8 @@ from cusp.layout.island import Island, double_frame, draw_double_template, singl
 from cusp.layout.row import LayoutError, RowCell  # noqa: E402
 
 CELLS = {1: "cusp_island_single", 2: "cusp_island_double"}
+TAP = "cusp_isotap_1"
+FLOPS = ("cusp_tgpff_1", "cusp_rppff_1", "cusp_cgpff_1")
 KIT_GDS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
 MAGICRC = Path("ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
@@ -145,7 +147,7 @@ def _row(cell, width, y, flipped, offset, start, end):
     return placements
 
 
-def configurations(trial, widths, site, row=3780):
+def configurations(trial, widths, site, neighbours=NEIGHBOURS, row=3780):
     """Neighbourhoods of the trial cell. A flipped placement at y spans y - 3.78 um to y."""
     name, width, height = trial.name, trial.width, trial.height
     double = height == 2 * row
@@ -174,7 +176,7 @@ def configurations(trial, widths, site, row=3780):
     else:
         rows = (("above", 2 * row, True, "above, flipped"), ("below", 0, True, "below, flipped"))
         beside_rows = ((0, False),)
-    for kit in NEIGHBOURS:
+    for kit in neighbours:
         kit_width = widths[kit]
         start = -REACH // kit_width * kit_width - kit_width
         end = width + REACH
@@ -201,10 +203,13 @@ def _trans(placement, width, height):
     return db.Trans(db.Trans.R0, x, y)
 
 
-def build_layout(trial_gds, kit_gds):
+def build_layout(trial_gds, kit_gds, others=()):
     layout = db.Layout()
     layout.read(str(kit_gds))
-    layout.read(str(trial_gds))
+    for path in (trial_gds, *others):
+        if not Path(path).is_file():
+            raise TrialError(f"{path}: no such layout (make cells builds it)")
+        layout.read(str(path))
     boundary = layout.layer(189, 4)
     widths = {cell.name: cell.bbox_per_layer(boundary).width() for cell in layout.each_cell()
               if not cell.bbox_per_layer(boundary).empty()}
@@ -321,6 +326,24 @@ def isolated_bulk(netlist):
     return bulks, models
 
 
+def tap_apart(netlist, copies):
+    """Each copy's VBN is a node of its own, with a capacitance to the substrate or VSS."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    apart = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0].upper() == "C":
+            ends = fields[1:3]
+            for first, second in (ends, ends[::-1]):
+                prefix = first[:-len("VBN")]
+                if first.endswith("VBN") and second in ("sub", "0", prefix + "VSS", "VSS"):
+                    apart.append((prefix, "VBN"))
+    found = sorted(set(apart))
+    if len(found) != copies:
+        raise TrialError(f"{netlist}: {len(found)} VBN nodes apart from the substrate for {copies} copies")
+    return found, {}
+
+
 # Trial
 
 def located(box, origins, size):
@@ -331,14 +354,34 @@ def located(box, origins, size):
     return None
 
 
-def trial(rows, out, pdk_root, rules):
-    cell = draw_trial(rules, rows)
-    out.mkdir(parents=True, exist_ok=True)
-    trial_gds = out / f"{cell.name}.gds"
-    cell.write(trial_gds)
+@dataclass
+class Drawn:
+    name: str
+    width: int
+    height: int
+    site: int
 
-    layout, widths = build_layout(trial_gds, pdk_root / KIT_GDS)
-    configs = configurations(cell, widths, cell.site)
+
+def trial(rows, out, pdk_root, rules, gds=None):
+    """Kit DRC and Magic over every configuration of a trial cell (rows 1 or 2) or of a drawn cell."""
+    out.mkdir(parents=True, exist_ok=True)
+    if gds is None:
+        cell = draw_trial(rules, rows)
+        trial_gds = out / f"{cell.name}.gds"
+        cell.write(trial_gds)
+        others, neighbours = (), NEIGHBOURS
+    else:
+        trial_gds = Path(gds) / f"{TAP}.gds"
+        others = [Path(gds) / f"{flop}.gds" for flop in FLOPS]
+        neighbours = NEIGHBOURS + FLOPS
+
+    layout, widths = build_layout(trial_gds, pdk_root / KIT_GDS, others)
+    if gds is not None:
+        if not layout.has_cell(TAP):
+            raise TrialError(f"{trial_gds}: no cell {TAP}")
+        cell = Drawn(TAP, widths[TAP], layout.cell(TAP).bbox_per_layer(layout.layer(189, 4)).height(),
+                     rules.nm("site_width"))
+    configs = configurations(cell, widths, cell.site, neighbours)
 
     # every configuration in one DRC layout, apart by more than any rule reaches
     drc_top = layout.create_cell("trial")
@@ -379,11 +422,12 @@ def trial(rows, out, pdk_root, rules):
     for config in configs:
         folder = out / config.name
         folder.mkdir(exist_ok=True)
-        gds = folder / f"{config.name}.gds"
-        write_cells(layout, [tops[config.name]], gds)
-        netlist = run_magic(gds.resolve(), config.name, folder, pdk_root)
-        bulks, models = isolated_bulk(netlist)
+        placed = folder / f"{config.name}.gds"
+        write_cells(layout, [tops[config.name]], placed)
+        netlist = run_magic(placed.resolve(), config.name, folder, pdk_root)
         copies = sum(1 for placement in config.placements if placement.cell == cell.name)
+        bulks, models = (isolated_bulk(netlist) if cell.name in CELLS.values()
+                         else tap_apart(netlist, copies))
         if len(bulks) != copies:
             raise TrialError(f"{netlist}: {len(bulks)} trial NMOS devices for {copies} copies")
         results.append((config, errors[config.name], bulks, models))
@@ -392,7 +436,7 @@ def trial(rows, out, pdk_root, rules):
 
 def table(cell, results):
     lines = [f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um", "",
-             "| configuration | placed | kit DRC errors | NMOS bulk (Magic) |",
+             f"| configuration | placed | kit DRC errors | {'tap net' if cell.name == TAP else 'NMOS bulk'} (Magic) |",
              "|---|---|---|---|"]
     failed = 0
     for config, errors, bulks, models in results:
@@ -401,10 +445,12 @@ def table(cell, results):
         names = ", ".join(sorted({bulk for _, bulk in bulks}))
         lines.append(f"| {config.name} | {config.where} | "
                      f"{len(errors)}{' (' + shown + ')' if errors else ''} | "
-                     f"{names} ({len(bulks)} {'device' if len(bulks) == 1 else 'devices'}) |")
+                     f"{names} ({len(bulks)} {'copy' if len(bulks) == 1 else 'copies'}) |")
         failed += bool(errors) or not apart
+    what = ("every copy's VBN a node of its own beside the substrate" if cell.name == TAP
+            else "every isolated NMOS's bulk on its own tap's net VBN, apart from VSS")
     lines += ["", f"{len(results) - failed} of {len(results)} configurations have no kit DRC "
-              "error and every isolated NMOS's bulk on its own tap's net VBN, apart from VSS.", ""]
+              f"error and {what}.", ""]
     return "\n".join(lines), failed
 
 
@@ -412,6 +458,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="island_trial.py")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "island")
     parser.add_argument("-o", "--report", type=Path, help="result tables (default: OUT/report.md)")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds",
+                        help=f"folder with {TAP} and the flip-flops (default: build/gds)")
     arguments = parser.parse_args(argv)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     out = arguments.out.resolve()
@@ -419,12 +467,13 @@ def main(argv=None):
     text, status = [], 0
     try:
         rules = rule_table.load(pdk_root=pdk_root)
-        for rows, folder in ((1, "single"), (2, "double")):
-            cell, results = trial(rows, out / folder, pdk_root, rules)
+        for rows, folder, gds in ((1, "single", None), (2, "double", None),
+                                  (2, "isotap", arguments.gds)):
+            cell, results = trial(rows, out / folder, pdk_root, rules, gds)
             written, failed = table(cell, results)
             text.append(written)
             # the single-height island is the record of why the island is double height
-            if rows == 2 and failed:
+            if folder != "single" and failed:
                 status = 1
     except (TrialError, LayoutError, rule_table.RuleError) as error:
         print(f"island_trial: error: {error}", file=sys.stderr)

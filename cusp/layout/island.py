@@ -158,15 +158,18 @@ class Island:
         kept = contacts.not_interacting(tap) + contacts.interacting(tap).inside(inside)
         self._replace("Cont.drawing", kept)
 
-        # each piece of implant left at the cell's sides grows in y to keep pSD.k
+        # each piece of implant left at the cell's sides grows towards the island to keep pSD.k
         implant = cell.region("pSD.drawing")
         band = db.Region(db.Box(-r.nm("pSD_c1") - 1, y - half_tap - r.nm("pSD_c1"),
                                 cell.width + r.nm("pSD_c1") + 1, y + half_tap + r.nm("pSD_c1")))
         pieces = db.Region()
         for piece in left.sized(r.nm("pSD_c1")).each():
             box = piece.bbox()
-            half = max(box.height() // 2, -(-r.nm("pSD_k") // box.width()) // 2 + 5) // 5 * 5
-            pieces.insert(db.Box(box.left, y - half, box.right, y + half))
+            width = max(box.width(), -(-r.nm("pSD_k") // box.height() // 5) * 5)
+            if box.center().x < self.nbulay.center().x:
+                pieces.insert(db.Box(box.left, box.bottom, box.left + width, box.top))
+            else:
+                pieces.insert(db.Box(box.right - width, box.bottom, box.right, box.top))
         self._replace("pSD.drawing", (implant - band) + pieces)
 
     def draw_tap(self, x, metal2_bottom, metal2_top, label="VBN"):
