@@ -3,7 +3,10 @@ export PYTHONPATH := $(CURDIR)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-CELLS := cusp_tgpff_1 cusp_rppff_1 cusp_cgpff_1
+FLOPS := cusp_tgpff_1 cusp_rppff_1 cusp_cgpff_1
+# double-height cells: VDD, VSS, VDD from the bottom, the island around the middle VSS rail
+TAPS := cusp_isotap_1
+CELLS := $(FLOPS) $(TAPS)
 # the kit's flip-flop, characterised beside ours at tt for the README's comparison
 KIT_FLOP := sg13g2_dfrbp_1
 STAGE := scripts/stage
@@ -13,11 +16,11 @@ CORNERS := tt ss ff
 BOTH_STATES := cusp_cgpff_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test cells decks kitcells lef trial lib judge block views signoff pending clean
+.PHONY: all check test cells decks kitcells island lef trial lib judge block views signoff pending clean
 
-all: cells decks kitcells lef trial lib judge block signoff
+all: cells decks kitcells island lef trial lib judge block signoff
 
-check: test cells decks kitcells lef trial lib judge block signoff
+check: test cells decks kitcells island lef trial lib judge block signoff
 
 test:
 	$(STAGE) test $(PYTHON) -m pytest -q tests
@@ -39,6 +42,11 @@ KIT_UNMATCHED := sg13g2_antennanp
 kitcells:
 	$(STAGE) kitcells $(PYTHON) -m cusp.decks.kitcells --known $(KIT_UNMATCHED) -o build/decks/kitcells.txt
 
+# the isolated p-well in one row and in two, and cusp_isotap_1, with kit cells and our
+# flip-flops beside, above and below, through the kit's DRC and Magic (doc/island_trial.md)
+island: cells
+	$(STAGE) island $(PYTHON) scripts/island_trial.py --gds build/gds --out build/island
+
 lef: cells
 	mkdir -p build/lef
 	$(STAGE) lef sh -c '$(PYTHON) -m cusp.views.lef --site build/lef/site.lef && \
@@ -52,7 +60,8 @@ KIT_TRIAL := sg13g2_sdfbbp_1
 
 trial: lef
 	mkdir -p build/trial
-	$(STAGE) trial sh -c 'TRIAL_LEFS="$(CELLS:%=build/lef/%.lef)" TRIAL_CELLS="$(CELLS) $(KIT_TRIAL)" \
+	$(STAGE) trial sh -c 'TRIAL_LEFS="$(CELLS:%=build/lef/%.lef)" TRIAL_CELLS="$(FLOPS) $(KIT_TRIAL)" \
+	  TRIAL_TAPS="$(TAPS)" \
 	  TRIAL_MIXED=1 TRIAL_OUT=build/trial \
 	  openroad -exit -no_init block/trial.tcl > build/trial/openroad.log 2>&1; status=$$?; \
 	  cat build/trial/report.txt || tail -20 build/trial/openroad.log; exit $$status'
@@ -62,22 +71,22 @@ trial: lef
 lib: cells lef
 	mkdir -p build/lib build/verilog
 	$(STAGE) lib sh -c 'signoff extract signoff/cusp.toml $(CELLS) $(KIT_FLOP) > build/lib/extract.log && \
-	  $(PYTHON) -m cusp.characterise.flop $(CELLS) --corner $(CORNERS) --both-states $(BOTH_STATES) \
+	  $(PYTHON) -m cusp.characterise.flop $(FLOPS) --corner $(CORNERS) --both-states $(BOTH_STATES) \
 	    --jobs $(JOBS) --out build/char && \
 	  for corner in $(CORNERS); do \
-	    $(PYTHON) -m cusp.characterise.liberty $(CELLS:%=build/char/%/$$corner.json) --corner $$corner \
+	    $(PYTHON) -m cusp.characterise.liberty $(FLOPS:%=build/char/%/$$corner.json) --corner $$corner \
 	      --lef build/lef -o build/lib/cusp_$$corner.lib || exit 2; done && \
-	  for cell in $(CELLS); do \
+	  for cell in $(FLOPS); do \
 	    $(PYTHON) -m cusp.views.verilog build/lib/cusp_tt.lib $$cell \
 	      --describe "$$(sed -n "s|^// $$cell: ||p" cells/$$cell.v | head -1)" \
 	      -o build/verilog/$$cell.v || exit 2; done'
 	$(STAGE) lib-kit $(PYTHON) -m cusp.characterise.flop $(KIT_FLOP) --corner tt \
 	  --tie $(KIT_FLOP):RESET_B=VDD --jobs $(JOBS) --out build/char
-	$(PYTHON) -m cusp.characterise.compare $(CELLS) --kit $(KIT_FLOP) --lef build/lef -o build/char/compare.md
+	$(PYTHON) -m cusp.characterise.compare $(FLOPS) --kit $(KIT_FLOP) --lef build/lef -o build/char/compare.md
 
 # every setup and hold entry of the tt library, run once more at the fine step
 judge: lib
-	$(STAGE) judge $(PYTHON) -m cusp.characterise.judge build/lib/cusp_tt.lib $(CELLS) --corner tt \
+	$(STAGE) judge $(PYTHON) -m cusp.characterise.judge build/lib/cusp_tt.lib $(FLOPS) --corner tt \
 	  --both-states $(BOTH_STATES) --jobs $(JOBS) -o build/char/judge_tt.txt
 
 # routed block of the pulsed flip-flops, and the same RTL on kit flip-flops (block/config.mk, block/config_ref.mk)
