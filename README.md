@@ -12,7 +12,7 @@ The decks answer three questions the kit's checks do not ask. Does every isolate
 | cusp_rppff_1 | replica-path pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
 | cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
 | cusp_tgpff_bb_1, cusp_rppff_bb_1, cusp_cgpff_bb_1 | body-biased variants | + VBN | not drawn |
-| cusp_isotap_1 | isolated p-well tap | VBN VDD VSS | not drawn |
+| cusp_isotap_1 | isolated p-well tap | VBN VDD VSS | drawn, leakage bench |
 | cusp_tiehi_1, cusp_tielo_1 | tie cells | L_HI or L_LO, VDD VSS | not drawn |
 | cusp_fill_2 | two-site filler | VDD VSS | not drawn |
 
@@ -122,6 +122,41 @@ The times are CLK to Q. The hold searched from the state D equal to Q lies past 
 `make block` places and routes a small pipeline of our flip-flops and the kit's through OpenROAD-flow-scripts, with a reference copy on the kit's flip-flop alone (`block/README.md`). signoff's `routed` check judges its DRC and LVS.
 
 The routing trial in `block/` checks that a block router really reaches the pins. It places chains of each drawn flip-flop with kit buffers and inverters at all seven offsets of the cell against the Metal2 tracks, in both row orientations, and routes them with OpenROAD on the ihp-sg13g2 platform (`block/README.md`).
+
+## Benches
+
+The benches in `benches/` are run by `signoff` on the extracted netlists at tt (1.2 V, 25 C), ss (1.08 V, 125 C) and ff (1.32 V, -40 C), and each figure is judged against its row in `signoff/cusp.limits.toml`.
+
+### cusp_isotap_1 leakage
+
+Magic extracts no junction between the isolated p-well and its ring, so the extracted cusp_isotap_1 holds only wiring capacitance. The isotap bench (`benches/isotap.py`, a command bench) therefore measures the island on the GDS and adds one instance of the kit's `isolbox` diode model beside the cell, and prints the sizes it used. The nBuLay left open by the NWell hole is the isolated p-well, whose floor and edge give the junction to the deep n-well (aw, pw). The NWell ring lies over the edge of the nBuLay, so the nBuLay box gives the junction of the whole tub to the substrate (ab, pb). The rows' NWell bands outside the box are the well of any row cell and are left out.
+
+| size | from | value |
+|---|---|---:|
+| aw | p-well area | 3.78 um² |
+| pw | p-well perimeter | 9.16 um |
+| ab | nBuLay area | 15.568 um² |
+| pb | nBuLay perimeter | 16.76 um |
+
+All four sizes are given on the instance. With l and w alone the kit assumes a 1.05 um ring, and our island would be taken as a p-well of 2.38 um² and 8.36 um. The bench reads the sizes back from the flattened diodes and fails if they differ from the layout's. ngspice also puts gmin (1e-12 S) across every junction, which at tt reads as about 5 pA against the model's 36 aA, so the bench sets gmin to 1e-24 S.
+
+The bench holds VDD and VSS at the corner's supply and prints the current out of VBN at +0.3 V and -0.3 V (`vbn_leak_na`, judged against 1 nA by the row isotap_leak). It also prints the current from VDD to VSS through the tub (`ring_leak_na`), which no row judges:
+
+| corner | VBN +0.3 V (nA) | VBN -0.3 V (nA) | VDD to VSS (nA) |
+|---|---:|---:|---:|
+| tt | 3.5609e-08 | 6.6285e-08 | 1.1157e-06 |
+| ss | 2.2866e-04 | 2.4155e-04 | 7.0545e-02 |
+| ff | 2.1006e-10 | 3.9302e-10 | 3.2375e-10 |
+
+These figures come from `signoff run signoff/cusp.toml --only spec` in a working tree holding the bench committed with this section, after `python3 -m cusp.cells.build cusp_isotap_1`. The row passed at every corner, and the worst figure (ss, VBN -0.3 V) lies more than three decades inside the limit. Most of the VBN current is the kit's sidewall leakage term dinrevlside, which grows with pw (33.1 of the 35.6 aA at tt, VBN +0.3 V). `tests/test_isotap_bench.py` runs the bench once at tt and holds both VBN figures within 1% of the diode equation, taken with the saturation currents of the kit's dpwdnw model, ngspice's temperature scaling and the printed aw and pw. The two agree within 0.02%. The row stays in `signoff/pending` for now, because `make` does not build the cell's GDS yet, and without it the row has no layout to run on.
+
+`signoff sim signoff/cusp.toml isotap` prints the figures while designing. The command also runs on its own, as `python3 benches/isotap.py build/gds/cusp_isotap_1.gds --header HEADER --netlist NETLIST`, and `--geometry` prints the sizes alone:
+
+| exit | meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | ngspice failed, or the isolbox diodes took other sizes than the layout's |
+| 2 | an input could not be used: a missing or garbled GDS, a cell without exactly one nBuLay box and one closed NWell hole over it, or a missing header or netlist |
 
 ## QA decks
 
