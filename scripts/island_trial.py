@@ -256,7 +256,10 @@ def run_drc(gds, top, folder, pdk_root):
 
 def read_lyrdb(path):
     """(rule, cell, box) of every item in a KLayout report database."""
-    database = ElementTree.parse(path).getroot()
+    try:
+        database = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise TrialError(f"{path}: cannot read the DRC report ({error})") from None
     items = []
     for item in database.iter("item"):
         rule = item.findtext("category", "").strip("'")

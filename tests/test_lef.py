@@ -146,6 +146,34 @@ def test_metal2_net_keeps_metal1_pad_in_obstruction(tmp_path):
     assert "2.2 1 2.6 1.4" in found["OBS"]["Metal1"]
 
 
+# Double height
+
+def ports(text, name):
+    """Rectangles of each PORT of a pin, in order."""
+    return [re.findall(r"RECT ([^;]+) ;", port)
+            for port in re.findall(r"^    PORT\n(.*?)^    END\n", pin_block(text, name), re.M | re.S)]
+
+
+def test_double_height_vdd_rails_are_two_ports(tmp_path):
+    gds = lef_case.build_double(tmp_path / "lef_case.gds")
+    status, output = run(tmp_path, gds)
+    text = output.read_text()
+
+    assert status == 0
+    assert "  SIZE 2.88 BY 7.56 ;\n" in text
+    assert ports(text, "VDD") == [["0 -0.22 2.88 0.22"], ["0 7.34 2.88 7.78"]]
+    assert ports(text, "VSS") == [["0 3.56 2.88 4"]]
+    assert ports(text, "A") == [["0.31 1.52 0.625 1.85"]]
+    assert ports(text, "VBN") == [["2.2 0.9 2.6 2.6"]]
+
+
+@pytest.mark.parametrize("name", ["A", "VBN"])
+def test_signal_pin_on_unconnected_pieces_fails(tmp_path, capsys, name):
+    gds = lef_case.build_double(tmp_path / "lef_case.gds", split=name)
+    message = failure(tmp_path, capsys, gds)
+    assert f"labels {name} sit on metal that is not connected" in message
+
+
 # Site
 
 def test_site_definition(tmp_path):

@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TRIAL = ROOT / "block" / "trial.tcl"
 OLD_LEF = ROOT / "tests" / "cases" / "block" / "cusp_tgpff_1_metal2.lef"
+TAP_LEF = ROOT / "lef" / "cusp_isotap_1.lef"
+BAD_TAPS = ROOT / "tests" / "cases" / "block" / "bad_taps.lef"
 
 spec = importlib.util.spec_from_file_location("chain", ROOT / "block" / "chain.py")
 chain = importlib.util.module_from_spec(spec)
@@ -74,6 +76,66 @@ def test_chain_netlist_links_stages(flow_home, tmp_path):
 def test_chain_rejects_unknown_cell(flow_home, tmp_path, capsys):
     assert chain.main(["--out", str(tmp_path), "--lef", str(kit_lef(flow_home)), "nokit_dff"]) == 2
     assert "cell nokit_dff is in none of the LEF files" in capsys.readouterr().err
+
+
+# Double-height taps
+
+def read_placement(path):
+    settings = dict(re.findall(r"^set (\S+) (\d+)$", path.read_text(), re.M))
+    placed = [(instance, int(row), int(site), orient.strip())
+              for instance, row, site, orient in
+              re.findall(r"^place_at (\S+) (\d+) (\d+)( \S+)?$", path.read_text(), re.M)]
+    return int(settings["trial_core_rows"]), placed
+
+
+# 7 stages fill one row and 14 fill two, so the taps start after an odd and an even row count
+@pytest.mark.parametrize("stages", [7, 14])
+def test_chain_places_a_tap_at_every_phase(flow_home, tmp_path, stages):
+    status = chain.main(["--out", str(tmp_path), "--stages", str(stages), "--tap", "cusp_isotap_1",
+                         "--lef", str(kit_lef(flow_home)), "--lef", str(OLD_LEF), "--lef", str(TAP_LEF),
+                         "cusp_tgpff_1"])
+    assert status == 0
+
+    netlist = (tmp_path / "chain.v").read_text()
+    assert re.search(r"^module trial \(clk, vbn, ", netlist, re.M)
+    assert re.search(r"^  input clk, vbn;$", netlist, re.M)
+    taps = re.findall(r"^  cusp_isotap_1 (\S+) \(\.VBN\(vbn\)\);$", netlist, re.M)
+    assert len(taps) == 14
+    assert len(re.findall(r"^  cusp_isotap_1 ", netlist, re.M)) == 14
+
+    rows, placed = read_placement(tmp_path / "place.tcl")
+    tap_sites = round(chain.read_macros([TAP_LEF])["cusp_isotap_1"]["size"][0] / 0.48)
+    placed_taps = [item for item in placed if item[0] in taps]
+    assert sorted(item[0] for item in placed_taps) == sorted(taps)
+    for orient in ("R0", "MX"):
+        sites = [site for _, _, site, turned in placed_taps if turned == orient]
+        assert sorted(site % 7 for site in sites) == list(range(7)), orient
+    for instance, row, site, _ in placed_taps:
+        assert row % 2 == 1, instance
+        assert row + 1 < rows, instance
+        above = [other for other, other_row, _, _ in placed if other_row == row + 1]
+        assert not above, f"{instance} covers row {row + 1}, which holds {above}"
+        beside = sorted(other_site for _, other_row, other_site, _ in placed if other_row == row)
+        assert all(right - left >= tap_sites for left, right in zip(beside, beside[1:]))
+
+
+TAP_REFUSALS = {
+    "tap_one_row": "tap cell tap_one_row is 3.78 um high, not two rows",
+    "tap_past_two_rows": "tap cell tap_past_two_rows is 7.565 um high, not two rows",
+    "tap_off_site": "tap cell tap_off_site is 4.805 um wide, not a whole number of sites",
+    "tap_no_vbn": "tap cell tap_no_vbn has no pin VBN",
+    "nokit_tap": "tap cell nokit_tap is in none of the LEF files given, or has no SIZE",
+}
+
+
+@pytest.mark.parametrize("cell", TAP_REFUSALS)
+def test_chain_refuses_tap(flow_home, tmp_path, capsys, cell):
+    out = tmp_path / "out"
+    status = chain.main(["--out", str(out), "--tap", cell, "--lef", str(kit_lef(flow_home)),
+                         "--lef", str(OLD_LEF), "--lef", str(BAD_TAPS), "cusp_tgpff_1"])
+    assert status == 2
+    assert capsys.readouterr().err == f"chain.py: {TAP_REFUSALS[cell]}\n"
+    assert not out.exists()
 
 
 # OpenROAD runs

@@ -62,6 +62,44 @@ def build(path, width=2.88, label_off=False, touching_wire=False, reverse=False,
     return path
 
 
+def build_double(path, split=None, cell_name="lef_case"):
+    """Double-height cell, VDD rails at 0 and 7.56 um, VSS between; `split` labels a second piece."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(cell_name)
+    width = 2.88
+
+    def box(layer, left, bottom, right, top):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+
+    def pin(name, layer, pin_layer, text_layer, rectangle):
+        box(layer, *rectangle)
+        box(pin_layer, *rectangle)
+        left, bottom, right, top = rectangle
+        cell.shapes(layout.layer(*text_layer)).insert(
+            db.DText(name, db.DTrans((left + right) / 2, (bottom + top) / 2)))
+
+    box(BOUNDARY, 0, 0, width, 2 * HEIGHT)
+    pin("VDD", METAL1, METAL1_PIN, METAL1_TEXT, (0, -0.22, width, 0.22))
+    pin("VSS", METAL1, METAL1_PIN, METAL1_TEXT, (0, HEIGHT - 0.22, width, HEIGHT + 0.22))
+    pin("VDD", METAL1, METAL1_PIN, METAL1_TEXT, (0, 2 * HEIGHT - 0.22, width, 2 * HEIGHT + 0.22))
+
+    pin("A", METAL1, METAL1_PIN, METAL1_TEXT, PIN_A)
+    pin("Y", METAL1, METAL1_PIN, METAL1_TEXT, PIN_Y)
+    pin("VBN", METAL2, METAL2_PIN, METAL2_TEXT, PIN_VBN)
+    box(METAL1, 2.2, 1.0, 2.6, 1.4)
+    box(VIA1, 2.305, 1.105, 2.495, 1.295)
+
+    # a second piece of the same pin in the upper row, not connected to the first
+    if split == "A":
+        pin("A", METAL1, METAL1_PIN, METAL1_TEXT, (0.31, 5.3, 0.625, 5.63))
+    elif split == "VBN":
+        pin("VBN", METAL2, METAL2_PIN, METAL2_TEXT, (2.2, 4.7, 2.6, 6.4))
+
+    layout.write(str(path))
+    return path
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Write a LEF test cell.")
     parser.add_argument("output")
