@@ -31,6 +31,7 @@ NEIGHBOURS = ("sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_fill_1", "sg13g2_mux4_1"
 OFFSETS = 5                 # sites by which a row of kit cells is shifted
 REACH = 6000                # kit rows run this far past the trial cell on each side
 SPACING = 40000             # between configurations in the DRC layout
+MARGIN = 2000               # round each configuration's cells, for items at their edges
 NMOS = ("ISO_S", "ISO_G", "ISO_D")
 
 # The kit's deck as signoff runs it: front end deep, back end flat, and the maximal deck
@@ -349,10 +350,21 @@ def tap_apart(netlist, copies):
 
 # Trial
 
-def located(box, origins, size):
-    for name, origin in origins.items():
-        x0, y0 = origin.x / 1000 - REACH / 1000 - 2, origin.y / 1000 - 15
-        if x0 <= box[0] and box[2] <= x0 + size[0] and y0 <= box[1] and box[3] <= y0 + size[1]:
+def window(config, widths, heights, origin, margin=MARGIN):
+    """Box in um around every cell a configuration places, at its origin in the DRC layout."""
+    box = db.Box()
+    for placement in config.placements:
+        height = heights[placement.cell]
+        bottom = placement.y - height if placement.mirror_x else placement.y
+        box += db.Box(placement.x, bottom, placement.x + widths[placement.cell], bottom + height)
+    box = box.moved(origin).enlarged(margin, margin)
+    return (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+def located(box, windows):
+    """The configuration whose window holds the whole item, or None."""
+    for name, (x0, y0, x1, y1) in windows.items():
+        if x0 <= box[0] and box[2] <= x1 and y0 <= box[1] and box[3] <= y1:
             return name
     return None
 
@@ -388,12 +400,15 @@ def trial(rows, out, pdk_root, rules, gds=None):
 
     # every configuration in one DRC layout, apart by more than any rule reaches
     drc_top = layout.create_cell("trial")
-    origins, tops = {}, {}
+    origins, tops, windows = {}, {}, {}
+    boundary = layout.layer(189, 4)
+    heights = {name: layout.cell(name).bbox_per_layer(boundary).height() for name in widths}
     for index, config in enumerate(configs):
         origin = db.Vector(0, index * SPACING)
         tops[config.name] = place(layout, config, widths, db.Vector(0, 0))
         drc_top.insert(db.CellInstArray(tops[config.name].cell_index(), db.Trans(origin)))
         origins[config.name] = origin
+        windows[config.name] = window(config, widths, heights, origin)
     drc_gds = out / "trial.gds"
     write_cells(layout, [drc_top], drc_gds)
 
@@ -401,14 +416,13 @@ def trial(rows, out, pdk_root, rules, gds=None):
     drc_folder.mkdir(exist_ok=True)
     found = run_drc(drc_gds, "trial", drc_folder, pdk_root)
     errors = {config.name: [] for config in configs}
-    size = ((REACH * 2 + cell.width) / 1000 + 20, SPACING / 1000)
     for deck, items in found.items():
         for rule, where, box in items:
             # deep mode reports an item in the cell that holds it
             if where in errors:
                 names, y = [where], box[1]
             elif where == "trial":
-                name = located(box, origins, size)
+                name = located(box, windows)
                 if name is None:
                     raise TrialError(f"{deck} DRC: {rule} at {box} lies in no configuration")
                 names, y = [name], box[1] - origins[name].y / 1000

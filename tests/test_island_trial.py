@@ -42,10 +42,7 @@ def test_truncated_report_fails(tmp_path):
 
 # Locating an item in the top cell
 
-WINDOW = ((2 * island_trial.REACH + 4800) / 1000 + 20, island_trial.SPACING / 1000)
-LOWER = ("alone", db.Vector(0, 0))
-UPPER = ("own_beside", db.Vector(0, island_trial.SPACING))
-# the windows meet at y = 25 um, and the left edge is at x = -8 um
+WINDOWS = {"alone": (-8.0, -2.0, 12.0, 25.0), "own_beside": (-8.0, 25.0, 12.0, 60.0)}
 BOXES = {
     (1.0, 1.0, 2.0, 2.0): "alone",
     (1.0, 41.0, 2.0, 42.0): "own_beside",
@@ -57,10 +54,12 @@ BOXES = {
 }
 
 
-@pytest.mark.parametrize("order", [(LOWER, UPPER), (UPPER, LOWER)], ids=["lower first", "upper first"])
+@pytest.mark.parametrize("order", [("alone", "own_beside"), ("own_beside", "alone")],
+                         ids=["lower first", "upper first"])
 @pytest.mark.parametrize("box", BOXES)
 def test_item_is_located_in_its_configuration(order, box):
-    assert island_trial.located(box, dict(order), WINDOW) == BOXES[box]
+    windows = {name: WINDOWS[name] for name in order}
+    assert island_trial.located(box, windows) == BOXES[box]
 
 
 def placed_box(placement, widths, origin):
@@ -70,21 +69,32 @@ def placed_box(placement, widths, origin):
     return (x / 1000, y / 1000, (x + widths[placement.cell]) / 1000, (y + height) / 1000)
 
 
-@pytest.mark.xfail(strict=True, reason="located() looks only 2 um left of REACH, but configurations() "
-                   "starts a kit row up to two cell widths left of the trial cell (27.84 um for "
-                   "sg13g2_dfrbp_1), so a flat-deck item there lies in no configuration")
-def test_every_placed_cell_lies_in_its_window():
+def test_every_placed_cell_lies_in_its_own_window():
     cell = island_trial.Drawn(TAP, 4800, 7560, 480)
     widths = {TAP: cell.width, **KIT_WIDTHS}
+    heights = {name: 7560 if name == TAP else 3780 for name in widths}
     configs = island_trial.configurations(cell, widths, cell.site)
     origins = {config.name: db.Vector(0, index * island_trial.SPACING)
                for index, config in enumerate(configs)}
+    windows = {config.name: island_trial.window(config, widths, heights, origins[config.name])
+               for config in configs}
 
     missed = [(config.name, placement.cell, placement.x) for config in configs
               for placement in config.placements
               if island_trial.located(placed_box(placement, widths, origins[config.name]),
-                                      origins, WINDOW) != config.name]
+                                      windows) != config.name]
     assert not missed
+
+
+def test_windows_do_not_overlap():
+    cell = island_trial.Drawn(TAP, 4800, 7560, 480)
+    widths = {TAP: cell.width, **KIT_WIDTHS}
+    heights = {name: 7560 if name == TAP else 3780 for name in widths}
+    configs = island_trial.configurations(cell, widths, cell.site)
+    boxes = [island_trial.window(config, widths, heights, db.Vector(0, index * island_trial.SPACING))
+             for index, config in enumerate(configs)]
+    for below, above in zip(boxes, boxes[1:]):
+        assert below[3] < above[1]
 
 
 # Magic netlists
