@@ -435,19 +435,27 @@ def trial(rows, out, pdk_root, rules, gds=None):
             for name in names:
                 errors[name].append(f"{rule} at ({box[0]:.3f}, {y:.3f})")
 
+    # one Magic run over every configuration; each instance path starts with its configuration's
+    magic_folder = out / "magic"
+    magic_folder.mkdir(exist_ok=True)
+    netlist = run_magic(drc_gds.resolve(), "trial", magic_folder, pdk_root)
+    copies = {config.name: sum(1 for placement in config.placements if placement.cell == cell.name)
+              for config in configs}
+    found, _ = (isolated_bulk(netlist) if cell.name in CELLS.values()
+                else tap_apart(netlist, sum(copies.values())))
+    bulks = {config.name: [] for config in configs}
+    for prefix, bulk in found:
+        name = re.sub(r"_\d+$", "", prefix.split("/")[0])
+        if name not in bulks:
+            raise TrialError(f"{netlist}: {prefix} lies in no configuration")
+        bulks[name].append((prefix, bulk))
+
     results = []
     for config in configs:
-        folder = out / config.name
-        folder.mkdir(exist_ok=True)
-        placed = folder / f"{config.name}.gds"
-        write_cells(layout, [tops[config.name]], placed)
-        netlist = run_magic(placed.resolve(), config.name, folder, pdk_root)
-        copies = sum(1 for placement in config.placements if placement.cell == cell.name)
-        bulks, models = (isolated_bulk(netlist) if cell.name in CELLS.values()
-                         else tap_apart(netlist, copies))
-        if len(bulks) != copies:
-            raise TrialError(f"{netlist}: {len(bulks)} trial NMOS devices for {copies} copies")
-        results.append((config, errors[config.name], bulks, models))
+        if len(bulks[config.name]) != copies[config.name]:
+            raise TrialError(f"{netlist}: {len(bulks[config.name])} of {copies[config.name]} copies "
+                             f"extracted in {config.name}")
+        results.append((config, errors[config.name], bulks[config.name], {}))
     return cell, results
 
 
