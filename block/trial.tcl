@@ -43,7 +43,7 @@ proc write_report {status} {
   global result out cells taps stages access_points
   set lines [list "cells: [expr {$cells eq "" ? "none" : $cells}] ($stages stages per chain)"]
   if {$taps ne ""} {
-    lappend lines "double-height taps on net vbn: $taps (each phase, R0 and MX)"
+    lappend lines "double-height taps on net vbn: $taps (placed R0 and MX at each phase; the placer turns each to its MX row)"
   }
   lappend lines "pin access ($access_points points per pin): $result(pin_access)"
   foreach line $result(access_errors) {

@@ -17,8 +17,8 @@ These tables follow each finding of the reviews of the CUSP plan to the test or 
      - The first island drew nBuLay up to 4.2 um and a band up to 4.81 um, which reaches under the PMOS of the flipped row above (its diffusion starts at 3.96 um). Magic reads that P+ as a pnpMPA, so routed LVS would fail under every ``_bb`` cell.
      - serious
      - All drawn nBuLay stays inside the row, from 0.82 um to the 3.78 um top edge, with isolated Activ from 2.06 to 2.54 um and the NWell hole from 1.67 to 2.93 um. The island sits mid-cell with a drawn band from 2.75 to 3.78 um joining the kit's derived nBuLay (CUSP architecture, section Body-biased variants and the isolated p-well).
-     - The island trial with flipped sg13g2_dfrbp_1, sg13g2_inv_1 and sg13g2_fill_1 above and below, through the kit's DRC and a Magic extraction. The routed block places each ``_bb`` cell and cusp_isotap_1 under two of them for ``signoff``'s ``routed`` check.
-     - not yet
+     - ``make island`` (``scripts/island_trial.py``, ``doc/island_trial.md``) puts the island through the kit's DRC and a Magic extraction with flipped sg13g2_dfrbp_1, sg13g2_inv_1, sg13g2_fill_1 and sg13g2_mux4_1 rows above, below and beside it. The one-row island of this fix passed every kit neighbour with its bulk on VBN, but failed against its own copy below (R27), so the island is now double height with nothing drawn outside its two rows. The routed block part waits for the block to place cusp_isotap_1 and the ``_bb`` cells.
+     - yes, except the routed block
    * - R2
      - With a 2.507 ns clock slew, CLK hardly moves during a 50 ps delay chain. A stand-in AND-type generator then gave a 13 ps runt pulse peaking at 57% of VDD at ff, so nothing was captured and the CG-PTFF window stayed shut.
      - serious
@@ -71,8 +71,8 @@ These tables follow each finding of the reviews of the CUSP plan to the test or 
      - The 0.48 um limit on island device width was said to follow from the cited rules. With a band above the row it could reach 0.94 um.
      - moderate
      - Keeping nBuLay inside the row (R1) leaves nothing above 3.78 um. The limit then follows from nmosi.b on both sides of nBuLay from 0.82 to 3.78 um (SG13G2 Layout Rules, section 6.5).
-     - The island trial of R1.
-     - not yet
+     - The island trial of R1. In the double-height island of R27 nmosi.b no longer caps the width, because nBuLay spans 5.6 um, and isolated devices keep 0.48 um to match their latch devices (``ISOLATED_W`` in ``cusp/layout/island.py``). ``tests/test_island.py`` holds the island's edges to nmosi.b, nmosi.c and nmosi.d.
+     - yes
    * - R11
      - The study configuration was expected to fail its lock check because it had no locked limits file of its own.
      - not a fault
@@ -194,7 +194,7 @@ Once R12 and R13 were written into the plan, the changed parts were worked throu
 Review after the block
 ----------------------
 
-The plan was read again once the block was routed, and two more findings came from runs that used none of the project's code. Each one was checked and the plan fixed. R22 concerns the island trial, which is not built yet, and is not listed here.
+The plan was read again once the block was routed, and two more findings came from runs that used none of the project's code. Each one was checked and the plan fixed.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +248,41 @@ The plan was read again once the block was routed, and two more findings came fr
      - Hold keeps CLK to Q within 5% of its value with D held, as setup does (CUSP architecture, section Views and characterisation).
      - ``test_hold_is_the_five_percent_push_out`` holds the search to a hand figure on an ideal sense-amplifier flip-flop, whose hold is set by the push-out bound alone, and ``test_hold_just_past_the_push_out_fails`` judges that cell at 4.5% and 5.5% of push-out (``tests/test_characterise.py``). ``make judge`` covers the hold entries of R25.
      - yes
+   * - R22
+     - A flipped sg13g2_mux4_1 above an island reaches down to 1.615 um in its own frame. Over a hole whose top is 2.93 um the merged NWell is 3.015 um high, past the 2.99 um at which the kit's DRC derives nBuLay, and NBL.b fails.
+     - moderate
+     - The hole's top moved to 2.98 um, and mux4_1 joined the cells placed above and below in the island trial.
+     - ``make island`` places mux4_1 rows above and below the one-row island (hole top 2.98 um) and the double-height island at five site offsets each, with no DRC error (``doc/island_trial_report.md``). In the double-height island the hole's top is the upper NWell band, 5.53 um, and a mux4_1 row above shares the VDD rail 2.03 um higher.
+     - yes
+
+Findings of the island trial
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - R27
+     - The one-row island fails against its own copy flipped below it. The two nBuLays are 1.64 um apart across the shared VSS rail, and in a placement of cells alone the two cells' VDD rails, and so their NWells and nBuLays, are different nets. The kit's DRC then asks for 3.2 um (NBL.c), 2.2 um (NBL.d) and 1.8 um (NW.b1). nBuLay starting 1.6 um above VSS leaves no room for isolated Activ under nmosi.b inside the row.
+     - serious
+     - The island is double height, VDD at the bottom and top and VSS in the middle, with the hole filling the NMOS bands of both rows. Two islands now meet only across a shared VDD rail, where their wells are one net (``doc/island_trial.md``).
+     - ``make island``: the one-row island's own_below row shows the three errors, and the double-height island and cusp_isotap_1 are clean in all 50 and 83 configurations, with every isolated NMOS's bulk on its own VBN in Magic. The routing trial places 14 cusp_isotap_1 on a ``vbn`` net at every track phase.
+     - yes
+   * - R28
+     - The plan lists ``signoff``'s lvs as a catcher of ``island_untapped``. In cusp_isotap_1 no device has its bulk in the island, so a floating island changes nothing that LVS compares, and drc, lvs, lef and pex all pass the patched copy.
+     - minor
+     - None in the cell. The isolation deck catches it (``isolation.tap``), and in a ``_bb`` cell the floating bulk of the isolated NMOS is what LVS would see.
+     - The ``island_untapped`` fault, caught by ``python3 -m cusp.check`` only.
+     - yes
+   * - R29
+     - ``signoff``'s abutment check lays a double-height cell in bands with VSS at the bottom, single-height cells R0 below and MX above. cusp_isotap_1 has VDD at the bottom, so every junction in its band meets VDD against VSS and fails NW.a, NW.c, NW.d and others, also between our single-height cells placed in that band.
+     - moderate
+     - The check cannot serve this cell, so its ``rows_7.56um`` items stand in ``signoff/pending`` with a reason starting 'tool:'. The island trial stands in, with kit cells, our flip-flops and its own copies beside, above and below it.
+     - ``make island`` (83 configurations of cusp_isotap_1). It covers four kit cells and our three flip-flops, not every kit cell.
+     - in part

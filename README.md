@@ -12,7 +12,7 @@ The decks answer three questions the kit's checks do not ask. Does every isolate
 | cusp_rppff_1 | replica-path pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
 | cusp_cgpff_1 | clock-gated adaptive pulse-triggered flip-flop | CLK D Q VDD VSS | drawn, characterised |
 | cusp_tgpff_bb_1, cusp_rppff_bb_1, cusp_cgpff_bb_1 | body-biased variants | + VBN | not drawn |
-| cusp_isotap_1 | isolated p-well tap | VBN VDD VSS | drawn, leakage bench |
+| cusp_isotap_1 | isolated p-well tap, double height | VBN VDD VSS | drawn, leakage bench |
 | cusp_tiehi_1, cusp_tielo_1 | tie cells | L_HI or L_LO, VDD VSS | not drawn |
 | cusp_fill_2 | two-site filler | VDD VSS | not drawn |
 
@@ -31,6 +31,12 @@ cusp_cgpff_1 is the only cell that needs it. Its 47 devices sit in 52 sites (24.
 A long gate is placed far enough from its contact columns that a supply diffusion grown out beside it keeps Gat.d (0.07 um) from the gate's end cap. Each signal pin gets a Metal1 bar at least 0.84 um long and as tall as a via1 pad (0.21 um), so a via from one of the platform's 0.42 um Metal2 tracks lands on it at every placement. The LEF writer (`cusp/views/lef.py`) reads the finished GDS.
 
 A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.replica`, one line of pair name, latch device and replica device each). The generator puts `REPLICA:<pair>:ref` on the latch device's gate and `REPLICA:<pair>:copy` on the replica's gate, as text on the kit's TEXT layer (63/0), and stops when a listed device is missing. Magic's SG13G2 tech reads that layer as comments, so the markers change neither extraction nor LVS.
+
+## The isolated p-well
+
+The body-biased cells and cusp_isotap_1 keep their isolated NMOS in a hole in NWell over nBuLay, drawn by `cusp/layout/island.py` from the rule table. An island in one 3.78 um row is clean in the kit's DRC against every kit neighbour we tried, but not against its own copy flipped below it. The two cells then share a VSS rail while their VDD rails are different nets, and the kit asks for 3.2 um between their nBuLay (NBL.c), which leaves no room for isolated Activ under nmosi.b. The island is therefore double height, with VDD at the bottom and top and VSS in the middle, and its hole fills the NMOS bands of both rows, whose NWell bands close the ring.
+
+cusp_isotap_1 is that island with its tap alone, 4.80 by 7.56 um (36.29 um²). `make island` runs the island in one row and in two, and cusp_isotap_1, beside, above and below kit cells, our flip-flops and their own copies through the kit's DRC and a Magic extraction. In the run that made `doc/island_trial_report.md`, the two-row island and cusp_isotap_1 had no DRC error in any of their 50 and 83 configurations, Magic put every isolated NMOS's bulk on its own VBN, and the one-row island failed only against its own copy below. The routing trial places 14 copies of cusp_isotap_1 on a `vbn` net at every Metal2 track phase, and they route with the flip-flop chains. `doc/island_trial.md` gives the edges of the island, the trial and what it leaves out.
 
 ## Characterisation
 
@@ -148,7 +154,7 @@ The bench holds VDD and VSS at the corner's supply and prints the current out of
 | ss | 2.2866e-04 | 2.4155e-04 | 7.0545e-02 |
 | ff | 2.1006e-10 | 3.9302e-10 | 3.2375e-10 |
 
-These figures come from `signoff run signoff/cusp.toml --only spec` in a working tree holding the bench committed with this section, after `python3 -m cusp.cells.build cusp_isotap_1`. The row passed at every corner, and the worst figure (ss, VBN -0.3 V) lies more than three decades inside the limit. Most of the VBN current is the kit's sidewall leakage term dinrevlside, which grows with pw (33.1 of the 35.6 aA at tt, VBN +0.3 V). `tests/test_isotap_bench.py` runs the bench once at tt and holds both VBN figures within 1% of the diode equation, taken with the saturation currents of the kit's dpwdnw model, ngspice's temperature scaling and the printed aw and pw. The two agree within 0.02%. The row stays in `signoff/pending` for now, because `make` does not build the cell's GDS yet, and without it the row has no layout to run on.
+These figures come from `signoff run signoff/cusp.toml --only spec` in a working tree holding the bench committed with this section, after `python3 -m cusp.cells.build cusp_isotap_1`. The row passed at every corner, and the worst figure (ss, VBN -0.3 V) lies more than three decades inside the limit. Most of the VBN current is the kit's sidewall leakage term dinrevlside, which grows with pw (33.1 of the 35.6 aA at tt, VBN +0.3 V). `tests/test_isotap_bench.py` runs the bench once at tt and holds both VBN figures within 1% of the diode equation, taken with the saturation currents of the kit's dpwdnw model, ngspice's temperature scaling and the printed aw and pw. The two agree within 0.02%. `make` builds the cell, so the row runs in every CI run, and the `bias_on_vss` fault, which joins VBN to VSS, must fail it.
 
 `signoff sim signoff/cusp.toml isotap` prints the figures while designing. The command also runs on its own, as `python3 benches/isotap.py build/gds/cusp_isotap_1.gds --header HEADER --netlist NETLIST`, and `--geometry` prints the sizes alone:
 
@@ -252,8 +258,9 @@ On a fresh machine with the kit under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell and its LEF into `build/`, runs the QA decks on every drawn cell, holds the device recognition to the kit's standard cells, runs the routing trial, characterises the drawn flip-flops and the kit's sg13g2_dfrbp_1, judges every tt setup and hold entry again at 2 ps, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
+| `make` | builds every cell and its LEF into `build/`, runs the QA decks on every drawn cell, holds the device recognition to the kit's standard cells, runs the island trial and the routing trial, characterises the drawn flip-flops and the kit's sg13g2_dfrbp_1, judges every tt setup and hold entry again at 2 ps, routes the block and runs `signoff` on `signoff/cusp.toml` and `signoff/study.toml` |
 | `make check` | runs the tests, then everything `make` does; this is what `.ci/run` calls after installing pytest and the klayout module |
+| `make island` | runs the island trial and writes `build/island/report.md`, which must equal `doc/island_trial_report.md` |
 | `make kitcells` | runs the device recognition and the isolation and bias decks over every cell of the kit's sg13g2_stdcell and writes `build/decks/kitcells.txt` (Device recognition, section The kit's own layouts) |
 
 `make views` copies rebuilt LEF, Liberty and Verilog files over the committed ones in `lef/`, `lib/` and `cells/`. Each stage writes its wall time, its CPU seconds (user and system time of every process it ran), its exit status and `nproc` to `build/ci_times.txt`. A release is cut only when `signoff/pending` is empty.
