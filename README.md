@@ -214,7 +214,7 @@ runs every deck that applies to the cell and writes a KLayout marker database an
 | 1 | violations, each a marker with its box and message |
 | 2 | an input could not be read: a missing or garbled GDS, schematic or pair list, a pair list without pairs or with a device the schematic lacks, or a layout that does not compare with its schematic. Nothing is written, so earlier results stay as they were. |
 
-`make decks` runs the command on every drawn cell and prints each summary, and `make` and `make check` run it right after `cells`. In a working-tree run at e355901 it printed:
+`make decks` runs the command on every drawn cell and prints each summary, and `make` and `make check` run it right after `cells`. In a working-tree run at 1d8778f it printed:
 
 ```
 cusp_tgpff_1: clean (0.10 CPU-s)
@@ -229,9 +229,13 @@ cusp_cgpff_1: clean (0.12 CPU-s)
   replica: 4 pairs from cusp_cgpff_1.replica, 0 violations
   isolation: no isolated p-well or isolated device, nothing to check
   bias: no bias port, nothing to check
+cusp_isotap_1: clean (0.11 CPU-s)
+  replica: no pair list beside the schematic (cusp_isotap_1.replica), nothing to check
+  isolation: 1 isolated p-well, 0 isolated devices, 0 violations
+  bias: 1 bias port (VBN), 0 violations
 ```
 
-None of the three cells has an isolated p-well yet, so the isolation and bias decks have nothing to check on them.
+cusp_isotap_1 is the only drawn cell with an isolated p-well. The faults island_untapped (its tap left out) and bias_on_vss (a Via1 from the VBN bar down to the VSS rail) in `signoff/cusp.toml` patch its generator, and the command must fail them with isolation.tap and bias.short.
 
 The macro `klayout/cusp_check.lym` runs the same command on the cell open in KLayout and loads the markers into the marker browser. It writes the layout as shown to a temporary GDS first, so unsaved edits are checked, and finds the checkout from `CUSP_ROOT` or from the folders above the open file. Start KLayout with `klayout -j klayout build/gds/cusp_rppff_1.gds` and pick the macro at the end of the Tools menu, or run it at start-up with `-r klayout/cusp_check.lym`. It was tried with `-z -r` and an offscreen display, where it loaded the markers into the view. The menu entry has not been tried in a desktop session.
 
