@@ -272,7 +272,7 @@ Findings of the island trial
      - The one-row island fails against its own copy flipped below it. The two nBuLays are 1.64 um apart across the shared VSS rail, and in a placement of cells alone the two cells' VDD rails, and so their NWells and nBuLays, are different nets. The kit's DRC then asks for 3.2 um (NBL.c), 2.2 um (NBL.d) and 1.8 um (NW.b1). nBuLay starting 1.6 um above VSS leaves no room for isolated Activ under nmosi.b inside the row.
      - serious
      - The island is double height, VDD at the bottom and top and VSS in the middle, with the hole filling the NMOS bands of both rows. Two islands now meet only across a shared VDD rail, where their wells are one net (``doc/island_trial.md``).
-     - ``make island``: the one-row island's own_below row shows the three errors, and the double-height island and cusp_isotap_1 are clean in all 50 and 83 configurations, with every isolated NMOS's bulk on its own VBN in Magic. The routing trial places 14 cusp_isotap_1 on a ``vbn`` net at every track phase.
+     - ``make island``: the one-row island's own_below row shows the three errors, and the double-height island and cusp_isotap_1 are clean in all 50 and 105 configurations, with every isolated NMOS's bulk on its own VBN in Magic. The routing trial places 14 cusp_isotap_1 on a ``vbn`` net at every track phase.
      - yes
    * - R28
      - The plan lists ``signoff``'s lvs as a catcher of ``island_untapped``. In cusp_isotap_1 no device has its bulk in the island, so a floating island changes nothing that LVS compares, and drc, lvs, lef and pex all pass the patched copy.
@@ -284,5 +284,5 @@ Findings of the island trial
      - ``signoff``'s abutment check lays a double-height cell in bands with VSS at the bottom, single-height cells R0 below and MX above. cusp_isotap_1 has VDD at the bottom, so every junction in its band meets VDD against VSS and fails NW.a, NW.c, NW.d and others, also between our single-height cells placed in that band.
      - moderate
      - The check cannot serve this cell, so its ``rows_7.56um`` items stand in ``signoff/pending`` with a reason starting 'tool:'. The island trial stands in, with kit cells, our flip-flops and its own copies beside, above and below it.
-     - ``make island`` (83 configurations of cusp_isotap_1). It covers four kit cells and our three flip-flops, not every kit cell.
+     - ``make island`` (105 configurations of cusp_isotap_1). It covers six kit cells, among them the three that the abutment check uses, and our three flip-flops, not every kit cell.
      - in part

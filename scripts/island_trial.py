@@ -24,6 +24,8 @@ from cusp.layout.row import LayoutError, RowCell  # noqa: E402
 CELLS = {1: "cusp_island_single", 2: "cusp_island_double"}
 TAP = "cusp_isotap_1"
 FLOPS = ("cusp_tgpff_1", "cusp_rppff_1", "cusp_cgpff_1")
+# the kit cells signoff's abutment check places beside ours, besides sg13g2_fill_1
+ABUTMENT_KIT = ("sg13g2_nand2_1", "sg13g2_dfrbpq_1")
 KIT_GDS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 DRC = Path("ihp-sg13g2/libs.tech/klayout/tech/drc")
 MAGICRC = Path("ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
@@ -396,7 +398,7 @@ def trial(rows, out, pdk_root, rules, gds=None):
     else:
         trial_gds = Path(gds) / f"{TAP}.gds"
         others = [Path(gds) / f"{flop}.gds" for flop in FLOPS]
-        neighbours = NEIGHBOURS + FLOPS
+        neighbours = NEIGHBOURS + ABUTMENT_KIT + FLOPS
 
     layout, widths = build_layout(trial_gds, pdk_root / KIT_GDS, others)
     if gds is not None:

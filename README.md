@@ -36,7 +36,7 @@ A replica-path cell lists its replica pairs beside its schematic (`cells/CELL.re
 
 The body-biased cells and cusp_isotap_1 keep their isolated NMOS in a hole in NWell over nBuLay, drawn by `cusp/layout/island.py` from the rule table. An island in one 3.78 um row is clean in the kit's DRC against every kit neighbour we tried, but not against its own copy flipped below it. The two cells then share a VSS rail while their VDD rails are different nets, and the kit asks for 3.2 um between their nBuLay (NBL.c), which leaves no room for isolated Activ under nmosi.b. The island is therefore double height, with VDD at the bottom and top and VSS in the middle, and its hole fills the NMOS bands of both rows, whose NWell bands close the ring.
 
-cusp_isotap_1 is that island with its tap alone, 4.80 by 7.56 um (36.29 um²). `make island` runs the island in one row and in two, and cusp_isotap_1, beside, above and below kit cells, our flip-flops and their own copies through the kit's DRC and a Magic extraction. In the run that made `doc/island_trial_report.md`, the two-row island and cusp_isotap_1 had no DRC error in any of their 50 and 83 configurations, Magic put every isolated NMOS's bulk on its own VBN, and the one-row island failed only against its own copy below. The routing trial places 14 copies of cusp_isotap_1 on a `vbn` net at every Metal2 track phase, and they route with the flip-flop chains. `doc/island_trial.md` gives the edges of the island, the trial and what it leaves out.
+cusp_isotap_1 is that island with its tap alone, 4.80 by 7.56 um (36.29 um²). `make island` runs the island in one row and in two, and cusp_isotap_1, beside, above and below kit cells, our flip-flops and their own copies through the kit's DRC and a Magic extraction. In the run that made `doc/island_trial_report.md`, the two-row island and cusp_isotap_1 had no DRC error in any of their 50 and 105 configurations, Magic put every isolated NMOS's bulk on its own VBN, and the one-row island failed only against its own copy below. The routing trial places 14 copies of cusp_isotap_1 on a `vbn` net at every Metal2 track phase, and they route with the flip-flop chains. `doc/island_trial.md` gives the edges of the island, the trial and what it leaves out.
 
 ## Characterisation
 

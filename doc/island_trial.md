@@ -29,7 +29,7 @@ The trial cell is 6.24 um wide with one isolated NMOS (W 0.48 um, L 0.13 um) bes
 
 ## The trial
 
-Each configuration places the cell with neighbours that share its rails. For the double-height cells a row above shares the top VDD rail (kit cells flipped), a row below shares the bottom VDD rail (kit cells unflipped), and cells beside it fill both rows. The kit cells are sg13g2_dfrbp_1, sg13g2_inv_1, sg13g2_fill_1 and sg13g2_mux4_1, whose NWell reaches lowest. Each row above or below is repeated at five offsets of one site. cusp_isotap_1 also meets our three flip-flops in the same way, and its own copy beside it (turned over) and above and below it (unflipped and flipped).
+Each configuration places the cell with neighbours that share its rails. For the double-height cells a row above shares the top VDD rail (kit cells flipped), a row below shares the bottom VDD rail (kit cells unflipped), and cells beside it fill both rows. The kit cells are sg13g2_dfrbp_1, sg13g2_inv_1, sg13g2_fill_1 and sg13g2_mux4_1, whose NWell reaches lowest. Each row above or below is repeated at five offsets of one site. cusp_isotap_1 also meets sg13g2_nand2_1 and sg13g2_dfrbpq_1, which `signoff`'s abutment check places beside our cells together with sg13g2_fill_1, and our three flip-flops in the same way, and its own copy beside it (turned over) and above and below it (unflipped and flipped).
 
 All configurations of one cell go into one layout 40 um apart. The kit's DRC runs on it as `signoff` runs it (the main deck's front end in deep mode, its back end flat, and the maximal deck), and every marker is assigned to the configuration whose cells it lies on. One Magic extraction of the same layout then gives, for every copy of the trial cell, the bulk net of its isolated NMOS, which must be that copy's VBN. For cusp_isotap_1, which has no device, each copy's VBN must be a node of its own with a capacitance to the substrate.
 
@@ -37,15 +37,15 @@ All configurations of one cell go into one layout 40 um apart. The kit's DRC run
 |---|---|---|---|
 | one-row trial cell | 48 | 47 (own copy below fails NBL.c, NBL.d, NW.b1) | 48 |
 | two-row trial cell | 50 | 50 | 50 |
-| cusp_isotap_1 | 83 | 83 | 83 |
+| cusp_isotap_1 | 105 | 105 | 105 |
 
-These figures come from `make island` on the commit that added this page. The script took about 150 CPU-s (user and system time of its tools), mostly in the three DRC decks.
+These figures come from `make island` on the commit that added this page. The script took about 180 CPU-s (user and system time of its tools), mostly in the three DRC decks.
 
 ## In a block
 
 The routing trial (`make trial`) places 14 copies of cusp_isotap_1, seven at each Metal2 track phase with R0 and seven with MX asked for, all tied to a port `vbn`, above the flip-flop chains. A cell with VDD at its bottom can only start on a flipped (MX) row, and OpenROAD's detailed placement turns every copy to that row's orientation, so all 14 end up MX. The trial routed with no violation.
 
-`signoff`'s abutment check lays a double-height cell in bands with VSS at the bottom, single-height cells R0 below and MX above. That is the opposite of this cell, so every junction in its band meets VDD against VSS, and the check's `rows_7.56um` items stand in `signoff/pending` with a reason starting 'tool:'. The trial above stands in for it. It covers the kit cells named here and our flip-flops, not every kit cell.
+`signoff`'s abutment check lays a double-height cell in bands with VSS at the bottom, single-height cells R0 below and MX above. That is the opposite of this cell, so every junction in its band meets VDD against VSS, and the check's `rows_7.56um` items stand in `signoff/pending` with a reason starting 'tool:'. The trial above stands in for it. It covers the six kit cells named here, the three of the abutment check among them, and our flip-flops, not every kit cell.
 
 ## Not covered
 

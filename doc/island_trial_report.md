@@ -169,6 +169,28 @@ method are in doc/island_trial.md.
 | sg13g2_mux4_1_below_3 | below, +3 sites | 0 | VBN (1 copy) |
 | sg13g2_mux4_1_above_4 | above, flipped, +4 sites | 0 | VBN (1 copy) |
 | sg13g2_mux4_1_below_4 | below, +4 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_beside | beside | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_above_0 | above, flipped, +0 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_below_0 | below, +0 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_above_1 | above, flipped, +1 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_below_1 | below, +1 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_above_2 | above, flipped, +2 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_below_2 | below, +2 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_above_3 | above, flipped, +3 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_below_3 | below, +3 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_above_4 | above, flipped, +4 sites | 0 | VBN (1 copy) |
+| sg13g2_nand2_1_below_4 | below, +4 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_beside | beside | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_above_0 | above, flipped, +0 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_below_0 | below, +0 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_above_1 | above, flipped, +1 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_below_1 | below, +1 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_above_2 | above, flipped, +2 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_below_2 | below, +2 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_above_3 | above, flipped, +3 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_below_3 | below, +3 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_above_4 | above, flipped, +4 sites | 0 | VBN (1 copy) |
+| sg13g2_dfrbpq_1_below_4 | below, +4 sites | 0 | VBN (1 copy) |
 | cusp_tgpff_1_beside | beside | 0 | VBN (1 copy) |
 | cusp_tgpff_1_above_0 | above, flipped, +0 sites | 0 | VBN (1 copy) |
 | cusp_tgpff_1_below_0 | below, +0 sites | 0 | VBN (1 copy) |
@@ -203,4 +225,4 @@ method are in doc/island_trial.md.
 | cusp_cgpff_1_above_4 | above, flipped, +4 sites | 0 | VBN (1 copy) |
 | cusp_cgpff_1_below_4 | below, +4 sites | 0 | VBN (1 copy) |
 
-83 of 83 configurations have no kit DRC error and every copy's VBN a node of its own beside the substrate.
+105 of 105 configurations have no kit DRC error and every copy's VBN a node of its own beside the substrate.
