@@ -39,7 +39,7 @@ All configurations of one cell go into one layout 40 um apart. The kit's DRC run
 | two-row trial cell | 50 | 50 | 50 |
 | cusp_isotap_1 | 105 | 105 | 105 |
 
-These figures come from `make island` on the commit that added this page. The script took about 180 CPU-s (user and system time of its tools), mostly in the three DRC decks.
+These figures come from the working-tree run of `scripts/island_trial.py` that wrote the committed report, at the commit that last changed it, and every CI run builds the report again and holds it equal. The script took about 180 CPU-s (user and system time of its tools), mostly in the three DRC decks.
 
 ## In a block
 
