@@ -198,3 +198,34 @@ def test_island_width_limit(table, rows, shift, widen):
     else:
         with pytest.raises(LayoutError, match=f"the island needs {edges.side} nm from each cell edge"):
             Island(cell, left, inner, edges)
+
+
+# The decks on the double-height trial cell, whose island the kit's DRC passes
+
+TRIAL_SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "island_trial.py"
+CASES = Path(__file__).resolve().parent / "cases" / "island"
+
+
+@pytest.fixture(scope="module")
+def trial_gds(tmp_path_factory, table):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("island_trial", TRIAL_SCRIPT)
+    trial = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(trial)
+    path = tmp_path_factory.mktemp("trial") / "cusp_island_double.gds"
+    trial.draw_trial(table, 2).write(path)
+    return path
+
+
+@pytest.mark.parametrize("schematic, status, rules_found", [
+    ("trial_double.spice", 0, []),
+    ("trial_double_bulk_vss.spice", 1, ["bias.devices"]),
+])
+def test_decks_on_the_trial_cell(trial_gds, tmp_path, schematic, status, rules_found):
+    from cusp import check
+    summary = tmp_path / "summary.txt"
+    assert check.main([str(trial_gds), "--schematic", str(CASES / schematic),
+                       "--out", str(tmp_path), "--summary", str(summary)]) == status
+    text = summary.read_text()
+    assert "isolation: 1 isolated p-well" in text
+    assert sorted(set(re.findall(r"^  (\w+\.\w+):", text, re.M))) == rules_found
