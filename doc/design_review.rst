@@ -280,6 +280,12 @@ Findings of the island trial
      - None in the cell. The isolation deck catches it (``isolation.tap``), and in a ``_bb`` cell the floating bulk of the isolated NMOS is what LVS would see.
      - The ``island_untapped`` fault, caught by ``python3 -m cusp.check`` only.
      - yes
+   * - R30
+     - The plan lists the isotap bench as a catcher of ``bias_on_vss``. Under that fault ``signoff`` stops extracting cusp_isotap_1, because its ports VBN and VSS are shorted, so the bench gives no value at any corner, which ``signoff`` counts as an error and not as a caught fault.
+     - minor
+     - None. ``signoff``'s lvs and the bias deck catch the fault. Outside ``signoff`` the bench would see the short, since VBN then sits on VSS.
+     - The ``bias_on_vss`` and ``bias_on_vss_lvs`` faults in ``signoff/cusp.toml``.
+     - yes
    * - R29
      - ``signoff``'s abutment check lays a double-height cell in bands with VSS at the bottom, single-height cells R0 below and MX above. cusp_isotap_1 has VDD at the bottom, so every junction in its band meets VDD against VSS and fails NW.a, NW.c, NW.d and others, also between our single-height cells placed in that band.
      - moderate

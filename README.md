@@ -154,7 +154,7 @@ The bench holds VDD and VSS at the corner's supply and prints the current out of
 | ss | 2.2866e-04 | 2.4155e-04 | 7.0545e-02 |
 | ff | 2.1006e-10 | 3.9302e-10 | 3.2375e-10 |
 
-These figures come from `signoff run signoff/cusp.toml --only spec` in a working tree holding the bench committed with this section, after `python3 -m cusp.cells.build cusp_isotap_1`. The row passed at every corner, and the worst figure (ss, VBN -0.3 V) lies more than three decades inside the limit. Most of the VBN current is the kit's sidewall leakage term dinrevlside, which grows with pw (33.1 of the 35.6 aA at tt, VBN +0.3 V). `tests/test_isotap_bench.py` runs the bench once at tt and holds both VBN figures within 1% of the diode equation, taken with the saturation currents of the kit's dpwdnw model, ngspice's temperature scaling and the printed aw and pw. The two agree within 0.02%. `make` builds the cell, so the row runs in every CI run, and the `bias_on_vss` fault, which joins VBN to VSS, must fail it.
+These figures come from `signoff run signoff/cusp.toml --only spec` in a working tree holding the bench committed with this section, after `python3 -m cusp.cells.build cusp_isotap_1`. The row passed at every corner, and the worst figure (ss, VBN -0.3 V) lies more than three decades inside the limit. Most of the VBN current is the kit's sidewall leakage term dinrevlside, which grows with pw (33.1 of the 35.6 aA at tt, VBN +0.3 V). `tests/test_isotap_bench.py` runs the bench once at tt and holds both VBN figures within 1% of the diode equation, taken with the saturation currents of the kit's dpwdnw model, ngspice's temperature scaling and the printed aw and pw. The two agree within 0.02%. `make` builds the cell, so the row runs in every CI run. The `bias_on_vss` fault, which joins VBN to VSS, does not reach this bench in `signoff`, because `signoff` stops extracting a cell whose ports are shorted before any bench runs, so the row reports an error there instead of a failure. `signoff`'s lvs and the bias deck catch that fault.
 
 `signoff sim signoff/cusp.toml isotap` prints the figures while designing. The command also runs on its own, as `python3 benches/isotap.py build/gds/cusp_isotap_1.gds --header HEADER --netlist NETLIST`, and `--geometry` prints the sizes alone:
 
