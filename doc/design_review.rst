@@ -283,7 +283,7 @@ Findings of the island trial
    * - R30
      - The plan lists the isotap bench as a catcher of ``bias_on_vss``. Under that fault ``signoff`` stops extracting cusp_isotap_1, because its ports VBN and VSS are shorted, so the bench gives no value at any corner, which ``signoff`` counts as an error and not as a caught fault.
      - minor
-     - None. ``signoff``'s lvs and the bias deck catch the fault. Outside ``signoff`` the bench would see the short, since VBN then sits on VSS.
+     - None. ``signoff``'s lvs and the bias deck catch the fault. The bench was not run on the patched cell outside ``signoff``.
      - The ``bias_on_vss`` and ``bias_on_vss_lvs`` faults in ``signoff/cusp.toml``.
      - yes
    * - R29
