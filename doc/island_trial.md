@@ -51,4 +51,5 @@ The routing trial (`make trial`) places 14 copies of cusp_isotap_1, seven at eac
 
 - The kit's LVS was not run on the trial layouts. The Magic extraction is read only for the bulk of the isolated device and the VBN node.
 - Routed DRC and LVS of a block holding cusp_isotap_1 wait for the block to use it (`cusp:routed:cusp_isotap_1` in `signoff/pending`).
+- `signoff`'s original check does not compare cells without devices, so it passes over cusp_isotap_1 with a note. No kit standard cell has nBuLay or is two rows high (the `kitcells` run found no isolated p-well in any of the 84), so none can equal it.
 - An untapped island in cusp_isotap_1 is invisible to LVS, because the cell has no device whose bulk would float. The isolation deck catches it (the `island_untapped` fault), and `signoff` has no check that does.
