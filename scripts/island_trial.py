@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cusp import rules as rule_table  # noqa: E402
-from cusp.layout.island import Island, double_frame, draw_double_template, single_frame  # noqa: E402
+from cusp.layout.island import (Island, double_frame, draw_double_template, single_frame,  # noqa: E402
+                                tap_implant_half, tap_width)
 from cusp.layout.row import LayoutError, RowCell  # noqa: E402
 
 CELLS = {1: "cusp_island_single", 2: "cusp_island_double"}
@@ -65,18 +66,14 @@ def draw_trial(rules, rows):
     cont, cnt_c, cnt_f = r.nm("Cnt_a"), r.nm("Cnt_c"), r.nm("Cnt_f")
     length = r.nm("Gat_a")
     extension = cnt_c + cont + cnt_f
-    tap = cont + 2 * cnt_c
+    tap = tap_width(r)
     name = CELLS[rows]
 
     probe = RowCell(name, 1, rules, rows=rows)
     edges = single_frame(rules, probe.height) if rows == 1 else double_frame(rules, probe.site_height)
 
-    # the tap's implant is as wide as pSD.k needs, and N+ keeps pSD.d from it
-    band = edges.activ_top - edges.activ_bottom
-    implant = max(r.nm("pSD_a"), -(-r.nm("pSD_k") // (band + 2 * r.nm("pSD_c1"))),
-                  tap + 2 * r.nm("pSD_c1"))
-    implant = -(-implant // 10) * 10
-    nmos_left = tap // 2 + implant // 2 + r.nm("pSD_d")
+    # N+ keeps pSD.d from the tap's implant
+    nmos_left = tap // 2 + tap_implant_half(r, edges) + r.nm("pSD_d")
     inner = nmos_left + 2 * extension + length
 
     width = Island.width(edges, inner)

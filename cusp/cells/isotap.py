@@ -1,6 +1,6 @@
 """cusp_isotap_1: a double-height isolated p-well with its tap, VBN on Metal2."""
 
-from cusp.layout.island import Island, double_frame, draw_double_template
+from cusp.layout.island import Island, double_frame, draw_double_template, tap_width
 from cusp.layout.row import RowCell
 
 PORTS = ("VBN", "VDD", "VSS")
@@ -9,7 +9,7 @@ PORTS = ("VBN", "VDD", "VSS")
 def draw(name, rules):
     probe = RowCell(name, 1, rules, rows=2)
     edges = double_frame(rules, probe.site_height)
-    tap = rules.nm("Cnt_a") + 2 * rules.nm("Cnt_c")
+    tap = tap_width(rules)
     width = Island.width(edges, tap)
 
     cell = RowCell(name, -(-width // probe.site), rules, rows=2)

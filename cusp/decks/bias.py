@@ -25,25 +25,22 @@ def _ports(survey, violations):
                                     [well.box]))
 
 
+def _others(survey, port, net):
+    """Supplies and other bias ports on one net of this port."""
+    return sorted(name for name in survey.nets.names(net)
+                  if (name in SUPPLIES or name in survey.ports) and name != port)
+
+
 def _shorted(survey, port):
-    """Supplies and other bias ports that share a net with this port."""
-    found = set()
-    for net in survey.nets.carrying(port):
-        names = survey.nets.names(net)
-        found |= {name for name in names if name in SUPPLIES or name in survey.ports} - {port}
-    return found
+    return {name for net in survey.nets.carrying(port) for name in _others(survey, port, net)}
 
 
 def _shorts(survey, violations):
     reported = set()
     for port in survey.ports:
         for net in sorted(survey.nets.carrying(port)):
-            if net in reported:
-                continue
-            names = survey.nets.names(net)
-            others = sorted(name for name in names
-                            if (name in SUPPLIES or name in survey.ports) and name != port)
-            if not others:
+            others = _others(survey, port, net)
+            if net in reported or not others:
                 continue
             reported.add(net)
             points = [marker(label.point) for label in survey.nets.labels if label.net == net]

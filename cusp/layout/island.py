@@ -109,8 +109,16 @@ def draw_double_template(cell):
     cell.box("prBoundary.boundary", 0, 0, width, height)
 
 
-def frame(rules, height):
-    return single_frame(rules, height)
+def tap_width(rules):
+    return rules.nm("Cnt_a") + 2 * rules.nm("Cnt_c")
+
+
+def tap_implant_half(rules, edges):
+    """Half width of a tap's implant, wide enough for pSD.a and pSD.k."""
+    height = edges.activ_top - edges.activ_bottom + 2 * rules.nm("pSD_c1")
+    width = max(rules.nm("pSD_a"), -(-rules.nm("pSD_k") // height),
+                tap_width(rules) + 2 * rules.nm("pSD_c1"))
+    return -(-(width // 2) // 5) * 5
 
 
 class Island:
@@ -178,20 +186,15 @@ class Island:
         r = cell.rules
         f = self.frame
         cont = r.nm("Cnt_a")
-        activ = (x, f.activ_bottom, x + cont + 2 * r.nm("Cnt_c"), f.activ_top)
+        activ = (x, f.activ_bottom, x + tap_width(r), f.activ_top)
         if activ[0] < self.activ_left or activ[2] > self.activ_right:
             raise LayoutError(f"{cell.name}: the tap leaves the island's Activ span")
         cell.box("Activ.drawing", *activ)
 
-        # implant wide enough for pSD.a and pSD.k
         middle = (activ[0] + activ[2]) // 2
-        height = f.activ_top - f.activ_bottom + 2 * r.nm("pSD_c1")
-        half = max(r.nm("pSD_a"), -(-r.nm("pSD_k") // height), activ[2] - activ[0]
-                   + 2 * r.nm("pSD_c1")) // 2
-        half = -(-half // 5) * 5
+        half = tap_implant_half(r, f)
         cell.box("pSD.drawing", middle - half, f.activ_bottom - r.nm("pSD_c1"),
                  middle + half, f.activ_top + r.nm("pSD_c1"))
-        self.tap_implant = (middle - half, middle + half)
 
         # contacts up the band
         y = (f.activ_bottom + f.activ_top) // 2
