@@ -14,6 +14,8 @@ STAGE := scripts/stage
 CORNERS := tt ss ff
 # cells whose searches start from both earlier Q states, D equal to Q included
 BOTH_STATES := cusp_cgpff_1
+# cells whose setup searches where Q switches start after a firing edge and after gated edges
+HISTORIES := cusp_cgpff_1
 JOBS ?= $(shell nproc)
 
 .PHONY: all check test cells decks kitcells island lef trial lib judge block views signoff pending clean
@@ -72,7 +74,7 @@ lib: cells lef
 	mkdir -p build/lib build/verilog
 	$(STAGE) lib sh -c 'signoff extract signoff/cusp.toml $(CELLS) $(KIT_FLOP) > build/lib/extract.log && \
 	  $(PYTHON) -m cusp.characterise.flop $(FLOPS) --corner $(CORNERS) --both-states $(BOTH_STATES) \
-	    --jobs $(JOBS) --out build/char && \
+	    --histories $(HISTORIES) --jobs $(JOBS) --out build/char && \
 	  for corner in $(CORNERS); do \
 	    $(PYTHON) -m cusp.characterise.liberty $(FLOPS:%=build/char/%/$$corner.json) --corner $$corner \
 	      --lef build/lef -o build/lib/cusp_$$corner.lib || exit 2; done && \
@@ -87,7 +89,7 @@ lib: cells lef
 # every setup and hold entry of the tt library, run once more at the fine step
 judge: lib
 	$(STAGE) judge $(PYTHON) -m cusp.characterise.judge build/lib/cusp_tt.lib $(FLOPS) --corner tt \
-	  --both-states $(BOTH_STATES) --jobs $(JOBS) -o build/char/judge_tt.txt
+	  --both-states $(BOTH_STATES) --histories $(HISTORIES) --jobs $(JOBS) -o build/char/judge_tt.txt
 
 # routed block of the pulsed flip-flops, and the same RTL on kit flip-flops (block/config.mk, block/config_ref.mk)
 block: cells

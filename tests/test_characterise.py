@@ -126,6 +126,32 @@ def test_both_states_only_where_asked():
     assert {s.start for s in gated if (s.kind, s.edge) == ("setup", "rise")} == {0, 1}
 
 
+def test_histories_only_for_setup_where_q_switches():
+    cell = flop.Flop("a", IDEAL, both_states=True, histories=flop.HISTORIES)
+    found = flop.searches(cell)
+    for edge in ("rise", "fall"):
+        captured = flop.Search("setup", edge, 0).captured
+        setups = [s for s in found if (s.kind, s.edge) == ("setup", edge)]
+        assert {s.history for s in setups if s.start != captured} == set(flop.HISTORIES)
+        assert [s.history for s in setups if s.start == captured] == [None]
+    assert all(s.history is None for s in found if s.kind == "hold")
+    assert len({s.name for s in found}) == len(found)
+    assert all(s.history is None for s in flop.searches(flop.Flop("a", IDEAL, both_states=True)))
+
+
+def test_history_start_flips_q_before_the_gated_edges():
+    vdd = 1.2
+    start = flop.search_start(flop.Search("setup", "rise", 0, 3), vdd)
+    rises = [t for (t, v), (_, last) in zip(start.clock[1:], start.clock) if v == vdd and last == 0.0]
+    assert len(rises) == 5
+    assert all(b - a == pytest.approx(2 * flop.INIT_EDGE + 2 * flop.HISTORY_PHASE) for a, b in zip(rises, rises[1:]))
+    # D sets Q to 1 at the first edge, and is 0 from before the firing edge on
+    (_, first), *_, (moved, last) = start.data
+    assert (first, last) == (vdd, 0.0)
+    assert rises[0] < moved < rises[1]
+    assert start.at - start.clock[-1][0] == pytest.approx(flop.QUIET - flop.LEAD)
+
+
 def _results(cell, tables):
     """Results as characterise() collects them, with the given constraint tables by search."""
     size = len(flop.CONSTRAINT_SLEWS)
@@ -155,6 +181,21 @@ def test_constraint_takes_the_worse_state(worse):
     figure = flop.assemble(cell, "tt", _results(cell, tables))
     assert figure["setup_rise"][1][2] == 0.25
     assert figure["setup_rise"][0][0] == 0.1
+
+
+@pytest.mark.parametrize("worse", flop.HISTORIES)
+def test_constraint_takes_the_worst_history(worse):
+    cell = flop.Flop("cusp_cgpff_1", IDEAL, both_states=True, histories=flop.HISTORIES)
+    size = len(flop.CONSTRAINT_SLEWS)
+    tables = {}
+    for history in flop.HISTORIES:
+        table = [[0.1] * size for _ in range(size)]
+        if history == worse:
+            table[0][0] = 0.3
+        tables[flop.Search("setup", "fall", 1, history)] = table
+    figure = flop.assemble(cell, "tt", _results(cell, tables))
+    assert figure["setup_fall"][0][0] == 0.3
+    assert figure["states"][f"setup_fall_q1_g{worse}"][0][0] == 0.3
 
 
 def test_delay_phases_follow_the_load():
@@ -318,6 +359,17 @@ def test_characterise_refuses_a_netlist_that_is_not_text(tmp_path, capsys):
     (tmp_path / "ideal_pff.spice").write_bytes(b"\xff\xfe\x00garbled")
     assert flop.main(["ideal_pff", "--extracted", str(tmp_path), "--corner", "tt"]) == 2
     assert "not text" in capsys.readouterr().err
+
+
+@needs_ngspice
+@pytest.mark.parametrize("q", [0, 1])
+def test_history_start_leaves_q_at_its_earlier_value(ideal, q):
+    vdd = spice.corner("tt").vdd
+    edge = "rise" if q == 0 else "fall"
+    starts = {h: flop.search_start(flop.Search("setup", edge, q, h), vdd) for h in flop.HISTORIES}
+    for line in flop.run_starts(ideal, "tt", starts).values():
+        voltages = dict(item.split("=") for item in line.split()[1:])
+        assert float(voltages["v(q)"]) == pytest.approx(q * vdd, abs=flop.RAIL_BAND * vdd)
 
 
 def test_starting_states_wait_a_low_phase_after_the_init_clock():

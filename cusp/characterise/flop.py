@@ -96,6 +96,12 @@ SETTLE = 1.0e-9
 SETTLE_HELD = 2.5e-9
 # runs that start from a stored state begin this long before their first edge
 LEAD = 20e-12
+# In the clock-gated cell the K pull-down's inner nodes float from one edge to
+# the next, charged by K on each gated edge, and a late D must discharge them
+# with K. Its setup searches where Q switches therefore start after a firing
+# edge and after one and three gated edges that follow it, each phase 2 ns.
+HISTORIES = (0, 1, 3)
+HISTORY_PHASE = 2.0e-9
 
 
 class CharacteriseError(RuntimeError):
@@ -121,6 +127,8 @@ class Flop:
     # searches start from both earlier Q states, D equal to Q included
     both_states: bool = False
     ties: dict[str, str] = field(default_factory=dict)
+    # setup searches where Q switches start after these counts of gated edges
+    histories: tuple[int, ...] = ()
 
     def instance(self) -> str:
         return " ".join(["X1", *check_netlist(self.netlist, self.name, self.ties), self.name])
@@ -454,6 +462,13 @@ class Search:
     kind: str
     edge: str
     start: int   # earlier Q
+    # gated edges after a firing edge; None for the one init edge after the DC state
+    history: int | None = None
+
+    @property
+    def name(self) -> str:
+        tail = "" if self.history is None else f"_g{self.history}"
+        return f"{self.kind}_{self.edge}_q{self.start}{tail}"
 
     @property
     def captured(self) -> int:
@@ -500,8 +515,28 @@ def _levels(search: Search, vdd: float) -> tuple[float, float, float]:
 def search_start(search: Search, vdd: float) -> Start:
     """Q set to its earlier state, D at its level before the measured edge."""
     start, before, _ = _levels(search, vdd)
+    if search.history is not None:
+        return history_start(search, vdd)
     data = ((0.0, start), (INIT_END, start), (INIT_END + INIT_EDGE, before))
     return Start(_init_pulse(vdd), data, INIT_END + QUIET - LEAD, SEARCH_STEP)
+
+
+def history_start(search: Search, vdd: float) -> Start:
+    """Q set to the other value, flipped back by a firing edge, then `history` gated edges.
+
+    D equals Q on the gated edges, so no pulse fires and K shares its charge
+    with the nodes of its pull-down.
+    """
+    start = search.start * vdd
+    period = 2 * INIT_EDGE + 2 * HISTORY_PHASE
+    clock = [(0.0, 0.0)]
+    for index in range(2 + search.history):
+        rise = INIT_RISE + index * period
+        clock += [(rise, 0.0), (rise + INIT_EDGE, vdd), (rise + INIT_EDGE + HISTORY_PHASE, vdd),
+                  (rise + 2 * INIT_EDGE + HISTORY_PHASE, 0.0)]
+    change = INIT_RISE + 2 * INIT_EDGE + 1.5 * HISTORY_PHASE
+    data = ((0.0, vdd - start), (change, vdd - start), (change + INIT_EDGE, start))
+    return Start(tuple(clock), data, clock[-1][0] + QUIET - LEAD, SEARCH_STEP)
 
 
 def _metric(parts: list[tuple[str, str, str]]) -> list[str]:
@@ -715,7 +750,8 @@ def _references(search: Search, vdd: float, index: int, coarse: bool = True) -> 
 
 def _deck_head(flop: Flop, search: Search, vdd: float, start: str, title: str) -> list[str]:
     _, before, _ = _levels(search, vdd)
-    lines = [f"* {flop.name} {search.kind} {search.edge}, Q from {search.start}, {title}",
+    after = "" if search.history is None else f", after {search.history} gated edges"
+    lines = [f"* {flop.name} {search.kind} {search.edge}, Q from {search.start}{after}, {title}",
              flop.include(), *supplies(vdd),
              "VCLK CLK 0 PWL(0 0 1 0)", f"VD D 0 PWL(0 {before:g} 1 {before:g})",
              flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", start, ".control"]
@@ -804,7 +840,7 @@ def _table(values: dict, prefix: str, flop: Flop, corner: str, name: str, scale:
 
 def run_search(flop: Flop, corner: str, search: Search, start: str | None = None) -> dict:
     vdd = spice.corner(corner).vdd
-    name = f"{search.kind}_{search.edge}_q{search.start}"
+    name = search.name
     if start is None:
         start = run_starts(flop, corner, {"search": search_start(search, vdd)})["search"]
     values = _search_values(flop, corner, name, search_deck(flop, search, vdd, start))
@@ -818,7 +854,7 @@ def run_judge(flop: Flop, corner: str, search: Search, table: list[list[float]],
               start: str | None = None) -> list[list[bool]]:
     """Whether each entry of `table` (ns) passes its criteria in one trial at FINE_STEP."""
     vdd = spice.corner(corner).vdd
-    name = f"judge_{search.kind}_{search.edge}_q{search.start}"
+    name = f"judge_{search.name}"
     if start is None:
         start = run_starts(flop, corner, {"search": search_start(search, vdd)})["search"]
     values = _search_values(flop, corner, name, judge_deck(flop, search, vdd, start, table))
@@ -990,8 +1026,15 @@ def searches(flop: Flop) -> list[Search]:
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             captured = Search(kind, edge, 0).captured
-            starts = (1 - captured, captured) if flop.both_states else (1 - captured,)
-            found += [Search(kind, edge, start) for start in starts]
+            if kind == "setup" and flop.histories:
+                found += [Search(kind, edge, 1 - captured, history) for history in flop.histories]
+            else:
+                found.append(Search(kind, edge, 1 - captured))
+            # Where Q already holds the captured value, D differs from Q in the
+            # low phase before the edge, so the data branch empties the stack
+            # whatever the edges before.
+            if flop.both_states:
+                found.append(Search(kind, edge, captured))
     return found
 
 
@@ -1047,11 +1090,11 @@ def assemble(flop: Flop, corner: str, results: dict) -> dict:
     # D moves with a sharp edge in every delay run, so its energy is one figure
     figure["data_power"] = {"rise": first["data_rise_power"], "fall": first["data_fall_power"]}
 
-    # each constraint is the worst over the earlier Q states searched
+    # each constraint is the worst over the earlier Q states and clock histories searched
     for search in searches(flop):
         key = f"{search.kind}_{search.edge}"
         table = results[("search", search)]["table"]
-        figure.setdefault("states", {})[f"{key}_q{search.start}"] = table
+        figure.setdefault("states", {})[search.name] = table
         if key in figure:
             table = [[max(a, b) for a, b in zip(row, other)] for row, other in zip(table, figure[key])]
         figure[key] = table
@@ -1088,6 +1131,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--both-states", nargs="*", default=[],
                         help="cells whose searches start from both earlier Q states")
+    parser.add_argument("--histories", nargs="*", default=[],
+                        help="cells whose setup searches where Q switches start after a firing edge "
+                             "and after 1 and 3 gated edges")
     parser.add_argument("--tie", action="append", default=[], metavar="CELL:PORT=SUPPLY",
                         help="tie an input other than CLK and D to VDD or VSS, "
                              "for instance sg13g2_dfrbp_1:RESET_B=VDD")
@@ -1111,7 +1157,8 @@ def main(argv: list[str] | None = None) -> int:
         for name in args.cells:
             path = args.extracted / f"{name}.spice"
             check_netlist(path, name, ties.get(name))
-            flops.append(Flop(name, path, name in args.both_states, ties.get(name, {})))
+            flops.append(Flop(name, path, name in args.both_states, ties.get(name, {}),
+                              HISTORIES if name in args.histories else ()))
         for corner in args.corner:
             spice.corner(corner)
         figures = characterise(flops, args.corner, args.jobs)

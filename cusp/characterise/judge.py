@@ -104,7 +104,9 @@ def report(results: list[tuple], corner: str) -> tuple[str, int]:
     for cell, search, table, passed in results:
         count = sum(row.count(True) for row in passed)
         total = sum(len(row) for row in passed)
-        lines.append(f"{cell.name} {search.kind} D {search.edge}, Q from {search.start}: {count} of {total} pass")
+        after = "" if search.history is None else f" after {search.history} gated edges"
+        lines.append(f"{cell.name} {search.kind} D {search.edge}, Q from {search.start}{after}: "
+                     f"{count} of {total} pass")
         for i, row in enumerate(passed):
             for j, good in enumerate(row):
                 if not good:
@@ -123,6 +125,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--both-states", nargs="*", default=[],
                         help="cells whose searches start from both earlier Q states")
+    parser.add_argument("--histories", nargs="*", default=[],
+                        help="cells whose setup searches where Q switches start after a firing edge "
+                             "and after 1 and 3 gated edges")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("-o", "--output", type=Path)
     args = parser.parse_args(argv)
@@ -133,7 +138,8 @@ def main(argv: list[str] | None = None) -> int:
         for name in args.cells:
             path = args.extracted / f"{name}.spice"
             flop.check_netlist(path, name)
-            flops.append(flop.Flop(name, path, name in args.both_states))
+            flops.append(flop.Flop(name, path, name in args.both_states,
+                                   histories=flop.HISTORIES if name in args.histories else ()))
         results = judge(args.liberty, flops, args.corner, args.jobs)
     except (JudgeError, NetlistError, ValueError, spice.SpiceError, flop.CharacteriseError) as error:
         print(f"judge: error: {error}", file=sys.stderr)
