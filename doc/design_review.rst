@@ -292,3 +292,23 @@ Findings of the island trial
      - The check cannot serve this cell, so its ``rows_7.56um`` items stand in ``signoff/pending`` with a reason starting 'tool:'. The island trial stands in, with kit cells, our flip-flops and its own copies beside, above and below it.
      - ``make island`` (105 configurations of cusp_isotap_1). It covers six kit cells, among them the three that the abutment check uses, and our three flip-flops, not every kit cell.
      - in part
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Exists
+   * - I31
+     - After gated edges, cusp_cgpff_1 needed setups up to 118 ps later than its Liberty.
+     - serious
+     - Setup searches where Q switches also start after one and three gated edges.
+     - Row setup_history_cgpff.
+     - yes

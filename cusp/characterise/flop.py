@@ -471,6 +471,15 @@ class Search:
         return f"{self.kind}_{self.edge}_q{self.start}{tail}"
 
     @property
+    def after(self) -> str:
+        """The clock history in words, empty for the one init edge."""
+        if self.history is None:
+            return ""
+        if self.history == 0:
+            return " after a firing edge"
+        return f" after {self.history} gated edge{'s' if self.history > 1 else ''}"
+
+    @property
     def captured(self) -> int:
         """Q value the flip-flop must hold after the clock edge."""
         if self.kind == "setup":
@@ -750,8 +759,7 @@ def _references(search: Search, vdd: float, index: int, coarse: bool = True) -> 
 
 def _deck_head(flop: Flop, search: Search, vdd: float, start: str, title: str) -> list[str]:
     _, before, _ = _levels(search, vdd)
-    after = "" if search.history is None else f", after {search.history} gated edges"
-    lines = [f"* {flop.name} {search.kind} {search.edge}, Q from {search.start}{after}, {title}",
+    lines = [f"* {flop.name} {search.kind} {search.edge}, Q from {search.start}{search.after}, {title}",
              flop.include(), *supplies(vdd),
              "VCLK CLK 0 PWL(0 0 1 0)", f"VD D 0 PWL(0 {before:g} 1 {before:g})",
              flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", start, ".control"]

@@ -104,8 +104,7 @@ def report(results: list[tuple], corner: str) -> tuple[str, int]:
     for cell, search, table, passed in results:
         count = sum(row.count(True) for row in passed)
         total = sum(len(row) for row in passed)
-        after = "" if search.history is None else f" after {search.history} gated edges"
-        lines.append(f"{cell.name} {search.kind} D {search.edge}, Q from {search.start}{after}: "
+        lines.append(f"{cell.name} {search.kind} D {search.edge}, Q from {search.start}{search.after}: "
                      f"{count} of {total} pass")
         for i, row in enumerate(passed):
             for j, good in enumerate(row):

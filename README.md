@@ -44,6 +44,10 @@ cusp_isotap_1 is that island with its tap alone, 4.80 by 7.56 um (36.29 um²). `
 
 A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for a D settled 1 ns before the clock. Hold is the earliest D edge after the clock edge that leaves the captured value in place (once Q has come within 10% of its rail, it stays there) and keeps CLK to Q within 5% of its value with D held. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail.
 
+The setup of the clock-gated cell also depends on the edges before. The nodes between K and the data branches (w1, m and a2) float from one edge to the next. A firing edge leaves them near ground, while on each gated edge K shares its charge with them. A late D must then discharge them along with K, so the pulse opens later and CLK to Q pushes out. The setup searches of cusp_cgpff_1 where Q switches therefore start after a firing edge, and after one and after three gated edges that follow it, each clock phase 2 ns long, and the library takes the worst. At the start of the tt searches, w1 stood at 0.15, 0.74 and 0.91 V after these three histories (working-tree run at 43e2273). Where Q already holds the new D, D differs from Q in the low phase before the edge, so the data branch empties these nodes whatever came before (w1 started at 0 V there), and those searches keep their one init edge.
+
+Note that three gated edges are not the worst case. The nodes keep creeping up with every gated edge, and w1 read 0.91, 0.96, 0.98 and 1.01 V after 3, 10, 20 and 40 of them at tt in a starting-state run at 43e2273. The setup bench below, run once with histories of 3 and 10 gated edges, found setups 3.5 to 4.0 ps later after 10 than after 3 at tt, so at 0.0186 ns on both D edges the library's setup then lies 3.5 ps before the re-simulated one, 1.5 ps past the 2 ps tolerance. A cell idle for long needs a few ps more setup than the library gives. Setting these nodes to one level every cycle in the circuit would remove the dependence.
+
 The push-out bound on hold matters where D ramps slowly. A 2.507 ns D ramp whose midpoint lies after the clock edge has already begun to move while the pulse is open, so the latch passes a level between the rails and Q leaves late. At that D slew the holds of both cells grew by 0.14 to 0.68 ns against the tables made before the bound, over the three corners in the clean-clone CI run at 459db38, while at 0.0186 ns they moved by at most 9 ps. The review found the same effect on the kit's sg13g2_dfrbpq_1, where holds without the bound let CLK to Q grow by 114% and 212% (design review of the CUSP plan, R26).
 
 Each constraint table is searched in one ngspice session, first at a 10 ps time step and then at 2 ps. The coarse search closes a bracket of a failing and a passing D edge at most 3 ps apart. The first point starts with D at the clock edge, and every later one starts from a prediction from the coarse answers already found: inside the grid the plane through three found neighbours, along an edge the line through the two points before. From there the search steps outwards until it has one edge of each kind, and then narrows the bracket. Besides pass or fail, each trial gives a margin, the least over its criteria of the logarithm of the limit over the CLK to Q push-out or over the distance from the rail. The next trial goes where that margin, drawn as a line between the two ends, crosses zero, and to the middle where this has not halved the bracket over two trials. The margin only places trials, so a point is still decided by the criteria above. Each run moves the clock and data edges with `alter`, which needs no `reset` of the circuit.
@@ -54,9 +58,9 @@ Note that the criteria are not monotonic everywhere. Where D ramps slowly it sit
 
 A trial normally ends 1 ns after the last of its CLK and D edges. Where Q must hold its value (the clock-gated cell's second starting state), Q is watched for 2.5 ns instead. At ss, D rising 250 ps after the clock edge of cusp_cgpff_1 fired a full pulse late and Q flipped 1.2 ns after D moved, which a 1 ns watch does not see. `test_hold_with_q_held_waits_for_a_late_capture` holds this to an ideal cell that captures 1.2 ns late.
 
-`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In the clean-clone CI run at f605be0 all 256 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in the clean-clone CI run at 459db38, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage is 2.8 times over that line of the budget.
+`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In a working-tree run at 43e2273 all 320 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states and, where Q switches, after each of its three clock histories. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in the clean-clone CI run at 459db38, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage is 2.8 times over that line of the budget. The clock histories added four setup searches at each corner, and cusp_cgpff_1 alone then took 3,281 CPU-s at three corners in the working-tree run at 43e2273, beside other runs.
 
-No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
+No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, or its clock history, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
 
 Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Pulse width runs take 5 ps, and 15 ps at clock slews of 0.5 ns and more, where the narrowest pulse is the bare ramps. Leakage is the supply current of each of the eight CLK, D and Q states, averaged over the last 0.2 ms of a 1 ms hold. Floating stack nodes drift for tens of microseconds after an edge (holds of 10 us were up to 10% off), while 1 ms agreed with 5 ms within 0.1%. The characteriser's own definitions are tested on an ideal pulsed latch whose setup, hold and pulse width follow from its time constant, and on an ideal sense-amplifier flip-flop whose hold is set by the push-out bound alone (`tests/test_characterise.py`). The search itself is tested on synthetic criteria, one that passes, fails and passes again, reached from below and from above, and one whose coarse answer is optimistic.
 
@@ -66,7 +70,7 @@ Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q
 
 `python3 -m cusp.characterise.compare cusp_tgpff_1 cusp_rppff_1 cusp_cgpff_1 --kit sg13g2_dfrbp_1` prints the whole table below from those files, and `make lib` writes it to `build/char/compare.md`, so it can be pasted in again after the characteriser changes. Delays and slews are read at a CLK slew of 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both D and CLK. The clock energy is the supply energy of a rising CLK edge with D and Q at 0, and the leakage is the average over the eight CLK, D and Q states. Our cells' areas come from their LEF, the kit cell's from the kit's Liberty. The last column is read from the kit's Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the same points, with RESET_B high for the clock energy and leakage, and was not made by our characteriser. The two sg13g2_dfrbp_1 columns differ by up to 71 ps in setup and hold and 28 ps in CLK to Q, and we have not worked out how much of that comes from the kit's own criteria and how much from its netlist.
 
-The figures come from `build/char/compare.md` of the clean-clone CI run at f605be0. The clock energy of cusp_cgpff_1 is that of an edge on which D equals Q, so its pulse is gated off.
+The figures come from `build/char/compare.md` of a working-tree run at 43e2273. It characterised cusp_cgpff_1 again and took the files of the other cells from a run at d8a1f7a, which rebuilt the committed Liberty byte for byte. The clock energy of cusp_cgpff_1 is that of an edge on which D equals Q, so its pulse is gated off. Its setups are the latest after the clock histories above.
 
 | figure | unit | cusp_tgpff_1 | cusp_rppff_1 | cusp_cgpff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbp_1, read from the kit's Liberty |
 |---|---|---:|---:|---:|---:|---:|
@@ -75,8 +79,8 @@ The figures come from `build/char/compare.md` of the clean-clone CI run at f605b
 | CLK to Q, Q falling | ps | 291.9 | 361.2 | 502.2 | 247.8 | 261.6 |
 | Q rise slew | ps | 107.1 | 139.5 | 132.1 | 103.6 | 103.3 |
 | Q fall slew | ps | 110.4 | 133.9 | 161.3 | 79.1 | 79.0 |
-| setup, D rising | ps | -135.1 | -164.9 | -52.3 | 187.3 | 112.5 |
-| setup, D falling | ps | -85.6 | -123.2 | 21.4 | 160.6 | 114.9 |
+| setup, D rising | ps | -135.1 | -164.9 | 18.7 | 187.3 | 112.5 |
+| setup, D falling | ps | -85.6 | -123.2 | 31.6 | 160.6 | 114.9 |
 | hold, D rising | ps | 218.7 | 317.6 | 440.0 | 18.3 | -56.2 |
 | hold, D falling | ps | 216.4 | 258.7 | 380.0 | -13.3 | -31.8 |
 | clock energy per rising edge, D and Q at 0 | fJ | 26.84 | 34.14 | 15.40 | 8.14 | 10.45 |
@@ -163,6 +167,37 @@ These figures come from `signoff run signoff/cusp.toml --only spec` in a working
 | 0 | figures printed |
 | 1 | ngspice failed, or the isolbox diodes took other sizes than the layout's |
 | 2 | an input could not be used: a missing or garbled GDS, a cell without exactly one nBuLay box and one closed NWell hole over it, or a missing header or netlist |
+
+### cusp_cgpff_1 setup after gated edges
+
+`benches/setup_history.py` searches the setup of the extracted cusp_cgpff_1 again by the rule of the Characterisation section, with 1 fF on Q, after a firing edge and after one and after three gated edges that follow it, and holds the Liberty entry to the largest of the three. For each D edge it runs a set edge, the firing edge and the gated edges (sharp, 2 ns high and 2 ns low) once at a 5 ps step and takes every node voltage as the start of a search session. Each search then runs at a 2 ps step. It starts at the Liberty entry, steps out by doubling steps until one D edge passes and one fails, halves that bracket to 0.5 ps, and tries 10 and 40 ps above the answer for a failure that would move it up. The points are 0.0186 ns on D and CLK, and 0.51636 ns on D with 2.5074 ns on CLK. The figure `cgpff_margin_ps` is the least, over both D edges and both points, of the entry's tolerance (5% of the entry or 2 ps, whichever is larger) less how far the entry lies before the largest setup. A Liberty setup later than all three counts as a negative distance, because static timing then errs on the safe side. The row setup_history_cgpff asks for at least 0.
+
+In a working-tree run of `signoff run signoff/cusp.toml --only arcs,liberty,logic,spec` at 43e2273, with the Liberty characterised at that commit in `lib/`, the setups in ps were:
+
+| corner | D | D, CLK slew (ns) | after a firing edge | after 1 gated edge | after 3 gated edges | Liberty | margin |
+|---|---|---|---:|---:|---:|---:|---:|
+| tt | rise | 0.0186, 0.0186 | -53.3 | 5.7 | 18.2 | 18.7 | 2.5 |
+| tt | rise | 0.51636, 2.5074 | 19.3 | 62.3 | 70.8 | 74.8 | 7.7 |
+| tt | fall | 0.0186, 0.0186 | -24.1 | 22.1 | 31.6 | 31.6 | 2.0 |
+| tt | fall | 0.51636, 2.5074 | -9.1 | 38.9 | 47.4 | 49.4 | 4.5 |
+| ss | rise | 0.0186, 0.0186 | -83.6 | 14.9 | 34.4 | 36.9 | 4.5 |
+| ss | rise | 0.51636, 2.5074 | -150.1 | -55.1 | -38.6 | -38.1 | 2.5 |
+| ss | fall | 0.0186, 0.0186 | -37.5 | 37.5 | 52.0 | 54.0 | 4.7 |
+| ss | fall | 0.51636, 2.5074 | -111.3 | -33.8 | -19.8 | -16.3 | 5.5 |
+| ff | rise | 0.0186, 0.0186 | -36.0 | 7.0 | 15.7 | 18.0 | 4.2 |
+| ff | rise | 0.51636, 2.5074 | 178.8 | 184.3 | 185.8 | 188.8 | 12.4 |
+| ff | fall | 0.0186, 0.0186 | -17.0 | 16.5 | 23.3 | 24.5 | 3.2 |
+| ff | fall | 0.51636, 2.5074 | 84.7 | 118.7 | 124.2 | 126.7 | 8.8 |
+
+The row passed at every corner, by 2.0 ps at tt, 2.5 ps at ss and 3.25 ps at ff. Three gated edges gave the latest setup in every row. `tests/test_setup_history.py` runs the search on the ideal pulsed latch of the characteriser's tests, whose setup is -5% of tau ln 2 (-10.4 ps), and holds it within 2 ps after one and after three gated edges.
+
+`signoff sim signoff/cusp.toml setup_history` prints the figures while designing. The bench also runs on its own, as `python3 benches/setup_history.py --corner tt --netlist build/extracted/cusp_cgpff_1.spice`, where it takes the kit's model lines for the corner when no `--header` is given and `lib/cusp_CORNER.lib` when no `--liberty` is given:
+
+| exit | meaning |
+|---|---|
+| 0 | figures printed |
+| 1 | ngspice failed, a reference edge was not captured, D 1 ns after the clock still passed, or the search did not settle |
+| 2 | an input could not be used: a missing or garbled Liberty, a Liberty of another corner or without the cell, or a missing netlist, header or subcircuit |
 
 ## QA decks
 
