@@ -42,7 +42,7 @@ cusp_isotap_1 is that island with its tap alone, 4.80 by 7.56 um (36.29 um²). `
 
 `make lib` extracts each drawn flip-flop with `signoff extract` and characterises that netlist with our own ngspice runs (`cusp/characterise/flop.py`), at tt, ss and ff, on the kit's grids: CLK slew 0.0186 to 2.507 ns by Q load 0.001 to 0.3 pF for CLK to Q delay, Q slew and internal energy, and D slew by CLK slew (0.0186 to 2.507 ns, 4 by 4) for setup and hold. `cusp/characterise/liberty.py` writes one library for each corner (`lib/cusp_tt.lib`, `lib/cusp_ss.lib`, `lib/cusp_ff.lib`). `cusp/views/verilog.py` writes each flip-flop's Verilog model from the tt library, with the CLK to Q delays at 0.0966 ns CLK slew and 0.0234 pF Q load, and setup, hold and both clock pulse widths at 0.0186 ns, the first point of the constraint grid. A violation of its `$setuphold` or `$width` checks sets Q to X through a notifier, as in the kit's models. The negative setup of a pulsed latch is kept, and delayed CLK and D nets let a D edge just after the clock edge still be captured. Icarus Verilog ignores timing checks, so a violation shows only in a simulator that enforces them, and Yosys is given a plain flip-flop with the CLK to Q path alone. The libraries and models are generated and committed, and `signoff` checks that a rebuild gives the same files.
 
-A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for a D settled 1 ns before the clock. Hold is the earliest D edge after the clock edge that leaves the captured value in place (once Q has come within 10% of its rail, it stays there) and keeps CLK to Q within 5% of its value with D held. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail.
+A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for a D settled 1 ns before the clock. Hold is the earliest D edge after the clock edge that leaves the captured value in place (once Q has come within 10% of its rail, it stays there) and keeps CLK to Q within 5% of its value with D held. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail. A pulse width is the narrowest CLK pulse, high or low, with which a rising edge still captures D, the pulse's own rising edge for a high pulse and the one that ends it for a low pulse. Setup, hold and both pulse widths are searched with 1 fF on Q, the first load of the grid, and the push-out bound holds at that load. With more load on Q, D moving at the tabulated setup or hold pushes CLK to Q out further.
 
 The setup of the clock-gated cell also depends on the edges before. The nodes between K and the data branches (w1, m and a2) float from one edge to the next. A firing edge leaves them near ground, while on each gated edge K shares its charge with them. A late D must then discharge them along with K, so the pulse opens later and CLK to Q pushes out. The setup searches of cusp_cgpff_1 where Q switches therefore start after a firing edge, and after one and after three gated edges that follow it, each clock phase 2 ns long, and the library takes the worst. At the start of the tt searches, w1 stood at 0.15, 0.74 and 0.91 V after these three histories (working-tree run at 43e2273). Where Q already holds the new D, D differs from Q in the low phase before the edge, so the data branch empties these nodes whatever came before (w1 started at 0 V there), and those searches keep their one init edge.
 
@@ -103,7 +103,7 @@ The design runs of the clock-gated cell are made on the netlist that `signoff ex
 
 The pulse is wide enough at every corner, but at ss with a sharp clock the stream reads Q before it has settled. The bench's period follows the clock slew (1.05 ns at 0.0186 ns) and it samples Q 0.76 ns after the clock edge, while CLK to Q at ss is 0.73 to 0.76 ns at 23 fF in our Liberty. The extracted cell is too slow for that stream, and the schematic was not (it read 6 of 6 there).
 
-`python3 -m cusp.characterise.gating build/extracted/cusp_cgpff_1.spice` runs two cases from one transient at each corner. In the keeper case, D equals Q at the clock edge, so no pulse is due, and once the window has shut D toggles against Q four times while CLK stays high. The lowest K stays within 3.4% of VDD, against the specification's 10%, and G_CLK and Q move by less than 1% and 2.6% of VDD:
+`python3 -m cusp.characterise.gating build/extracted/cusp_cgpff_1.spice` runs two cases from one transient at each corner. In the keeper case, D equals Q at the clock edge, so no pulse is due, and once the window has shut D toggles against Q four times while CLK stays high. The table measures the case where no edge before the gated one fired, and reads K from the first toggle, 1 ns after the edge, until CLK falls. There the lowest K stays within 3.4% of VDD, against the specification's 10%, and G_CLK and Q move by less than 1% and 2.6% of VDD:
 
 | corner | Q and D at the edge | lowest K below VDD (%) | G_CLK moves (%) | Q moves (%) |
 |---|---|---:|---:|---:|
@@ -113,6 +113,8 @@ The pulse is wide enough at every corner, but at ss with a sharp clock the strea
 | ss | 1 | 3.38 | 0.74 | 2.30 |
 | ff | 0 | 1.25 | 0.83 | 2.58 |
 | ff | 1 | 1.38 | 0.85 | 2.37 |
+
+Where the edge before the gated one fired, K falls well past the specification's 10% as the window shuts, so the keeper row fails there, though no pulse fires.
 
 In the window case, D equals Q at the clock edge and then changes 20, 60, 120 or 250 ps later. A change inside the K window fires the pulse late and Q follows D, which is what the second starting state of the searches covers. Q is watched for the whole 3.5 ns high phase:
 
