@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cusp import spice  # noqa: E402
+from cusp.characterise.flop import ic_line, snapshot  # noqa: E402
 from cusp.characterise.judge import JudgeError, read_library, read_tables  # noqa: E402
 from cusp.characterise.pulse import NetlistError, read_cell  # noqa: E402
 
@@ -86,10 +87,6 @@ def _number(value):
     return f"{value:.10g}"
 
 
-def _points(points):
-    return " ".join(f"{_number(t)} {v:.10g}" for t, v in points)
-
-
 def history(vdd, edge, gated):
     """CLK and D as PWL points, and the snapshot time.
 
@@ -134,11 +131,7 @@ def head(header, cell, vdd):
 def snapshot_deck(header, cell, vdd, cases):
     lines = [f"* {cell.name} clock histories", *head(header, cell, vdd), ".control"]
     for index, (edge, gated) in enumerate(cases):
-        clock, data, at = history(vdd, edge, gated)
-        lines += [f"alter @vclk[pwl] = [ {_points(clock)} ]", f"alter @vd[pwl] = [ {_points(data)} ]",
-                  f"tran {_number(HISTORY_STEP)} {_number(at + 2 * HISTORY_STEP)} 0 {_number(HISTORY_STEP)}"]
-        lines += [f"meas tran n{index}_{number} find v({node}) at={_number(at)}"
-                  for number, node in enumerate(nodes(cell))]
+        lines += snapshot(index, *history(vdd, edge, gated), HISTORY_STEP, nodes(cell))
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -238,15 +231,11 @@ def search_deck(header, cell, vdd, edge, start, guesses):
 def snapshots(header, cell, vdd, cases, folder):
     values = spice.run(snapshot_deck(header, cell, vdd, cases), folder=folder / "history", corner=None)
     found = {}
-    names = nodes(cell)
     for index, case in enumerate(cases):
-        voltages = []
-        for number, node in enumerate(names):
-            key = f"n{index}_{number}"
-            if key not in values:
-                raise BenchError(f"no voltage of {node} after the history {case}")
-            voltages.append(f"v({node})={values[key]:.7g}")
-        found[case] = ".ic " + " ".join(voltages)
+        try:
+            found[case] = ic_line(values, index, nodes(cell))
+        except KeyError as missing:
+            raise BenchError(f"no voltage of {missing.args[0]} after the history {case}") from None
     return found
 
 

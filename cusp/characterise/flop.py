@@ -240,16 +240,30 @@ def starts_deck(flop: Flop, vdd: float, starts: list[Start]) -> str:
     lines = [f"* {flop.name} starting states", flop.include(), *supplies(vdd),
              "VCLK CLK 0 PWL(0 0 1 0)", "VD D 0 PWL(0 0 1 0)",
              flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", ".control"]
-    nodes = flop.nodes()
     for index, start in enumerate(starts):
-        # find needs a point past `at`
-        lines += [f"alter @vclk[pwl] = [ {_points(start.clock)} ]",
-                  f"alter @vd[pwl] = [ {_points(start.data)} ]",
-                  f"tran {_number(start.step)} {_number(start.at + 2 * start.step)} 0 {_number(start.step)}"]
-        lines += [f"meas tran n{index}_{number} find v({node}) at={_number(start.at)}"
-                  for number, node in enumerate(nodes)]
+        lines += snapshot(index, start.clock, start.data, start.at, start.step, flop.nodes())
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def snapshot(index: int, clock, data, at: float, step: float, nodes: list[str]) -> list[str]:
+    """Control lines that run CLK and D as PWL points and read every node at `at`."""
+    # find needs a point past `at`
+    lines = [f"alter @vclk[pwl] = [ {_points(clock)} ]", f"alter @vd[pwl] = [ {_points(data)} ]",
+             f"tran {_number(step)} {_number(at + 2 * step)} 0 {_number(step)}"]
+    return lines + [f"meas tran n{index}_{number} find v({node}) at={_number(at)}"
+                    for number, node in enumerate(nodes)]
+
+
+def ic_line(values: dict, index: int, nodes: list[str]) -> str:
+    """The `.ic` line of snapshot `index`; a missing voltage raises KeyError with its node."""
+    voltages = []
+    for number, node in enumerate(nodes):
+        name = f"n{index}_{number}"
+        if name not in values:
+            raise KeyError(node)
+        voltages.append(f"v({node})={values[name]:.7g}")
+    return ".ic " + " ".join(voltages)
 
 
 def run_starts(flop: Flop, corner: str, starts: dict) -> dict:
@@ -258,16 +272,12 @@ def run_starts(flop: Flop, corner: str, starts: dict) -> dict:
     keys = list(starts)
     values = spice.run(starts_deck(flop, vdd, [starts[key] for key in keys]),
                        folder=_folder(flop, corner, "starts"), corner=corner)
-    nodes = flop.nodes()
     found = {}
     for index, key in enumerate(keys):
-        voltages = []
-        for number, node in enumerate(nodes):
-            name = f"n{index}_{number}"
-            if name not in values:
-                raise CharacteriseError(f"{flop.name} {corner}: no starting voltage for {node}")
-            voltages.append(f"v({node})={values[name]:.7g}")
-        found[key] = ".ic " + " ".join(voltages)
+        try:
+            found[key] = ic_line(values, index, flop.nodes())
+        except KeyError as missing:
+            raise CharacteriseError(f"{flop.name} {corner}: no starting voltage for {missing.args[0]}") from None
     return found
 
 
