@@ -247,7 +247,7 @@ def search(header, cell, vdd, edge, gated, start, guesses, folder):
                        corner=None, may_fail=("tq", "tb", "qx"))
     if values.get("bad", 1) != 0:
         raise BenchError(f"D {edge} after {gated} gated edges: a reference did not capture, D "
-                         f"{-LATEST * 1e9:g} ns after the clock still passed, or the probes did not settle "
+                         f"{-LATEST * 1e9:g} ns after the clock still passed, Q left its old value before the clock, or the probes did not settle "
                          f"(run folder {folder / f'{edge}_g{gated}'})")
     setups = []
     for index in range(len(POINTS)):

@@ -533,9 +533,9 @@ def _levels(search: Search, vdd: float) -> tuple[float, float, float]:
 
 def search_start(search: Search, vdd: float) -> Start:
     """Q set to its earlier state, D at its level before the measured edge."""
-    start, before, _ = _levels(search, vdd)
     if search.history is not None:
         return history_start(search, vdd)
+    start, before, _ = _levels(search, vdd)
     data = ((0.0, start), (INIT_END, start), (INIT_END + INIT_EDGE, before))
     return Start(_init_pulse(vdd), data, INIT_END + QUIET - LEAD, SEARCH_STEP)
 
