@@ -46,7 +46,7 @@ A pulsed latch is transparent for its whole pulse, so a D edge that arrives afte
 
 The setup of the clock-gated cell also depends on the edges before. The nodes between K and the data branches (w1, m and a2) float from one edge to the next. A firing edge leaves them near ground, while on each gated edge K shares its charge with them. A late D must then discharge them along with K, so the pulse opens later and CLK to Q pushes out. The setup searches of cusp_cgpff_1 where Q switches therefore start after a firing edge, and after one and after three gated edges that follow it, each clock phase 2 ns long, and the library takes the worst. At the start of the tt searches, w1 stood at 0.15, 0.74 and 0.91 V after these three histories (working-tree run at 43e2273). Where Q already holds the new D, D differs from Q in the low phase before the edge, so the data branch empties these nodes whatever came before (w1 started at 0 V there), and those searches keep their one init edge.
 
-Note that three gated edges are not the worst case. The nodes keep creeping up with every gated edge, and w1 read 0.91, 0.96, 0.98 and 1.01 V after 3, 10, 20 and 40 of them at tt in a starting-state run at 43e2273. The setup bench below, run once with histories of 3 and 10 gated edges, found setups 3.5 to 4.0 ps later after 10 than after 3 at tt, so at 0.0186 ns on both D edges the library's setup then lies 3.5 ps before the re-simulated one, 1.5 ps past the 2 ps tolerance. A cell idle for long needs a few ps more setup than the library gives. Setting these nodes to one level every cycle in the circuit would remove the dependence.
+Note that three gated edges are not the worst case. The nodes keep creeping up with every gated edge, and w1 read 0.91, 0.96, 0.98 and 1.01 V after 3, 10, 20 and 40 of them at tt in a starting-state run at 43e2273. The setup bench below, run once at 43e2273 with histories of 3 and 10 gated edges, found setups 3.5 to 4.0 ps later after 10 than after 3 at tt, so at 0.0186 ns on both D edges the library's setup then lies 3.5 ps before the re-simulated one, 1.5 ps past the 2 ps tolerance. A cell idle for long needs a few ps more setup than the library gives. Setting these nodes to one level every cycle in the circuit would remove the dependence.
 
 The push-out bound on hold matters where D ramps slowly. A 2.507 ns D ramp whose midpoint lies after the clock edge has already begun to move while the pulse is open, so the latch passes a level between the rails and Q leaves late. At that D slew the holds of both cells grew by 0.14 to 0.68 ns against the tables made before the bound, over the three corners in the clean-clone CI run at 459db38, while at 0.0186 ns they moved by at most 9 ps. The review found the same effect on the kit's sg13g2_dfrbpq_1, where holds without the bound let CLK to Q grow by 114% and 212% (design review of the CUSP plan, R26).
 
