@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cusp import spice  # noqa: E402
-from cusp.characterise.flop import ic_line, snapshot  # noqa: E402
+from cusp.characterise.flop import CONSTRAINT_SLEWS, Flop, Search, ic_line, ramp, snapshot  # noqa: E402
 from cusp.characterise.judge import JudgeError, read_library, read_tables  # noqa: E402
-from cusp.characterise.pulse import NetlistError, read_cell  # noqa: E402
+from cusp.characterise.pulse import NetlistError  # noqa: E402
 
 CELL = "cusp_cgpff_1"
 EDGES = ("rise", "fall")
@@ -21,7 +21,6 @@ EDGES = ("rise", "fall")
 HISTORIES = (0, 1, 3)
 # (D slew, CLK slew) in ns: the constraint grid's first point, and its second D slew with its last CLK slew
 POINTS = ((0.0186, 0.0186), (0.51636, 2.5074))
-CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 
 # history: sharp edges, each clock phase 2 ns
 SHARP = 0.0186
@@ -58,11 +57,6 @@ TOLERANCE_PS = 2.0
 
 class BenchError(RuntimeError):
     pass
-
-
-def ramp(slew_ns):
-    """0-100% time of a straight ramp with this 20-80% slew, in s."""
-    return slew_ns * 1e-9 / 0.6
 
 
 def tolerance(entry_ps):
@@ -108,30 +102,15 @@ def history(vdd, edge, gated):
     return clock, data, snapshot
 
 
-def instance(cell):
-    ports = {port.upper(): port for port in cell.ports}
-    missing = [pin for pin in ("CLK", "D", "Q", "VDD", "VSS") if pin not in ports]
-    if missing or len(ports) != 5:
-        raise NetlistError(f"{cell.path}: {cell.name} has ports {' '.join(cell.ports)}, "
-                           "the bench drives CLK D Q VDD VSS")
-    return " ".join(["X1", *(port.upper() for port in cell.ports), cell.name])
-
-
-def nodes(cell):
-    """Q and every inner net, as ngspice names them."""
-    ports = {port.lower() for port in cell.ports}
-    return ["q"] + [f"x1.{net}" for net in sorted(cell.nets() - ports - {"0", "gnd"})]
-
-
 def head(header, cell, vdd):
-    return [f".include {header}", f".include {cell.path}", f"VDD VDD 0 {vdd:g}", "VSS VSS 0 0",
-            "VCLK CLK 0 PWL(0 0 1 0)", "VD D 0 PWL(0 0 1 0)", instance(cell), f"CL Q 0 {LOAD:g}"]
+    return [f".include {header}", cell.include(), f"VDD VDD 0 {vdd:g}", "VSS VSS 0 0",
+            "VCLK CLK 0 PWL(0 0 1 0)", "VD D 0 PWL(0 0 1 0)", cell.instance(), f"CL Q 0 {LOAD:g}"]
 
 
 def snapshot_deck(header, cell, vdd, cases):
     lines = [f"* {cell.name} clock histories", *head(header, cell, vdd), ".control"]
     for index, (edge, gated) in enumerate(cases):
-        lines += snapshot(index, *history(vdd, edge, gated), HISTORY_STEP, nodes(cell))
+        lines += snapshot(index, *history(vdd, edge, gated), HISTORY_STEP, cell.nodes())
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -233,7 +212,7 @@ def snapshots(header, cell, vdd, cases, folder):
     found = {}
     for index, case in enumerate(cases):
         try:
-            found[case] = ic_line(values, index, nodes(cell))
+            found[case] = ic_line(values, index, cell.nodes())
         except KeyError as missing:
             raise BenchError(f"no voltage of {missing.args[0]} after the history {case}") from None
     return found
@@ -269,8 +248,7 @@ def liberty_entries(path, corner, cell_name):
 
 def bench(header, netlist, corner, vdd, liberty, folder, cell_name=CELL, jobs=1):
     entries = liberty_entries(liberty, corner, cell_name)
-    cell = read_cell(netlist, cell_name, inner=(), other_ports=True)
-    instance(cell)
+    cell = Flop(cell_name, Path(netlist))
     cases = [(edge, gated) for edge in EDGES for gated in HISTORIES]
     starts = snapshots(header, cell, vdd, cases, folder)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -286,12 +264,6 @@ def bench(header, netlist, corner, vdd, liberty, folder, cell_name=CELL, jobs=1)
             entry = entries[edge][index]
             rows.append((edge, point, found, entry, margin(entry, found)))
     return rows
-
-
-def _history_name(gated):
-    if gated == 0:
-        return "after a firing edge"
-    return f"after {gated} gated edge{'s' if gated > 1 else ''}"
 
 
 def main(argv=None):
@@ -322,7 +294,7 @@ def main(argv=None):
             raise BenchError(f"no header file {header}")
         header = Path(header).resolve()
         liberty_entries(liberty, args.corner, args.cell)
-        read_cell(args.netlist, args.cell, inner=(), other_ports=True)
+        Flop(args.cell, Path(args.netlist)).instance()
     except (BenchError, JudgeError, NetlistError, ValueError, spice.SpiceError) as error:
         print(f"setup_history: {error}", file=sys.stderr)
         return 2
@@ -335,7 +307,7 @@ def main(argv=None):
         return 1
 
     for edge, (data_slew, clock_slew), found, entry, left in rows:
-        setups = ", ".join(f"{_history_name(gated)} {value:.1f} ps" for gated, value in zip(HISTORIES, found))
+        setups = ", ".join(f"{Search('setup', edge, 0, gated).after.strip()} {value:.1f} ps" for gated, value in zip(HISTORIES, found))
         print(f"{args.cell} {args.corner}, D {edge}, D slew {data_slew} ns, CLK slew {clock_slew} ns: "
               f"setup {setups}; Liberty {entry:.1f} ps within {tolerance(entry):.1f} ps, margin {left:.1f} ps")
     print(f"cgpff_margin_ps = {least(rows):.2f}")

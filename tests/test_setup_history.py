@@ -120,7 +120,7 @@ def test_setup_of_the_ideal_latch_is_its_five_percent_push_out(tmp_path, monkeyp
     tau = (0.749e-12 + bench.LOAD) / 2.5e-3
     header = tmp_path / "header.spice"
     header.write_text(spice.header("tt"))
-    cell = bench.read_cell(IDEAL, "ideal_pff", inner=(), other_ports=True)
+    cell = bench.Flop("ideal_pff", IDEAL)
     cases = [(edge, gated) for gated in (1, 3)]
     starts = bench.snapshots(header, cell, 1.2, cases, tmp_path)
     for case in cases:
