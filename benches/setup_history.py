@@ -11,14 +11,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cusp import spice  # noqa: E402
-from cusp.characterise.flop import CONSTRAINT_SLEWS, Flop, Search, ic_line, ramp, snapshot  # noqa: E402
+from cusp.characterise.flop import (CONSTRAINT_SLEWS, Flop, Pulses, Search, history_control,  # noqa: E402
+                                    history_sources, history_steps, ic_line, ramp)
 from cusp.characterise.judge import JudgeError, read_library, read_tables  # noqa: E402
 from cusp.characterise.pulse import NetlistError  # noqa: E402
 
 CELL = "cusp_cgpff_1"
 EDGES = ("rise", "fall")
 # gated edges between the firing edge and the measured one
-HISTORIES = (0, 1, 3)
+HISTORIES = (0, 1, 3, 100, 1000)
 # (D slew, CLK slew) in ns: the constraint grid's first point, and its second D slew with its last CLK slew
 POINTS = ((0.0186, 0.0186), (0.51636, 2.5074))
 
@@ -27,7 +28,8 @@ SHARP = 0.0186
 HIGH = 2e-9
 LOW = 2e-9
 FIRST_EDGE = 0.2e-9
-HISTORY_STEP = 5e-12
+# at tt, against 5 ps, this step moved no setup after 3 and 100 gated edges
+HISTORY_STEP = 20e-12
 # The snapshot is taken this long before the end of the last low phase, and every
 # trial keeps CLK low at least as long again.
 WAIT = 0.5e-9
@@ -81,37 +83,32 @@ def _number(value):
     return f"{value:.10g}"
 
 
-def history(vdd, edge, gated):
-    """CLK and D as PWL points, and the snapshot time.
+def history(vdd, edge):
+    """The clock pulses, D as PWL points, and the snapshot time after each count of gated edges.
 
     The first clock edge sets Q to the new value of D, the second flips it back
-    to the old one (a firing edge), and `gated` edges follow with D equal to Q.
+    to the old one (a firing edge), and the gated edges follow with D equal to Q.
     """
     new = vdd if edge == "rise" else 0.0
     old = vdd - new
     sharp = ramp(SHARP)
-    period = 2 * sharp + HIGH + LOW
-    clock = [(0.0, 0.0)]
-    for index in range(2 + gated):
-        start = FIRST_EDGE + index * period
-        clock += [(start, 0.0), (start + sharp, vdd), (start + sharp + HIGH, vdd),
-                  (start + 2 * sharp + HIGH, 0.0)]
-    change = FIRST_EDGE + 2 * sharp + HIGH + LOW / 2
-    data = [(0.0, new), (change, new), (change + sharp, old)]
-    snapshot = clock[-1][0] + LOW - WAIT
-    return clock, data, snapshot
+    pulses = Pulses(FIRST_EDGE, sharp, HIGH, 2 * sharp + HIGH + LOW)
+    change = pulses.fallen(0) + LOW / 2
+    data = ((0.0, new), (change, new), (change + sharp, old))
+    times = {gated: pulses.fallen(1 + gated) + LOW - WAIT for gated in HISTORIES}
+    return pulses, data, times
 
 
-def head(header, cell, vdd):
+def head(header, cell, vdd, sources=("VCLK CLK 0 PWL(0 0 1 0)", "VD D 0 PWL(0 0 1 0)")):
     return [f".include {header}", cell.include(), f"VDD VDD 0 {vdd:g}", "VSS VSS 0 0",
-            "VCLK CLK 0 PWL(0 0 1 0)", "VD D 0 PWL(0 0 1 0)", cell.instance(), f"CL Q 0 {LOAD:g}"]
+            *sources, cell.instance(), f"CL Q 0 {LOAD:g}"]
 
 
-def snapshot_deck(header, cell, vdd, cases):
-    lines = [f"* {cell.name} clock histories", *head(header, cell, vdd), ".control"]
-    for index, (edge, gated) in enumerate(cases):
-        lines += snapshot(index, *history(vdd, edge, gated), HISTORY_STEP, cell.nodes())
-    lines.append(".endc")
+def snapshot_deck(header, cell, vdd, edge):
+    pulses, data, times = history(vdd, edge)
+    lines = [f"* {cell.name} clock history, D {edge}",
+             *head(header, cell, vdd, history_sources(pulses, data, vdd)), ".control",
+             *history_control(list(times.values()), HISTORY_STEP, cell.nodes()), ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -207,14 +204,17 @@ def search_deck(header, cell, vdd, edge, start, guesses):
     return "\n".join(lines) + "\n"
 
 
-def snapshots(header, cell, vdd, cases, folder):
-    values = spice.run(snapshot_deck(header, cell, vdd, cases), folder=folder / "history", corner=None)
+def snapshots(header, cell, vdd, edge, folder):
+    """An .ic line after each count of gated edges, from one run."""
+    times = list(history(vdd, edge)[2].values())
+    values = spice.run(snapshot_deck(header, cell, vdd, edge), folder=folder / f"history_{edge}",
+                       corner=None, max_steps=history_steps(times, HISTORY_STEP))
     found = {}
-    for index, case in enumerate(cases):
+    for index, gated in enumerate(HISTORIES):
         try:
-            found[case] = ic_line(values, index, cell.nodes())
+            found[(edge, gated)] = ic_line(values, index, cell.nodes())
         except KeyError as missing:
-            raise BenchError(f"no voltage of {missing.args[0]} after the history {case}") from None
+            raise BenchError(f"no voltage of {missing.args[0]} after D {edge} and {gated} gated edges") from None
     return found
 
 
@@ -250,8 +250,10 @@ def bench(header, netlist, corner, vdd, liberty, folder, cell_name=CELL, jobs=1)
     entries = liberty_entries(liberty, corner, cell_name)
     cell = Flop(cell_name, Path(netlist))
     cases = [(edge, gated) for edge in EDGES for gated in HISTORIES]
-    starts = snapshots(header, cell, vdd, cases, folder)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        starts = {}
+        for found in pool.map(lambda edge: snapshots(header, cell, vdd, edge, folder), EDGES):
+            starts.update(found)
         # the Liberty entry is only the first trial
         futures = {case: pool.submit(search, header, cell, vdd, *case, starts[case], entries[case[0]], folder)
                    for case in cases}

@@ -50,14 +50,22 @@ def test_figure_is_the_least_margin(order):
 
 
 def test_history_flips_q_with_a_firing_edge_before_the_gated_ones():
-    clock, data, snapshot = bench.history(1.2, "rise", 3)
-    rises = [t for (t, v), (_, last) in zip(clock[1:], clock) if v == 1.2 and last == 0.0]
-    assert len(rises) == 5
+    pulses, data, times = bench.history(1.2, "rise")
     # D sets Q to 1 at the first edge and stays at 0 from before the second
     assert data[0][1] == 1.2 and data[-1][1] == 0.0
-    assert rises[0] < data[-1][0] < rises[1]
-    # the last low phase is cut where a trial takes over
-    assert snapshot == pytest.approx(clock[-1][0] + bench.LOW - bench.WAIT)
+    assert pulses.first + pulses.edge < data[-1][0] < pulses.first + pulses.period
+    # each snapshot lies in the low phase after its last gated edge, where a trial takes over
+    assert set(times) == set(bench.HISTORIES)
+    for gated, at in times.items():
+        assert at == pytest.approx(pulses.fallen(1 + gated) + bench.LOW - bench.WAIT)
+        assert at < pulses.first + (2 + gated) * pulses.period
+
+
+def test_history_runs_from_a_pulse_source():
+    # a PWL of a thousand edges through alter leaves ngspice's source at 0 V
+    deck = bench.snapshot_deck(Path("header.spice"), bench.Flop("ideal_pff", IDEAL), 1.2, "fall")
+    assert "alter" not in deck
+    assert sum(line.startswith("VCLK CLK 0 PULSE(") for line in deck.splitlines()) == 1
 
 
 # inputs
@@ -120,9 +128,9 @@ def test_setup_of_the_ideal_latch_is_its_five_percent_push_out(tmp_path, monkeyp
     tau = (0.749e-12 + bench.LOAD) / 2.5e-3
     header = tmp_path / "header.spice"
     header.write_text(spice.header("tt"))
+    monkeypatch.setattr(bench, "HISTORIES", (1, 3))
     cell = bench.Flop("ideal_pff", IDEAL)
-    cases = [(edge, gated) for gated in (1, 3)]
-    starts = bench.snapshots(header, cell, 1.2, cases, tmp_path)
-    for case in cases:
+    starts = bench.snapshots(header, cell, 1.2, edge, tmp_path)
+    for case in starts:
         setup, = bench.search(header, cell, 1.2, *case, starts[case], [0.0], tmp_path)
         assert setup * 1e-12 == pytest.approx(-bench.PUSH_OUT * tau * math.log(2), abs=2e-12)

@@ -215,6 +215,28 @@ def _points(points) -> str:
 # starting states
 
 @dataclass(frozen=True)
+class Pulses:
+    """Equal clock pulses from `first`, with ramps of `edge`, a high phase and a period.
+
+    Long clock histories run from a PULSE source, because ngspice's alter left a
+    PWL source at 0 V without a word once its points ran to 10,000 characters.
+    """
+
+    first: float
+    edge: float
+    high: float
+    period: float
+
+    def fallen(self, index: int) -> float:
+        """End of the falling ramp of pulse `index`, counted from 0."""
+        return self.first + index * self.period + 2 * self.edge + self.high
+
+    def source(self, vdd: float) -> str:
+        times = " ".join(_number(t) for t in (self.first, self.edge, self.edge, self.high, self.period))
+        return f"VCLK CLK 0 PULSE(0 {vdd:g} {times})"
+
+
+@dataclass(frozen=True)
 class Start:
     """CLK and D as PWL points up to `at`, where a later run takes over the node voltages.
 
@@ -244,6 +266,24 @@ def starts_deck(flop: Flop, vdd: float, starts: list[Start]) -> str:
         lines += snapshot(index, start.clock, start.data, start.at, start.step, flop.nodes())
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def history_sources(pulses: Pulses, data, vdd: float) -> list[str]:
+    return [pulses.source(vdd), f"VD D 0 PWL({_points(data)})"]
+
+
+def history_control(times: list[float], step: float, nodes: list[str]) -> list[str]:
+    """Control lines that run to the last of `times` and read every node at each, as snapshot `index`."""
+    lines = [f"tran {_number(step)} {_number(max(times) + 2 * step)} 0 {_number(step)}"]
+    for index, at in enumerate(times):
+        lines += [f"meas tran n{index}_{number} find v({node}) at={_number(at)}"
+                  for number, node in enumerate(nodes)]
+    return lines
+
+
+def history_steps(times: list[float], step: float) -> int:
+    """A time-point limit for a history run, with room for the ramps' breakpoints."""
+    return max(spice.MAX_STEPS, int(2 * max(times) / step))
 
 
 def snapshot(index: int, clock, data, at: float, step: float, nodes: list[str]) -> list[str]:
