@@ -142,14 +142,29 @@ def test_histories_only_for_setup_where_q_switches():
 def test_history_start_flips_q_before_the_gated_edges():
     vdd = 1.2
     start = flop.search_start(flop.Search("setup", "rise", 0, 3), vdd)
-    rises = [t for (t, v), (_, last) in zip(start.clock[1:], start.clock) if v == vdd and last == 0.0]
-    assert len(rises) == 5
-    assert all(b - a == pytest.approx(2 * flop.INIT_EDGE + 2 * flop.HISTORY_PHASE) for a, b in zip(rises, rises[1:]))
+    pulses = start.clock
+    assert pulses.period == pytest.approx(2 * flop.INIT_EDGE + 2 * flop.HISTORY_PHASE)
     # D sets Q to 1 at the first edge, and is 0 from before the firing edge on
     (_, first), *_, (moved, last) = start.data
     assert (first, last) == (vdd, 0.0)
-    assert rises[0] < moved < rises[1]
-    assert start.at - start.clock[-1][0] == pytest.approx(flop.QUIET - flop.LEAD)
+    assert pulses.first + pulses.edge < moved < pulses.first + pulses.period
+    # read in the low phase after the third gated edge, before the next rises
+    assert start.at - pulses.fallen(4) == pytest.approx(flop.QUIET - flop.LEAD)
+    assert start.at < pulses.first + 5 * pulses.period
+
+
+def test_histories_of_one_earlier_q_share_a_run():
+    vdd = 1.2
+    cell = flop.Flop("ideal_pff", IDEAL, both_states=True, histories=flop.HISTORIES)
+    starts = {search: flop.search_start(search, vdd) for search in flop.searches(cell)}
+    groups = flop.start_groups(starts)
+    pulsed = [group for group in groups if flop.pulsed(group)]
+    assert len(groups) == 3 and len(pulsed) == 2
+    for group in pulsed:
+        assert {search.history for search in group} == set(flop.HISTORIES)
+        assert len({search.start for search in group}) == 1
+    deck = flop.history_deck(cell, vdd, list(pulsed[0].values()))
+    assert "alter" not in deck and "PULSE(" in deck
 
 
 def _results(cell, tables):

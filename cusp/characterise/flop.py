@@ -98,10 +98,13 @@ SETTLE_HELD = 2.5e-9
 LEAD = 20e-12
 # In the clock-gated cell the K pull-down's inner nodes float from one edge to
 # the next, charged by K on each gated edge, and a late D must discharge them
-# with K. Its setup searches where Q switches therefore start after a firing
-# edge and after one and three gated edges that follow it, each phase 2 ns.
-HISTORIES = (0, 1, 3)
+# with K. They creep up for thousands of gated edges, and the setup after 1000
+# lay within 2 ps of that after 10,000 at tt and ff. Its setup searches where Q
+# switches start after a firing edge and after 1, 3 and 1000 gated edges that
+# follow it, each phase 2 ns, and one run at HISTORY_STEP gives them all.
+HISTORIES = (0, 1, 3, 1000)
 HISTORY_PHASE = 2.0e-9
+HISTORY_STEP = 20e-12
 
 
 class CharacteriseError(RuntimeError):
@@ -238,15 +241,16 @@ class Pulses:
 
 @dataclass(frozen=True)
 class Start:
-    """CLK and D as PWL points up to `at`, where a later run takes over the node voltages.
+    """CLK and D up to `at`, where a later run takes over the node voltages.
 
-    The later run begins at t = 0 in that state, through `.ic`, so it does not
-    simulate again the edges that set it. The kit's PSP models keep no state
-    but node voltages, and a search trial started this way gave the same CLK to
-    Q as one that ran the edges, within 0.01 ps.
+    CLK is PWL points or Pulses, D PWL points. The later run begins at t = 0 in
+    that state, through `.ic`, so it does not simulate again the edges that set
+    it. The kit's PSP models keep no state but node voltages, and a search trial
+    started this way gave the same CLK to Q as one that ran the edges, within
+    0.01 ps.
     """
 
-    clock: tuple
+    clock: tuple | Pulses
     data: tuple
     at: float
     step: float
@@ -265,6 +269,16 @@ def starts_deck(flop: Flop, vdd: float, starts: list[Start]) -> str:
     for index, start in enumerate(starts):
         lines += snapshot(index, start.clock, start.data, start.at, start.step, flop.nodes())
     lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def history_deck(flop: Flop, vdd: float, starts: list[Start]) -> str:
+    """One run of the pulses and D that `starts` share, read at each start's time."""
+    first = starts[0]
+    lines = [f"* {flop.name} clock history", flop.include(), *supplies(vdd),
+             *history_sources(first.clock, first.data, vdd),
+             flop.instance(), f"CL Q 0 {CONSTRAINT_LOAD}p", ".control",
+             *history_control([start.at for start in starts], first.step, flop.nodes()), ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -306,19 +320,45 @@ def ic_line(values: dict, index: int, nodes: list[str]) -> str:
     return ".ic " + " ".join(voltages)
 
 
+def start_groups(starts: dict) -> list[dict]:
+    """Starts that share one run: the PWL ones together, and those of each pulse train and D."""
+    groups: dict = {}
+    for key, start in starts.items():
+        share = None if not isinstance(start.clock, Pulses) else (start.clock, start.data, start.step)
+        groups.setdefault(share, {})[key] = start
+    return list(groups.values())
+
+
+def pulsed(group: dict) -> bool:
+    return isinstance(next(iter(group.values())).clock, Pulses)
+
+
 def run_starts(flop: Flop, corner: str, starts: dict) -> dict:
-    """An `.ic` line for each start, from one session."""
+    """An `.ic` line for each start, one session for each group of start_groups."""
     vdd = spice.corner(corner).vdd
-    keys = list(starts)
-    values = spice.run(starts_deck(flop, vdd, [starts[key] for key in keys]),
-                       folder=_folder(flop, corner, "starts"), corner=corner)
     found = {}
-    for index, key in enumerate(keys):
-        try:
-            found[key] = ic_line(values, index, flop.nodes())
-        except KeyError as missing:
-            raise CharacteriseError(f"{flop.name} {corner}: no starting voltage for {missing.args[0]}") from None
+    for group in start_groups(starts):
+        keys = list(group)
+        chosen = [group[key] for key in keys]
+        if pulsed(group):
+            times = [start.at for start in chosen]
+            name = f"history_{_tag(keys[0])}"
+            values = spice.run(history_deck(flop, vdd, chosen), folder=_folder(flop, corner, name),
+                               corner=corner, max_steps=history_steps(times, chosen[0].step))
+        else:
+            values = spice.run(starts_deck(flop, vdd, chosen), folder=_folder(flop, corner, "starts"), corner=corner)
+        for index, key in enumerate(keys):
+            try:
+                found[key] = ic_line(values, index, flop.nodes())
+            except KeyError as missing:
+                raise CharacteriseError(f"{flop.name} {corner}: no starting voltage for {missing.args[0]}") from None
     return found
+
+
+def _tag(key) -> str:
+    """A short folder name for a start's key."""
+    search = key[-1] if isinstance(key, tuple) else key
+    return search.name if isinstance(search, Search) else str(search)
 
 
 # delay, slew, energy and capacitance
@@ -584,18 +624,14 @@ def history_start(search: Search, vdd: float) -> Start:
     """Q set to the other value, flipped back by a firing edge, then `history` gated edges.
 
     D equals Q on the gated edges, so no pulse fires and K shares its charge
-    with the nodes of its pull-down.
+    with the nodes of its pull-down. The starts of every history from one
+    earlier Q share their pulses and D, so one run gives them all.
     """
     start = search.start * vdd
-    period = 2 * INIT_EDGE + 2 * HISTORY_PHASE
-    clock = [(0.0, 0.0)]
-    for index in range(2 + search.history):
-        rise = INIT_RISE + index * period
-        clock += [(rise, 0.0), (rise + INIT_EDGE, vdd), (rise + INIT_EDGE + HISTORY_PHASE, vdd),
-                  (rise + 2 * INIT_EDGE + HISTORY_PHASE, 0.0)]
-    change = INIT_RISE + 2 * INIT_EDGE + 1.5 * HISTORY_PHASE
+    pulses = Pulses(INIT_RISE, INIT_EDGE, HISTORY_PHASE, 2 * INIT_EDGE + 2 * HISTORY_PHASE)
+    change = pulses.fallen(0) + HISTORY_PHASE / 2
     data = ((0.0, vdd - start), (change, vdd - start), (change + INIT_EDGE, start))
-    return Start(tuple(clock), data, clock[-1][0] + QUIET - LEAD, SEARCH_STEP)
+    return Start(pulses, data, pulses.fallen(1 + search.history) + QUIET - LEAD, HISTORY_STEP)
 
 
 def _metric(parts: list[tuple[str, str, str]]) -> list[str]:
@@ -1106,10 +1142,6 @@ def starts_for(flop: Flop, corner: str) -> dict:
     return found
 
 
-def _starts(flop: Flop, corner: str) -> dict:
-    return run_starts(flop, corner, starts_for(flop, corner))
-
-
 def _task(task, states):
     kind, flop, corner, arg = task
     if kind == "delay":
@@ -1168,13 +1200,24 @@ def assemble(flop: Flop, corner: str, results: dict) -> dict:
 def characterise(flops: list[Flop], corners: list[str], jobs: int) -> dict:
     done = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # the starting states of a cell and corner come first, then its runs
-        starting = {pool.submit(_starts, flop, corner): (flop, corner) for flop in flops for corner in corners}
+        # the starting states of a cell and corner come first, the long histories
+        # ahead of the rest, then its runs
+        starting = {}
+        states = {}
+        for flop in flops:
+            for corner in corners:
+                groups = start_groups(starts_for(flop, corner))
+                states[(flop.name, corner)] = [len(groups), {}]
+                for group in sorted(groups, key=lambda group: not pulsed(group)):
+                    starting[pool.submit(run_starts, flop, corner, group)] = (flop, corner)
         running = []
         for future in as_completed(starting):
             flop, corner = starting[future]
-            states = future.result()
-            running += [pool.submit(_task, task, states) for task in tasks(flop, corner)]
+            left = states[(flop.name, corner)]
+            left[0] -= 1
+            left[1].update(future.result())
+            if left[0] == 0:
+                running += [pool.submit(_task, task, left[1]) for task in tasks(flop, corner)]
         for future in running:
             (kind, flop, corner, arg), result = future.result()
             done.setdefault((flop.name, corner), {})[(kind, arg)] = result
@@ -1191,7 +1234,7 @@ def main(argv: list[str] | None = None) -> int:
                         help="cells whose searches start from both earlier Q states")
     parser.add_argument("--histories", nargs="*", default=[],
                         help="cells whose setup searches where Q switches start after a firing edge "
-                             "and after 1 and 3 gated edges")
+                             "and after 1, 3 and 1000 gated edges")
     parser.add_argument("--tie", action="append", default=[], metavar="CELL:PORT=SUPPLY",
                         help="tie an input other than CLK and D to VDD or VSS, "
                              "for instance sg13g2_dfrbp_1:RESET_B=VDD")

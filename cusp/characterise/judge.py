@@ -5,7 +5,7 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
@@ -77,6 +77,10 @@ def read_tables(library, path: Path, cell: str) -> dict:
     return tables
 
 
+def _starts(cell, corner, group):
+    return flop.run_starts(cell, corner, group)
+
+
 def _judge(task):
     cell, corner, search, table, start = task
     return flop.run_judge(cell, corner, search, table, start)
@@ -86,16 +90,27 @@ def judge(path: Path, flops: list[flop.Flop], corner: str, jobs: int) -> list[tu
     library = read_library(path, corner)
     vdd = spice.corner(corner).vdd
     tables = {cell.name: read_tables(library, path, cell.name) for cell in flops}
-    tasks = []
-    for cell in flops:
-        # the starting states of one cell come from one session
-        searches = flop.searches(cell)
-        starts = flop.run_starts(cell, corner, {search: flop.search_start(search, vdd) for search in searches})
-        tasks += [(cell, corner, search, tables[cell.name][(search.kind, search.edge)], starts[search])
-                  for search in searches]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return [(cell, search, table, passed)
-                for (cell, _, search, table, _), passed in zip(tasks, pool.map(_judge, tasks))]
+        # starting states in one session a cell and one a clock history, the long ones first
+        starting = {}
+        states = {}
+        for cell in flops:
+            groups = flop.start_groups({search: flop.search_start(search, vdd) for search in flop.searches(cell)})
+            states[cell.name] = [len(groups), {}]
+            for group in sorted(groups, key=lambda group: not flop.pulsed(group)):
+                starting[pool.submit(_starts, cell, corner, group)] = cell
+        running = {}
+        for future in as_completed(starting):
+            cell = starting[future]
+            left = states[cell.name]
+            left[0] -= 1
+            left[1].update(future.result())
+            if left[0] == 0:
+                for search in flop.searches(cell):
+                    task = (cell, corner, search, tables[cell.name][(search.kind, search.edge)], left[1][search])
+                    running[(cell.name, search)] = pool.submit(_judge, task)
+        return [(cell, search, tables[cell.name][(search.kind, search.edge)], running[(cell.name, search)].result())
+                for cell in flops for search in flop.searches(cell)]
 
 
 def report(results: list[tuple], corner: str) -> tuple[str, int]:
@@ -126,7 +141,7 @@ def main(argv: list[str] | None = None) -> int:
                         help="cells whose searches start from both earlier Q states")
     parser.add_argument("--histories", nargs="*", default=[],
                         help="cells whose setup searches where Q switches start after a firing edge "
-                             "and after 1 and 3 gated edges")
+                             "and after 1, 3 and 1000 gated edges")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("-o", "--output", type=Path)
     args = parser.parse_args(argv)
