@@ -54,8 +54,8 @@ module cusp_cgpff_1 (CLK, D, Q);
 	specify
 		(posedge CLK => (Q +: D)) = (0.479, 0.502);
 `ifndef YOSYS
-		$setuphold(posedge CLK, posedge D, 0.019, 0.440, notifier, , , delayed_CLK, delayed_D);
-		$setuphold(posedge CLK, negedge D, 0.032, 0.380, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, posedge D, 0.035, 0.440, notifier, , , delayed_CLK, delayed_D);
+		$setuphold(posedge CLK, negedge D, 0.046, 0.380, notifier, , , delayed_CLK, delayed_D);
 		$width(posedge CLK, 0.098, 0, notifier);
 		$width(negedge CLK, 0.255, 0, notifier);
 `endif

@@ -307,8 +307,8 @@ Found in use
      - Covered by
      - Exists
    * - I31
-     - After gated edges, cusp_cgpff_1 needed setups up to 118 ps later than its Liberty.
+     - After gated edges or a long idle, cusp_cgpff_1 needed setups up to 118 ps later than its Liberty.
      - serious
-     - Setup searches where Q switches also start after one and three gated edges.
+     - Setup searches where Q switches also start after 1, 3 and 1000 gated edges.
      - Row setup_history_cgpff.
      - yes

@@ -387,6 +387,26 @@ def test_history_start_leaves_q_at_its_earlier_value(ideal, q):
         assert float(voltages["v(q)"]) == pytest.approx(q * vdd, abs=flop.RAIL_BAND * vdd)
 
 
+@needs_ngspice
+def test_pulse_history_matches_the_same_edges_as_pwl_points(monkeypatch, tmp_path):
+    monkeypatch.setattr(flop, "ROOT", tmp_path)
+    cell = flop.Flop("clock_rc", CASES / "clock_rc.spice")
+    vdd = spice.corner("tt").vdd
+    start = flop.search_start(flop.Search("setup", "rise", 0, 3), vdd)
+    pulses = start.clock
+    clock = [(0.0, 0.0)]
+    for index in range(5):
+        rise = pulses.first + index * pulses.period
+        clock += [(rise, 0.0), (rise + pulses.edge, vdd), (rise + pulses.edge + pulses.high, vdd),
+                  (pulses.fallen(index), 0.0)]
+    pwl = flop.Start(tuple(clock), start.data, start.at, start.step)
+    found = flop.run_starts(cell, "tt", {"pulse": start, "pwl": pwl})
+    voltages = [dict(item.split("=") for item in found[key].split()[1:]) for key in ("pulse", "pwl")]
+    assert voltages[0].keys() == voltages[1].keys()
+    for node, value in voltages[0].items():
+        assert float(value) == pytest.approx(float(voltages[1][node]), abs=1e-3)
+
+
 def test_starting_states_wait_a_low_phase_after_the_init_clock():
     # the window delay of the clock-gated cell needs hundreds of ps at ss to reset
     fallen = flop.INIT_RISE + flop.INIT_WIDTH + flop.INIT_EDGE

@@ -44,9 +44,9 @@ cusp_isotap_1 is that island with its tap alone, 4.80 by 7.56 um (36.29 um²). `
 
 A pulsed latch is transparent for its whole pulse, so a D edge that arrives after the clock edge is still captured, only later. Setup is therefore the latest D edge that is captured with CLK to Q within 5% of its value for a D settled 1 ns before the clock. Hold is the earliest D edge after the clock edge that leaves the captured value in place (once Q has come within 10% of its rail, it stays there) and keeps CLK to Q within 5% of its value with D held. The clock-gated cell fires no pulse when D already equals Q, so its searches start from both earlier Q states and the library takes the worse. Where Q does not move, the criterion is that Q stays within 10% of its rail. A pulse width is the narrowest CLK pulse, high or low, with which a rising edge still captures D, the pulse's own rising edge for a high pulse and the one that ends it for a low pulse. Setup, hold and both pulse widths are searched with 1 fF on Q, the first load of the grid, and the push-out bound holds at that load. With more load on Q, D moving at the tabulated setup or hold pushes CLK to Q out further.
 
-The setup of the clock-gated cell also depends on the edges before. The nodes between K and the data branches (w1, m and a2) float from one edge to the next. A firing edge leaves them near ground, while on each gated edge K shares its charge with them. A late D must then discharge them along with K, so the pulse opens later and CLK to Q pushes out. The setup searches of cusp_cgpff_1 where Q switches therefore start after a firing edge, and after one and after three gated edges that follow it, each clock phase 2 ns long, and the library takes the worst. At the start of the tt searches, w1 stood at 0.15, 0.74 and 0.91 V after these three histories (working-tree run at 43e2273). Where Q already holds the new D, D differs from Q in the low phase before the edge, so the data branch empties these nodes whatever came before (w1 started at 0 V there), and those searches keep their one init edge.
+The setup of the clock-gated cell also depends on the edges before. The nodes between K and the data branches (w1, m, and a2 with Q low or a1 with Q high) float from one edge to the next. A firing edge leaves them near ground, while on each gated edge K shares its charge with them. A late D must then discharge them along with K, so the pulse opens later and CLK to Q pushes out. The nodes creep up for thousands of gated edges before they settle. The setup searches of cusp_cgpff_1 where Q switches therefore start after a firing edge and after 1, 3 and 1000 gated edges that follow it, each clock phase 2 ns long, and the library takes the worst. At the start of the tt searches, w1 stood at 0.15, 0.74, 0.91 and 1.09 V after these four histories with D rising (working-tree run at 31044fa). The longest history gives the latest setup at most points of the grid, but with D falling at a 2.507 ns slew the setup after a firing edge is up to 23 ps later at tt and 45 ps at ff. Where Q already holds the new D, D differs from Q in the low phase before the edge, so the data branch empties these nodes whatever came before (w1 started at 0 V there), and those searches keep their one init edge.
 
-Note that three gated edges are not the worst case. The nodes keep creeping up with every gated edge, and w1 read 0.91, 0.96, 0.98 and 1.01 V after 3, 10, 20 and 40 of them at tt in a starting-state run at 43e2273. The setup bench below, run once at 43e2273 with histories of 3 and 10 gated edges, found setups 3.5 to 4.0 ps later after 10 than after 3 at tt, so at 0.0186 ns on both D edges the library's setup then lies 3.5 ps before the re-simulated one, 1.5 ps past the 2 ps tolerance. A cell idle for long needs a few ps more setup than the library gives. Setting these nodes to one level every cycle in the circuit would remove the dependence.
+After 1000 gated edges the nodes have nearly settled. Runs of the setup bench below with histories of 1000, 3000 and 10,000 gated edges at a 40 ps step (at 36f0e7b) found the setups after 10,000 edges 0.5 to 1.7 ps later than after 1000 at tt and ff, and at most 0.5 ps later at ss. The library's setups lie at most 0.4 ps before the 10,000-edge ones at those points, inside the 2 ps tolerance of a Liberty entry, so a flip-flop that idles for long is covered there.
 
 The push-out bound on hold matters where D ramps slowly. A 2.507 ns D ramp whose midpoint lies after the clock edge has already begun to move while the pulse is open, so the latch passes a level between the rails and Q leaves late. At that D slew the holds of both cells grew by 0.14 to 0.68 ns against the tables made before the bound, over the three corners in the clean-clone CI run at 459db38, while at 0.0186 ns they moved by at most 9 ps. The review found the same effect on the kit's sg13g2_dfrbpq_1, where holds without the bound let CLK to Q grow by 114% and 212% (design review of the CUSP plan, R26).
 
@@ -58,9 +58,9 @@ Note that the criteria are not monotonic everywhere. Where D ramps slowly it sit
 
 A trial normally ends 1 ns after the last of its CLK and D edges. Where Q must hold its value (the clock-gated cell's second starting state), Q is watched for 2.5 ns instead. At ss, D rising 250 ps after the clock edge of cusp_cgpff_1 fired a full pulse late and Q flipped 1.2 ns after D moved, which a 1 ns watch does not see. `test_hold_with_q_held_waits_for_a_late_capture` holds this to an ideal cell that captures 1.2 ns late.
 
-`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In a working-tree run at 43e2273 all 320 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states and, where Q switches, after each of its three clock histories. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in the clean-clone CI run at 459db38, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage was 2.8 times over that line of the budget there. The clock histories added four setup searches at each corner. cusp_cgpff_1 alone then took 3,281 CPU-s at three corners in the working-tree run at 43e2273, beside other runs, and in the clean-clone CI run at b2c3616 the `lib` stage took 4,277 CPU-s, 2.1 times that line, and `make judge` 478 CPU-s.
+`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In a working-tree run at 31044fa all 352 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states and, where Q switches, after each of its four clock histories. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in the clean-clone CI run at 459db38, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage was 2.8 times over that line of the budget there. The clock histories added four setup searches at each corner. cusp_cgpff_1 alone then took 3,281 CPU-s at three corners in the working-tree run at 43e2273, beside other runs, and in the clean-clone CI run at b2c3616 the `lib` stage took 4,277 CPU-s, 2.1 times that line, and `make judge` 478 CPU-s. The 1000-edge history added two history runs of about 160 CPU-s and two setup searches at each corner, and the `lib` stage took 5,868 CPU-s in the working-tree run at 31044fa, beside other runs, 2.9 times that line.
 
-No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session, or its clock history, and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
+No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The clock histories of cusp_cgpff_1 run apart, one session at a 20 ps step for each earlier Q state, read 1.5 ns after the last clock fall of each history. Their clock is a PULSE source, because a PWL source of 200 pulses set through `alter` stayed at 0 V in ngspice without a message. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
 
 Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q slew of cusp_tgpff_1 at tt by 10%, and 15 ps elsewhere, where it moved delays and slews by less than 1%. Pulse width runs take 5 ps, and 15 ps at clock slews of 0.5 ns and more, where the narrowest pulse is the bare ramps. Leakage is the supply current of each of the eight CLK, D and Q states, averaged over the last 0.2 ms of a 1 ms hold. Floating stack nodes drift for tens of microseconds after an edge (holds of 10 us were up to 10% off), while 1 ms agreed with 5 ms within 0.1%. The characteriser's own definitions are tested on an ideal pulsed latch whose setup, hold and pulse width follow from its time constant, and on an ideal sense-amplifier flip-flop whose hold is set by the push-out bound alone (`tests/test_characterise.py`). The search itself is tested on synthetic criteria, one that passes, fails and passes again, reached from below and from above, and one whose coarse answer is optimistic.
 
@@ -70,7 +70,7 @@ Delay runs take a 5 ps step at the smallest load, where a 15 ps step moved the Q
 
 `python3 -m cusp.characterise.compare cusp_tgpff_1 cusp_rppff_1 cusp_cgpff_1 --kit sg13g2_dfrbp_1` prints the whole table below from those files, and `make lib` writes it to `build/char/compare.md`, so it can be pasted in again after the characteriser changes. Delays and slews are read at a CLK slew of 0.0966 ns and 0.0234 pF, setup and hold at 0.0186 ns on both D and CLK. The clock energy is the supply energy of a rising CLK edge with D and Q at 0, and the leakage is the average over the eight CLK, D and Q states. Our cells' areas come from their LEF, the kit cell's from the kit's Liberty. The last column is read from the kit's Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`) at the same points, with RESET_B high for the clock energy and leakage, and was not made by our characteriser. The two sg13g2_dfrbp_1 columns differ by up to 71 ps in setup and hold and 28 ps in CLK to Q, and we have not worked out how much of that comes from the kit's own criteria and how much from its netlist.
 
-The figures come from `build/char/compare.md` of a working-tree run at 43e2273. It characterised cusp_cgpff_1 again and took the files of the other cells from a run at d8a1f7a, which rebuilt the committed Liberty byte for byte. The clock energy of cusp_cgpff_1 is that of an edge on which D equals Q, so its pulse is gated off. Its setups are the latest after the clock histories above.
+The figures come from `build/char/compare.md` of a working-tree run of `make lib` at 31044fa. The clock energy of cusp_cgpff_1 is that of an edge on which D equals Q, so its pulse is gated off. Its setups are the latest after the clock histories above.
 
 | figure | unit | cusp_tgpff_1 | cusp_rppff_1 | cusp_cgpff_1 | sg13g2_dfrbp_1 | sg13g2_dfrbp_1, read from the kit's Liberty |
 |---|---|---:|---:|---:|---:|---:|
@@ -79,8 +79,8 @@ The figures come from `build/char/compare.md` of a working-tree run at 43e2273. 
 | CLK to Q, Q falling | ps | 291.9 | 361.2 | 502.2 | 247.8 | 261.6 |
 | Q rise slew | ps | 107.1 | 139.5 | 132.1 | 103.6 | 103.3 |
 | Q fall slew | ps | 110.4 | 133.9 | 161.3 | 79.1 | 79.0 |
-| setup, D rising | ps | -135.1 | -164.9 | 18.7 | 187.3 | 112.5 |
-| setup, D falling | ps | -85.6 | -123.2 | 31.6 | 160.6 | 114.9 |
+| setup, D rising | ps | -135.1 | -164.9 | 35.0 | 187.3 | 112.5 |
+| setup, D falling | ps | -85.6 | -123.2 | 45.7 | 160.6 | 114.9 |
 | hold, D rising | ps | 218.7 | 317.6 | 440.0 | 18.3 | -56.2 |
 | hold, D falling | ps | 216.4 | 258.7 | 380.0 | -13.3 | -31.8 |
 | clock energy per rising edge, D and Q at 0 | fJ | 26.84 | 34.14 | 15.40 | 8.14 | 10.45 |
@@ -172,26 +172,26 @@ These figures come from `signoff run signoff/cusp.toml --only spec` in a working
 
 ### cusp_cgpff_1 setup after gated edges
 
-`benches/setup_history.py` searches the setup of the extracted cusp_cgpff_1 again by the rule of the Characterisation section, with 1 fF on Q, after a firing edge and after one and after three gated edges that follow it, and holds the Liberty entry to the largest of the three. For each D edge it runs a set edge, the firing edge and the gated edges (sharp, 2 ns high and 2 ns low) once at a 5 ps step and takes every node voltage as the start of a search session. Each search then runs at a 2 ps step. It starts at the Liberty entry, steps out by doubling steps until one D edge passes and one fails, halves that bracket to 0.5 ps, and tries 10 and 40 ps above the answer for a failure that would move it up. The points are 0.0186 ns on D and CLK, and 0.51636 ns on D with 2.5074 ns on CLK. The figure `cgpff_margin_ps` is the least, over both D edges and both points, of the entry's tolerance (5% of the entry or 2 ps, whichever is larger) less how far the entry lies before the largest setup. A Liberty setup later than all three counts as a negative distance, because static timing then errs on the safe side. The row setup_history_cgpff asks for at least 0.
+`benches/setup_history.py` searches the setup of the extracted cusp_cgpff_1 again by the rule of the Characterisation section, with 1 fF on Q, after a firing edge and after 1, 3, 100 and 1000 gated edges that follow it, and holds the Liberty entry to the largest of the five. For each D edge it runs a set edge, the firing edge and 1000 gated edges (sharp, 2 ns high and 2 ns low) once at a 20 ps step, from a PULSE clock, and takes every node voltage 1.5 ns into the low phase after each count as the start of a search session. Against a 5 ps step, a run of the bench at 36f0e7b at tt gave the same setups after 3 and 100 gated edges, and a 40 ps step moved none by more than 0.5 ps. Each search then runs at a 2 ps step. It starts at the Liberty entry, steps out by doubling steps until one D edge passes and one fails, halves that bracket to 0.5 ps, and tries 10 and 40 ps above the answer for a failure that would move it up. The points are 0.0186 ns on D and CLK, and 0.51636 ns on D with 2.5074 ns on CLK. The figure `cgpff_margin_ps` is the least, over both D edges and both points, of the entry's tolerance (5% of the entry or 2 ps, whichever is larger) less how far the entry lies before the largest setup. A Liberty setup later than all five counts as a negative distance, because static timing then errs on the safe side. The row setup_history_cgpff asks for at least 0.
 
-In a working-tree run of `signoff run signoff/cusp.toml --only arcs,liberty,logic,spec` at 43e2273, with the Liberty characterised at that commit in `lib/`, the setups in ps were:
+In a working-tree run of `signoff sim signoff/cusp.toml setup_history` at 31044fa, with the Liberty characterised there in `lib/`, the setups in ps were:
 
-| corner | D | D, CLK slew (ns) | after a firing edge | after 1 gated edge | after 3 gated edges | Liberty | margin |
-|---|---|---|---:|---:|---:|---:|---:|
-| tt | rise | 0.0186, 0.0186 | -53.3 | 5.7 | 18.2 | 18.7 | 2.5 |
-| tt | rise | 0.51636, 2.5074 | 19.3 | 62.3 | 70.8 | 74.8 | 7.7 |
-| tt | fall | 0.0186, 0.0186 | -24.1 | 22.1 | 31.6 | 31.6 | 2.0 |
-| tt | fall | 0.51636, 2.5074 | -9.1 | 38.9 | 47.4 | 49.4 | 4.5 |
-| ss | rise | 0.0186, 0.0186 | -83.6 | 14.9 | 34.4 | 36.9 | 4.5 |
-| ss | rise | 0.51636, 2.5074 | -150.1 | -55.1 | -38.6 | -38.1 | 2.5 |
-| ss | fall | 0.0186, 0.0186 | -37.5 | 37.5 | 52.0 | 54.0 | 4.7 |
-| ss | fall | 0.51636, 2.5074 | -111.3 | -33.8 | -19.8 | -16.3 | 5.5 |
-| ff | rise | 0.0186, 0.0186 | -36.0 | 7.0 | 15.7 | 18.0 | 4.2 |
-| ff | rise | 0.51636, 2.5074 | 178.8 | 184.3 | 185.8 | 188.8 | 12.4 |
-| ff | fall | 0.0186, 0.0186 | -17.0 | 16.5 | 23.3 | 24.5 | 3.2 |
-| ff | fall | 0.51636, 2.5074 | 84.7 | 118.7 | 124.2 | 126.7 | 8.8 |
+| corner | D | D, CLK slew (ns) | after a firing edge | after 1 gated edge | after 3 | after 100 | after 1000 | Liberty | margin |
+|---|---|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | rise | 0.0186, 0.0186 | -53.3 | 6.0 | 18.0 | 28.2 | 33.0 | 35.0 | 4.0 |
+| tt | rise | 0.51636, 2.5074 | 19.7 | 62.7 | 71.2 | 78.7 | 82.7 | 83.7 | 5.2 |
+| tt | fall | 0.0186, 0.0186 | -23.8 | 22.2 | 31.7 | 40.2 | 44.7 | 45.7 | 3.3 |
+| tt | fall | 0.51636, 2.5074 | -8.7 | 39.0 | 47.5 | 56.3 | 60.3 | 61.3 | 4.1 |
+| ss | rise | 0.0186, 0.0186 | -83.6 | 14.9 | 34.4 | 54.7 | 60.4 | 60.9 | 3.5 |
+| ss | rise | 0.51636, 2.5074 | -150.0 | -55.0 | -39.0 | -20.8 | -16.0 | -14.0 | 4.0 |
+| ss | fall | 0.0186, 0.0186 | -37.3 | 37.2 | 51.7 | 69.7 | 75.2 | 75.2 | 3.8 |
+| ss | fall | 0.51636, 2.5074 | -111.5 | -33.5 | -19.5 | -2.5 | 2.5 | 5.0 | 4.5 |
+| ff | rise | 0.0186, 0.0186 | -36.3 | 7.2 | 15.7 | 21.2 | 23.2 | 25.7 | 4.5 |
+| ff | rise | 0.51636, 2.5074 | 179.0 | 184.0 | 186.0 | 187.5 | 188.0 | 192.5 | 14.1 |
+| ff | fall | 0.0186, 0.0186 | -17.1 | 16.6 | 23.1 | 28.1 | 29.9 | 31.6 | 3.8 |
+| ff | fall | 0.51636, 2.5074 | 85.0 | 119.0 | 124.5 | 128.5 | 130.5 | 133.0 | 9.1 |
 
-The row passed at every corner, by 2.0 ps at tt, 2.5 ps at ss and 3.25 ps at ff. Three gated edges gave the latest setup in every row. `tests/test_setup_history.py` runs the search on the ideal pulsed latch of the characteriser's tests, whose setup is -5% of tau ln 2 (-10.4 ps), and holds it within 2 ps after one and after three gated edges.
+The row passed at every corner, by 3.28 ps at tt, 3.55 ps at ss and 3.75 ps at ff. 1000 gated edges gave the latest setup in every row, and no entry lies before it. `tests/test_setup_history.py` runs the search on the ideal pulsed latch of the characteriser's tests, whose setup is -5% of tau ln 2 (-10.4 ps), and holds it within 2 ps after one and after three gated edges.
 
 `signoff sim signoff/cusp.toml setup_history` prints the figures while designing. The bench also runs on its own, as `python3 benches/setup_history.py --corner tt --netlist build/extracted/cusp_cgpff_1.spice`, where it takes the kit's model lines for the corner when no `--header` is given and `lib/cusp_CORNER.lib` when no `--liberty` is given:
 
