@@ -2,6 +2,7 @@ import json
 import math
 import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -165,6 +166,28 @@ def test_histories_of_one_earlier_q_share_a_run():
         assert len({search.start for search in group}) == 1
     deck = flop.history_deck(cell, vdd, list(pulsed[0].values()))
     assert "alter" not in deck and "PULSE(" in deck
+
+
+def test_start_all_yields_a_cell_once_all_its_groups_are_in(monkeypatch):
+    vdd = 1.2
+    gated = flop.Flop("ideal_pff", IDEAL, both_states=True, histories=flop.HISTORIES)
+    plain = flop.Flop("ideal_pff", IDEAL)
+    wanted = {name: (cell, "tt", {search: flop.search_start(search, vdd) for search in flop.searches(cell)})
+              for name, cell in (("gated", gated), ("plain", plain))}
+    order = []
+
+    def run_starts(cell, corner, starts):
+        order.append(flop.pulsed(starts))
+        return {key: f".ic {key.name}" for key in starts}
+
+    monkeypatch.setattr(flop, "run_starts", run_starts)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found = list(flop.start_all(pool, wanted))
+    assert sorted(name for name, _ in found) == ["gated", "plain"]
+    for name, lines in found:
+        assert set(lines) == set(wanted[name][2])
+    # the gated cell's two histories ahead of its short starts
+    assert order[:3] == [True, True, False]
 
 
 def _results(cell, tables):

@@ -355,6 +355,29 @@ def run_starts(flop: Flop, corner: str, starts: dict) -> dict:
     return found
 
 
+def _run_starts(flop: Flop, corner: str, starts: dict) -> dict:
+    # looked up when the worker runs, so a test's stand-in reaches it
+    return run_starts(flop, corner, starts)
+
+
+def start_all(pool, wanted: dict):
+    """Run the start groups of every (flop, corner, starts) in `wanted` on `pool`, the long
+    histories first, and yield each key with its `.ic` lines once all its groups are in."""
+    owners = {}
+    left = {}
+    for key, (flop, corner, starts) in wanted.items():
+        groups = start_groups(starts)
+        left[key] = [len(groups), {}]
+        for group in sorted(groups, key=lambda group: not pulsed(group)):
+            owners[pool.submit(_run_starts, flop, corner, group)] = key
+    for future in as_completed(owners):
+        key = owners[future]
+        left[key][0] -= 1
+        left[key][1].update(future.result())
+        if left[key][0] == 0:
+            yield key, left[key][1]
+
+
 def _tag(key) -> str:
     """A short folder name for a start's key."""
     search = key[-1] if isinstance(key, tuple) else key
@@ -1200,24 +1223,13 @@ def assemble(flop: Flop, corner: str, results: dict) -> dict:
 def characterise(flops: list[Flop], corners: list[str], jobs: int) -> dict:
     done = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # the starting states of a cell and corner come first, the long histories
-        # ahead of the rest, then its runs
-        starting = {}
-        states = {}
-        for flop in flops:
-            for corner in corners:
-                groups = start_groups(starts_for(flop, corner))
-                states[(flop.name, corner)] = [len(groups), {}]
-                for group in sorted(groups, key=lambda group: not pulsed(group)):
-                    starting[pool.submit(run_starts, flop, corner, group)] = (flop, corner)
+        # the starting states of a cell and corner come first, then its runs
+        cells = {flop.name: flop for flop in flops}
+        wanted = {(flop.name, corner): (flop, corner, starts_for(flop, corner))
+                  for flop in flops for corner in corners}
         running = []
-        for future in as_completed(starting):
-            flop, corner = starting[future]
-            left = states[(flop.name, corner)]
-            left[0] -= 1
-            left[1].update(future.result())
-            if left[0] == 0:
-                running += [pool.submit(_task, task, left[1]) for task in tasks(flop, corner)]
+        for (name, corner), states in start_all(pool, wanted):
+            running += [pool.submit(_task, task, states) for task in tasks(cells[name], corner)]
         for future in running:
             (kind, flop, corner, arg), result = future.result()
             done.setdefault((flop.name, corner), {})[(kind, arg)] = result

@@ -5,7 +5,7 @@ from __future__ import annotations
 import argparse
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
@@ -77,10 +77,6 @@ def read_tables(library, path: Path, cell: str) -> dict:
     return tables
 
 
-def _starts(cell, corner, group):
-    return flop.run_starts(cell, corner, group)
-
-
 def _judge(task):
     cell, corner, search, table, start = task
     return flop.run_judge(cell, corner, search, table, start)
@@ -91,24 +87,14 @@ def judge(path: Path, flops: list[flop.Flop], corner: str, jobs: int) -> list[tu
     vdd = spice.corner(corner).vdd
     tables = {cell.name: read_tables(library, path, cell.name) for cell in flops}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        # starting states in one session a cell and one a clock history, the long ones first
-        starting = {}
-        states = {}
-        for cell in flops:
-            groups = flop.start_groups({search: flop.search_start(search, vdd) for search in flop.searches(cell)})
-            states[cell.name] = [len(groups), {}]
-            for group in sorted(groups, key=lambda group: not flop.pulsed(group)):
-                starting[pool.submit(_starts, cell, corner, group)] = cell
+        cells = {cell.name: cell for cell in flops}
+        wanted = {cell.name: (cell, corner, {search: flop.search_start(search, vdd) for search in flop.searches(cell)})
+                  for cell in flops}
         running = {}
-        for future in as_completed(starting):
-            cell = starting[future]
-            left = states[cell.name]
-            left[0] -= 1
-            left[1].update(future.result())
-            if left[0] == 0:
-                for search in flop.searches(cell):
-                    task = (cell, corner, search, tables[cell.name][(search.kind, search.edge)], left[1][search])
-                    running[(cell.name, search)] = pool.submit(_judge, task)
+        for name, starts in flop.start_all(pool, wanted):
+            for search in flop.searches(cells[name]):
+                task = (cells[name], corner, search, tables[name][(search.kind, search.edge)], starts[search])
+                running[(name, search)] = pool.submit(_judge, task)
         return [(cell, search, tables[cell.name][(search.kind, search.edge)], running[(cell.name, search)].result())
                 for cell in flops for search in flop.searches(cell)]
 
