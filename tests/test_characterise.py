@@ -190,6 +190,22 @@ def test_start_all_yields_a_cell_once_all_its_groups_are_in(monkeypatch):
     assert order[:3] == [True, True, False]
 
 
+def _pwl_clock(pulses: int, vdd: float = 1.2) -> list:
+    clock = [(0.0, 0.0)]
+    for index in range(pulses):
+        rise = 1e-10 + index * 4.04e-9
+        clock += [(rise, 0.0), (rise + 2e-11, vdd), (rise + 2.02e-9, vdd), (rise + 2.04e-9, 0.0)]
+    return clock
+
+
+def test_snapshot_refuses_a_pwl_too_long_for_alter():
+    fits = max(n for n in range(1, 400)
+               if len(f"alter @vclk[pwl] = [ {flop._points(_pwl_clock(n))} ]") <= flop.ALTER_LIMIT)
+    flop.snapshot(0, _pwl_clock(fits), ((0.0, 0.0),), 1e-9, 1e-11, ["q"])
+    with pytest.raises(flop.CharacteriseError, match="too long for alter"):
+        flop.snapshot(0, _pwl_clock(fits + 1), ((0.0, 0.0),), 1e-9, 1e-11, ["q"])
+
+
 def _results(cell, tables):
     """Results as characterise() collects them, with the given constraint tables by search."""
     size = len(flop.CONSTRAINT_SLEWS)

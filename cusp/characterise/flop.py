@@ -105,6 +105,9 @@ LEAD = 20e-12
 HISTORIES = (0, 1, 3, 1000)
 HISTORY_PHASE = 2.0e-9
 HISTORY_STEP = 20e-12
+# longest alter line of PWL points we let through: points of 5,290 characters
+# worked, while 10,690 left the source at 0 V without a message
+ALTER_LIMIT = 5000
 
 
 class CharacteriseError(RuntimeError):
@@ -302,9 +305,12 @@ def history_steps(times: list[float], step: float) -> int:
 
 def snapshot(index: int, clock, data, at: float, step: float, nodes: list[str]) -> list[str]:
     """Control lines that run CLK and D as PWL points and read every node at `at`."""
+    alters = [f"alter @vclk[pwl] = [ {_points(clock)} ]", f"alter @vd[pwl] = [ {_points(data)} ]"]
+    if max(len(line) for line in alters) > ALTER_LIMIT:
+        raise CharacteriseError(f"a PWL of {len(clock)} clock points is too long for alter; "
+                                "give a long clock history as Pulses")
     # find needs a point past `at`
-    lines = [f"alter @vclk[pwl] = [ {_points(clock)} ]", f"alter @vd[pwl] = [ {_points(data)} ]",
-             f"tran {_number(step)} {_number(at + 2 * step)} 0 {_number(step)}"]
+    lines = [*alters, f"tran {_number(step)} {_number(at + 2 * step)} 0 {_number(step)}"]
     return lines + [f"meas tran n{index}_{number} find v({node}) at={_number(at)}"
                     for number, node in enumerate(nodes)]
 
