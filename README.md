@@ -58,7 +58,7 @@ Note that the criteria are not monotonic everywhere. Where D ramps slowly it sit
 
 A trial normally ends 1 ns after the last of its CLK and D edges. Where Q must hold its value (the clock-gated cell's second starting state), Q is watched for 2.5 ns instead. At ss, D rising 250 ps after the clock edge of cusp_cgpff_1 fired a full pulse late and Q flipped 1.2 ns after D moved, which a 1 ns watch does not see. `test_hold_with_q_held_waits_for_a_late_capture` holds this to an ideal cell that captures 1.2 ns late.
 
-`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In a working-tree run at 31044fa all 352 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states and, where Q switches, after each of its four clock histories. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in the clean-clone CI run at 459db38, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage was 2.8 times over that line of the budget there. The clock histories added four setup searches at each corner. cusp_cgpff_1 alone then took 3,281 CPU-s at three corners in the working-tree run at 43e2273, beside other runs, and in the clean-clone CI run at b2c3616 the `lib` stage took 4,277 CPU-s, 2.1 times that line, and `make judge` 478 CPU-s. The 1000-edge history added two history runs of about 160 CPU-s and two setup searches at each corner, and the `lib` stage took 5,868 CPU-s in the working-tree run at 31044fa, beside other runs, 2.9 times that line.
+`make judge` reads every setup and hold entry of the tt library from `build/lib/cusp_tt.lib` and runs each one once more at a 2 ps step (`cusp/characterise/judge.py`). It writes `build/char/judge_tt.txt` and fails when any entry fails. In a working-tree run at 31044fa all 352 entries of the three central cells passed, those of cusp_cgpff_1 from both starting states and, where Q switches, after each of its four clock histories. The searches now take most of the `lib` stage. It took 2,132 CPU-s for cusp_tgpff_1 and cusp_rppff_1 at three corners in the clean-clone CI run at 459db38, against 806 CPU-s before the fine step and the hold bound, and 5,651 CPU-s with cusp_cgpff_1 and its two starting states in the clean-clone CI run at f605be0, where `make judge` took 595 CPU-s for the three cells. The plan gives 2,000 CPU-s to the three central cells (design review of the CUSP plan, R14), so the stage was 2.8 times over that line of the budget there. The clock histories added four setup searches at each corner. cusp_cgpff_1 alone then took 3,281 CPU-s at three corners in the working-tree run at 43e2273, beside other runs, and in the clean-clone CI run at b2c3616 the `lib` stage took 4,277 CPU-s, 2.1 times that line, and `make judge` 478 CPU-s. The 1000-edge history added two history runs of about 160 CPU-s and two setup searches at each corner, and the `lib` stage took 5,868 CPU-s in the working-tree run at 31044fa, beside other runs. In the clean-clone CI run at 2a68cfb it took 6,233 CPU-s, 3.1 times that line, and `make judge` 957 CPU-s.
 
 No run simulates again the edges that set the flip-flop's state. One short session for each cell and corner runs the init pulse and D change of every search and pulse width session and of the delay runs, and reads every node voltage 1.5 ns after the init clock has fallen, the low phase of the delay runs. The clock histories of cusp_cgpff_1 run apart, one session at a 20 ps step for each earlier Q state, read 1.5 ns after the last clock fall of each history. Their clock is a PULSE source, because a PWL source of 200 pulses set through `alter` stayed at 0 V in ngspice without a message. The window delay of cusp_cgpff_1 at ss was still mid-swing 0.2 ns after the fall, and a search started there found the window shut. Each run then starts in that state through `.ic`. A delay run starts with CLK, D and Q at 0 and clocks Q up and down on one load. The high phase after a clock ramp is 1 ns plus 35 ns per pF of load, at most 12 ns, scaled to the corner (0.65 at tt, 1 at ss, 0.5 at ff). A 7 ns cap left Q at 0.3 pF short of its rail, and the rise energy at that load read up to 9% low. The clock falls sharply except where its own fall energy is measured. Energies and pin capacitances are charges read off an integrator on each source (a copy of its current into 1 pF), because ngspice's `integ` measure moved them by up to 7% with the time step.
 
@@ -191,7 +191,7 @@ In a working-tree run of `signoff sim signoff/cusp.toml setup_history` at 31044f
 | ff | fall | 0.0186, 0.0186 | -17.1 | 16.6 | 23.1 | 28.1 | 29.9 | 31.6 | 3.8 |
 | ff | fall | 0.51636, 2.5074 | 85.0 | 119.0 | 124.5 | 128.5 | 130.5 | 133.0 | 9.1 |
 
-The row passed at every corner, by 3.28 ps at tt, 3.55 ps at ss and 3.75 ps at ff. 1000 gated edges gave the latest setup in every row, and no entry lies before it. `tests/test_setup_history.py` runs the search on the ideal pulsed latch of the characteriser's tests, whose setup is -5% of tau ln 2 (-10.4 ps), and holds it within 2 ps after one and after three gated edges.
+The row passed at every corner, by 3.28 ps at tt, 3.55 ps at ss and 3.75 ps at ff. 1000 gated edges gave the latest setup in every row, and no entry lies before it. A run of the bench at tt at 36f0e7b took 605 CPU-s, of which the two 1000-edge histories took about 250. With it, `signoff run signoff/cusp.toml` took 2,260 CPU-s in the clean-clone CI run at 2a68cfb, against the 1,200 CPU-s that the plan's budget gives it. `tests/test_setup_history.py` runs the search on the ideal pulsed latch of the characteriser's tests, whose setup is -5% of tau ln 2 (-10.4 ps), and holds it within 2 ps after one and after three gated edges.
 
 `signoff sim signoff/cusp.toml setup_history` prints the figures while designing. The bench also runs on its own, as `python3 benches/setup_history.py --corner tt --netlist build/extracted/cusp_cgpff_1.spice`, where it takes the kit's model lines for the corner when no `--header` is given and `lib/cusp_CORNER.lib` when no `--liberty` is given:
 
