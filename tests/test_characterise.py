@@ -190,20 +190,25 @@ def test_start_all_yields_a_cell_once_all_its_groups_are_in(monkeypatch):
     assert order[:3] == [True, True, False]
 
 
-def _pwl_clock(pulses: int, vdd: float = 1.2) -> list:
+def _pwl_clock(pulses: flop.Pulses, count: int, vdd: float = 1.2) -> tuple:
+    """The first `count` of `pulses` as PWL points."""
     clock = [(0.0, 0.0)]
-    for index in range(pulses):
-        rise = 1e-10 + index * 4.04e-9
-        clock += [(rise, 0.0), (rise + 2e-11, vdd), (rise + 2.02e-9, vdd), (rise + 2.04e-9, 0.0)]
-    return clock
+    for index in range(count):
+        rise = pulses.first + index * pulses.period
+        clock += [(rise, 0.0), (rise + pulses.edge, vdd), (rise + pulses.edge + pulses.high, vdd),
+                  (pulses.fallen(index), 0.0)]
+    return tuple(clock)
+
+
+HISTORY_PULSES = flop.Pulses(1e-10, 2e-11, 2e-9, 4.04e-9)
 
 
 def test_snapshot_refuses_a_pwl_too_long_for_alter():
     fits = max(n for n in range(1, 400)
-               if len(f"alter @vclk[pwl] = [ {flop._points(_pwl_clock(n))} ]") <= flop.ALTER_LIMIT)
-    flop.snapshot(0, _pwl_clock(fits), ((0.0, 0.0),), 1e-9, 1e-11, ["q"])
+               if len(f"alter @vclk[pwl] = [ {flop._points(_pwl_clock(HISTORY_PULSES, n))} ]") <= flop.ALTER_LIMIT)
+    flop.snapshot(0, _pwl_clock(HISTORY_PULSES, fits), ((0.0, 0.0),), 1e-9, 1e-11, ["q"])
     with pytest.raises(flop.CharacteriseError, match="too long for alter"):
-        flop.snapshot(0, _pwl_clock(fits + 1), ((0.0, 0.0),), 1e-9, 1e-11, ["q"])
+        flop.snapshot(0, _pwl_clock(HISTORY_PULSES, fits + 1), ((0.0, 0.0),), 1e-9, 1e-11, ["q"])
 
 
 def _results(cell, tables):
@@ -432,13 +437,7 @@ def test_pulse_history_matches_the_same_edges_as_pwl_points(monkeypatch, tmp_pat
     cell = flop.Flop("clock_rc", CASES / "clock_rc.spice")
     vdd = spice.corner("tt").vdd
     start = flop.search_start(flop.Search("setup", "rise", 0, 3), vdd)
-    pulses = start.clock
-    clock = [(0.0, 0.0)]
-    for index in range(5):
-        rise = pulses.first + index * pulses.period
-        clock += [(rise, 0.0), (rise + pulses.edge, vdd), (rise + pulses.edge + pulses.high, vdd),
-                  (pulses.fallen(index), 0.0)]
-    pwl = flop.Start(tuple(clock), start.data, start.at, start.step)
+    pwl = flop.Start(_pwl_clock(start.clock, 5, vdd), start.data, start.at, start.step)
     found = flop.run_starts(cell, "tt", {"pulse": start, "pwl": pwl})
     voltages = [dict(item.split("=") for item in found[key].split()[1:]) for key in ("pulse", "pwl")]
     assert voltages[0].keys() == voltages[1].keys()

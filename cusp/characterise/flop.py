@@ -108,6 +108,9 @@ HISTORY_STEP = 20e-12
 # longest alter line of PWL points we let through: points of 5,290 characters
 # worked, while 10,690 left the source at 0 V without a message
 ALTER_LIMIT = 5000
+_GATED = [str(count) for count in HISTORIES if count]
+HISTORIES_HELP = ("cells whose setup searches where Q switches start after a firing edge and after "
+                  f"{', '.join(_GATED[:-1])} and {_GATED[-1]} gated edges")
 
 
 class CharacteriseError(RuntimeError):
@@ -224,8 +227,8 @@ def _points(points) -> str:
 class Pulses:
     """Equal clock pulses from `first`, with ramps of `edge`, a high phase and a period.
 
-    Long clock histories run from a PULSE source, because ngspice's alter left a
-    PWL source at 0 V without a word once its points ran to 10,000 characters.
+    Long clock histories run from a PULSE source, as their PWL points would
+    pass ALTER_LIMIT.
     """
 
     first: float
@@ -1251,8 +1254,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--both-states", nargs="*", default=[],
                         help="cells whose searches start from both earlier Q states")
     parser.add_argument("--histories", nargs="*", default=[],
-                        help="cells whose setup searches where Q switches start after a firing edge "
-                             "and after 1, 3 and 1000 gated edges")
+                        help=HISTORIES_HELP)
     parser.add_argument("--tie", action="append", default=[], metavar="CELL:PORT=SUPPLY",
                         help="tie an input other than CLK and D to VDD or VSS, "
                              "for instance sg13g2_dfrbp_1:RESET_B=VDD")

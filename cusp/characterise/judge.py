@@ -126,8 +126,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--both-states", nargs="*", default=[],
                         help="cells whose searches start from both earlier Q states")
     parser.add_argument("--histories", nargs="*", default=[],
-                        help="cells whose setup searches where Q switches start after a firing edge "
-                             "and after 1, 3 and 1000 gated edges")
+                        help=flop.HISTORIES_HELP)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("-o", "--output", type=Path)
     args = parser.parse_args(argv)
